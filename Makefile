@@ -1,0 +1,38 @@
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
+XSCHEM_HOME = $(CURDIR)/build/xschem-home
+
+DEMOS = switch_demo mimarray_demo
+GENERATORS = $(wildcard gen/*.tcl)
+
+.PHONY: all layout netlist signoff unit test mimcap clean
+.DELETE_ON_ERROR:
+
+all: signoff
+
+layout: $(DEMOS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl $(GENERATORS)
+	@mkdir -p build/gds
+	$(MAGIC) $< </dev/null
+
+netlist: $(DEMOS:%=build/netlist/%.spice)
+
+# xschem wants a .xschem folder in HOME, which CI leaves empty
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --tcl 'set undo_type memory' \
+	    --rcfile xschem/xschemrc -o build/netlist -N $*.spice $<; \
+	    test -s $@
+
+signoff: layout netlist
+	signoff run signoff/sampler.toml
+
+unit:
+	tclsh tests/tcl/all.tcl
+
+test:
+	tests/run
+
+clean:
+	rm -rf build

@@ -1,0 +1,82 @@
+namespace eval pantile::gen {
+    namespace export switch mimarray
+
+    # smallest finger width that the kit's models bin, in um
+    variable model_wmin [dict create nfet_01v8 0.42 pfet_01v8 0.42]
+
+    # manufacturing grid, in um
+    variable grid 0.005
+}
+
+# defaults, then the caller's values; an unknown key is an error
+proc pantile::gen::merge {generator defaults params} {
+    if {[catch {dict size $params}]} {
+        error "$generator: parameters must be a dictionary of name and value, got '$params'"
+    }
+    dict for {key value} $params {
+        if {![dict exists $defaults $key]} {
+            error "$generator: unknown parameter '$key' (accepted: [join [dict keys $defaults] {, }])"
+        }
+    }
+    set merged [dict merge $defaults $params]
+    dict for {key value} $merged {
+        if {$value eq ""} {
+            error "$generator: parameter $key is missing"
+        }
+    }
+    return $merged
+}
+
+proc pantile::gen::number {generator name value} {
+    if {![string is double -strict $value]} {
+        error "$generator: $name = '$value' is not a number"
+    }
+    return $value
+}
+
+proc pantile::gen::integer {generator name value} {
+    if {![string is entier -strict $value]} {
+        error "$generator: $name = '$value' is not a whole number"
+    }
+    return $value
+}
+
+# inclusive bounds; an empty bound is open
+proc pantile::gen::range {generator name value min max {unit ""} {what ""}} {
+    set suffix [expr {$unit eq "" ? "" : " $unit"}]
+    set label [expr {$what eq "" ? "" : "$what "}]
+    if {$min ne "" && $value < $min} {
+        error "$generator: $name = $value$suffix is below the ${label}minimum $min$suffix"
+    }
+    if {$max ne "" && $value > $max} {
+        error "$generator: $name = $value$suffix is above the ${label}maximum $max$suffix"
+    }
+    return $value
+}
+
+proc pantile::gen::choice {generator name value choices} {
+    if {$value ni $choices} {
+        error "$generator: $name = '$value' is not one of [join $choices {, }]"
+    }
+    return $value
+}
+
+# a length must sit on the manufacturing grid
+proc pantile::gen::ongrid {generator name value} {
+    variable grid
+    set steps [expr {$value / $grid}]
+    if {abs($steps - round($steps)) > 1e-6} {
+        error "$generator: $name = $value um is off the $grid um grid"
+    }
+    return $value
+}
+
+# model minimum width of a device, for the switch and its dummies alike
+proc pantile::gen::device_width {generator name device width} {
+    variable model_wmin
+    range $generator $name $width [dict get $model_wmin $device] "" um "model"
+}
+
+proc pantile::gen::um {value} {
+    format %.3f $value
+}
