@@ -1,0 +1,173 @@
+Design review
+=============
+
+The sampler is a differential bootstrapped track-and-hold on SKY130 at 1.8 V, built from the generators of
+pantile-sampler and planned in *pantile-sampler architecture*. The plan was reviewed against the locked
+specification before any design work, as recorded in *Design review of the plan*. Every finding of that review
+changed the plan, and no limit was eased. A second review of the plan found three more cases, which were checked
+with single kit devices and are listed after the first.
+
+A finding is closed only by the test or run in its last column. That column reads "open" until the part it
+exercises is built. Only the switch and mimarray generators and their demo cells exist so far, so nothing of the
+track-and-hold, its benches or the offset study is covered yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 6 28 26 22
+
+   * - id
+     - finding
+     - severity
+     - failing case
+     - fix in the plan
+     - test or run, status
+   * - R1
+     - Pulling the gate down first at the hold edge overstresses the pfet at the top plate.
+     - high
+     - At ff_hot with INP at 1.1 V and a boost of 1.61 V, the top plate and G are at 2.71 V in track. If G falls
+       while the bottom plate floats, the pfet between top plate and G sees 2.71 V from drain to source and from
+       body to drain. Releasing the bottom plate first puts 2.7 V between gate and body of the switch instead.
+     - No edge order is used. Two bounds must hold at every instant, V(top plate) - V(G) at most 1.95 V and
+       V(G) - V(bottom plate) at most 1.95 V, and G and the bottom plate are pulled down from the same hold
+       phase (*pantile-sampler architecture*, Circuit).
+     - Stress bench at ff_hot with +0.4 V DC and at ss_cold with -0.4 V DC, with a 5 ps time step at the TRACK
+       edges, naming the device and terminal pair at the maximum. Open.
+   * - R2
+     - A clock doubler in the charging path puts twice VDD between gate and body.
+     - high
+     - At ff_hot in hold, the doubler drives the gate of the charging nfet to 3.78 V while its isolated p-well
+       is at 0 V.
+     - There is no doubler. The top plate is charged from VDD by a pfet in the top-plate n-well, gated by G.
+     - Schematic stress run at ff_hot and ff_cold before layout, then the stress row on the extracted netlist.
+       Open.
+   * - R3
+     - The bandwidth bench reads 5 to 6% high.
+     - high
+     - A single pole at 0.95 GHz is already 0.30 dB down at a 0.25 GHz reference tone. The bench then looks for
+       -3.30 dB and interpolates 1.01 GHz, which passes.
+     - The reference tone is at 20 MHz, tones are added around 1 GHz, and 1/gain squared is interpolated
+       linearly in frequency squared (*pantile-sampler architecture*, Specification).
+     - RC stand-ins with a pole at 0.95 GHz, which must read within 1% and fail, and at 1.00 GHz, which must
+       read within 1%. Open.
+   * - R4
+     - The switch-width fault crashes the simulation instead of failing the bandwidth row.
+     - medium
+     - The smallest switch with half-size dummies is 0.84 um. Halving it asks for 0.21 um dummies, which ngspice
+       refuses ("could not find a valid modelname"), and a crash is no catch for signoff.
+     - Every device a generator draws, dummies included, is checked against the model minimum of 0.42 um. The
+       switch_w_halved fault halves the switch and keeps the dummies at their drawn width
+       (*pantile-sampler architecture*, Generators and Faults).
+     - A tcltest case at 0.41 um must stop the generator, built in the first-cells issue. The fault run must
+       report a failing bandwidth figure and no error, open.
+   * - R5
+     - The corners miss the slowest case for tracking and the most stressed one.
+     - medium
+     - At the boosted gate drive, a 0.84 um switch has 1.23 kohm at ss and -40 C but 1.98 kohm at ss, 125 C and
+       1.71 V. With 90 fF that is 1.33 GHz at ss_cold and 0.85 GHz at ss and 125 C. High MIM capacitance at
+       1.89 V raises the boost by about 58 mV over ff_hot.
+     - The corners ss_hot (ss, 125 C, 1.71 V, high) and ff_cold (ff, -40 C, 1.89 V, high) are added to the
+       locked specification (*pantile-sampler architecture*, Corners).
+     - Bandwidth row at ss_hot and stress row at ff_cold. Open.
+   * - R6
+     - The stress stimulus has no full-scale step, and the boost has no ceiling.
+     - medium
+     - When track starts, G reaches the input plus the boost while the output still holds the old sample. A
+       0.4 V step with a boost of 0.92 VDD at ff_hot gives 1.96 V from gate to drain, and the first track edge
+       after power-up reached 1.985 V in a rough probe. Eight periods of the near-Nyquist input step by only
+       0.24 V.
+     - The stress stimulus adds a 0.8 V differential square wave at fs/2 that switches in mid-hold, and starts
+       from power-up with empty hold capacitors. The stress row sets a ceiling on the boost, and the rise of G
+       is slowed until the output settles.
+     - Stress bench at ff_hot and ff_cold with and without the square wave, and with the bootstrap capacitor at
+       plus and minus 15%. Open.
+   * - R7
+     - The CI time budget was converted wrongly.
+     - high
+     - 25 minutes on 8 cores is 200 core-minutes, which is at least 100 minutes on 2 cores. Every ngspice run
+       loads the kit's models (about 12 s here), the plan needed about 106 runs, and the 1080 Monte Carlo runs
+       of the study alone take 3.6 CPU-hours.
+     - The whole signoff run is held to 45 minutes on two cores (taskset -c 0,1). Benches are merged, with the
+       tones in one deck, both droop inputs in one deck and the supply current read from the thd run. The study
+       runs outside CI and its chosen values are committed (*pantile-sampler architecture*, Tests and budgets).
+     - A recorded timing of ``signoff run`` under taskset -c 0,1 with every change to the benches. Open.
+   * - R8
+     - The offset study sizes a switch that is not the one drawn.
+     - medium
+     - The plain switch of *A Baseband, Impulse Ultra-Wideband Transceiver Front-end for Low Power Applications*
+       (section 3.4.1), gated by VDD, has V_CLK - V_IN - V_T = -0.17 V at ss and -40 C, so the width loop never
+       ends. With ideal nominal capacitance and no source resistance the study picks 0.70 um at 100 fF, which
+       reads 0.72 GHz in the bench (124 fF at cap high plus c_load and junctions, 1.68 kohm). A transient Monte
+       Carlo contains no kT/C noise, so model and simulation differ by 2.2 times at 47 fF by construction.
+     - The model uses the boosted gate drive, r_source, the corner's MIM setting, c_load and the switch
+       junctions, with a width floor of 0.84 um. The plain switch is kept only for the comparison with the
+       dissertation, and points with no solution are reported. The Monte Carlo is compared with the mismatch
+       terms alone, and kT/C is plotted apart (*pantile-sampler architecture*, Offset study).
+     - A study case at ss, -40 C and 40 fF (width at the floor, plain form reporting no solution). The chosen
+       size through the bandwidth bench at ss_hot, within 5% of the study. At one capacitance the model within
+       1.5 times of the Monte Carlo, where a patch that doubles the threshold mismatch must fail. Open.
+
+The area, offset, droop, supply-current and THD budgets close on the numbers of the budget review. They are
+estimates from stand-in circuits and not figures of the design.
+
+Second review
+-------------
+
+Each case was run once at tt with one kit nfet_01v8 of W = 0.84 um and L = 0.15 um, the smallest switch the
+plan allows. The bootstrap is an ideal stand-in that lifts the gate to the input plus 1.6 V and moves the p-well
+with the input in track, so the figures show whether a case occurs and not what the design will give. Every case
+held for the plan. The rule in the last column is the bench figure that will enforce it, as a project row of the
+signoff configuration at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 6 30 22 20
+
+   * - id
+     - case
+     - severity
+     - probe result
+     - fix
+     - rule, status
+   * - S1
+     - No row checks that a new sample is acquired within the 2.5 ns track window. The bandwidth bench holds
+       TRACK high, THD treats a constant remainder as linear memory, and offset and droop use DC inputs.
+     - high
+     - With 90 fF plus c_load and r_source the bandwidth reads 1.33 GHz, whatever the rise of G. When the gate
+       edge is delayed to 2.0 ns into the window, +10 mV after a -400 mV sample is held as -1.48 mV, a wrong
+       decision, because 11.4 mV of the old sample remains. A linear rise of G over 2.4 ns leaves 3.48 mV, over
+       2.0 ns 0.23 mV, and over 1.5 ns or less under 0.01 mV.
+     - The rise of G is slowed for the stress row only as far as this rule allows.
+     - droop.step_error_mv, at most 1.0 mV. It compares the held value after a full-scale step at fs/2
+       switching in mid-hold with the held value for the same DC input, for both signs. Open.
+   * - S2
+     - The stress row accepts a forward-biased body junction in the moving p-well. The kit's device details for
+       the 1.8V NMOS FET, under Operating Voltages where SPICE models are valid, give V_BS from +0.3 V to
+       -1.95 V, not 1.95 V both ways. The 1.8V PMOS FET is given -0.1 V to +1.95 V.
+     - high
+     - With OUTP held at 0.7 V and INP at 1.1 V, the p-well leads the output by 0.29 V with a 0.1 ns gate rise
+       and by 0.39 V, for 0.61 ns, with a 1 ns rise. From power-up with the hold capacitor empty it leads by
+       0.76 V and 0.93 V, and the slow gate draws 369 uA of forward body current. The npn formed by output,
+       p-well and deep n-well is not in the model.
+     - Not chosen. The p-well tie or the edge order must change, and the choice is made before the schematic.
+     - stress.vbody_fwd_v, at most 0.3 V. It is the largest excess of any nfet body over its source or drain,
+       with the first track edge after power-up included. The same kit section bounds the pfets, so
+       stress.vbody_fwd_p_v gives the largest excess of a pfet source or drain over its body, at most 0.1 V.
+       Open.
+   * - S3
+     - The droop bench keeps the input still, so feedthrough across the open switch in hold is never read.
+     - high
+     - The models give the off switch with its two 0.42 um dummies 8.4e-7 fF from drain to source at 0.9 V
+       common mode, which moves the held difference by less than 0.0001 mV for a -0.4 V to +0.4 V input move.
+       Magic's extraction of the drawn 0.84 um device alone, without routing, adds 141 aF between source and
+       drain. That moves the held difference by 2.37 mV on 45 fF and by 1.10 mV on 100 fF, in both directions.
+       The 1.0 mV limit allows about 56 aF on 45 fF and 125 aF on 100 fF.
+     - Not chosen. Cross-coupled off devices, one from INN to OUTP and one from INP to OUTN, cancel the coupling
+       for differential moves and are one candidate.
+     - droop.switched_mv, at most 1.0 mV. The droop bench switches the input to the opposite full scale between
+       its two readings, in both directions, and keeps its DC cases. Open.
+
+S3 appears only on the extracted netlist, because the models alone carry almost no coupling between source and
+drain of an off device.
