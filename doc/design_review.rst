@@ -118,7 +118,10 @@ Second review
 Each case was run once at tt with one kit nfet_01v8 of W = 0.84 um and L = 0.15 um, the smallest switch the
 plan allows. The bootstrap is an ideal stand-in that lifts the gate to the input plus 1.6 V and moves the p-well
 with the input in track, so the figures show whether a case occurs and not what the design will give. Every case
-held for the plan. The rule in the last column is the bench figure that will enforce it, as a project row of the
+held for the plan. The figures come from the decks in study/probes, run from that folder with one thread:
+``ngspice -b track_residue.sp`` for S1, ``ngspice -b pwell_forward.sp`` for S2, and for S3
+``ngspice -b hold_feedthrough.sp`` with the coupling that ``switch_coupling.tcl`` extracts in Magic. The rule in
+the last column is the bench figure that will enforce it, as a project row of the
 signoff configuration at every corner.
 
 .. list-table::
