@@ -21,12 +21,16 @@ netlist: $(DEMOS:%=build/netlist/%.spice)
 # xschem wants a .xschem folder in HOME, which CI leaves empty
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
-	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --tcl 'set undo_type memory' \
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --tcl 'set undo_type memory; set lvs_netlist 1' \
 	    --rcfile xschem/xschemrc -o build/netlist -N $*.spice $<; \
 	    test -s $@
 
 signoff: layout netlist
 	signoff run signoff/sampler.toml
+
+# hand value against the extracted demo array, at the demo's unit size
+mimcap:
+	tclsh bench/mimarray_cap.tcl -w 2.1 -l 2.1 -units "OUTP 8 OUTN 8" build/extracted/mimarray_demo.spice
 
 unit:
 	tclsh tests/tcl/all.tcl

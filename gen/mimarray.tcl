@@ -1,0 +1,417 @@
+namespace eval pantile::gen {
+    # cap_mim_m3_1 and the metals around it, in um
+    variable mimarray_rules [dict create \
+        unit_min 2.0 \
+        unit_max 30.0 \
+        capm_space 0.84 \
+        capm_contact_inset 0.2 \
+        plate_inset 0.195 \
+        metal4_width 0.4 \
+        metal4_space 0.4 \
+        via3_size 0.32 \
+        via3_metal4_enclosure 0.005 \
+        via3_capm_space 0.3 \
+        via2_size 0.28 \
+        via1_size 0.26 \
+        via_pitch 1.0 \
+        via_margin 0.06 \
+        sheet_margin 0.3 \
+        band_height 0.8 \
+        gap_max 10.0 \
+        grid_max 16 \
+        nets_max 2 \
+        shields {metal1 metal2}]
+}
+
+proc pantile::gen::mimarray_defaults {} {
+    return {
+        w 2.0
+        l 2.0
+        rows 4
+        columns 4
+        map {}
+        dummies 1
+        shield metal2
+        ground VSS
+        column_gap 0.84
+        row_gap 1.61
+    }
+}
+
+# two metal4 tracks must fit between rows, one for each neighbouring row
+proc pantile::gen::mimarray_row_gap_min {} {
+    variable mimarray_rules
+    dict with mimarray_rules {
+        return [expr {round(1000 * (2 * $metal4_width + 3 * $metal4_space - 2 * $plate_inset)) / 1000.0}]
+    }
+}
+
+proc pantile::gen::mimarray_identifier {value} {
+    return [regexp {^[A-Za-z_][A-Za-z0-9_]*$} $value]
+}
+
+proc pantile::gen::mimarray_check {params} {
+    variable mimarray_rules
+    set name mimarray
+    dict with mimarray_rules {}
+
+    # unit size
+    foreach key {w l} {
+        set value [dict get $params $key]
+        number $name $key $value
+        range $name $key $value $unit_min $unit_max um "kit"
+        ongrid $name $key $value
+    }
+
+    # grid
+    foreach key {rows columns} {
+        set value [dict get $params $key]
+        integer $name $key $value
+        range $name $key $value 1 $grid_max
+    }
+    set rows [dict get $params rows]
+    set columns [dict get $params columns]
+
+    # gaps between plates
+    set value [dict get $params column_gap]
+    number $name column_gap $value
+    range $name column_gap $value $capm_space "" um "kit (capm.2a)"
+    range $name column_gap $value "" $gap_max um
+    ongrid $name column_gap $value
+    set value [dict get $params row_gap]
+    number $name row_gap $value
+    range $name row_gap $value [mimarray_row_gap_min] "" um "two-track"
+    range $name row_gap $value "" $gap_max um
+    ongrid $name row_gap $value
+
+    choice $name dummies [dict get $params dummies] {0 1}
+    choice $name shield [dict get $params shield] $shields
+
+    set ground [dict get $params ground]
+    if {![mimarray_identifier $ground]} {
+        error "$name: ground = '$ground' is not a legal net name (a letter or underscore, then letters, digits or underscores)"
+    }
+
+    # map: a list of rows, each a list of net names
+    set map [dict get $params map]
+    if {[catch {llength $map} count]} {
+        error "$name: map = '$map' is not a list of rows"
+    }
+    if {$count != $rows} {
+        error "$name: map has $count rows, expected exactly rows = $rows"
+    }
+    set nets {}
+    set row 0
+    foreach entries $map {
+        incr row
+        if {[catch {llength $entries} count]} {
+            error "$name: map row $row = '$entries' is not a list of net names"
+        }
+        if {$count != $columns} {
+            error "$name: map row $row has $count entries, expected exactly columns = $columns"
+        }
+        set column 0
+        foreach net $entries {
+            incr column
+            if {![mimarray_identifier $net]} {
+                error "$name: map entry '$net' at row $row, column $column is not a legal net name (a letter or underscore, then letters, digits or underscores)"
+            }
+            if {[string equal -nocase $net $ground]} {
+                error "$name: map entry '$net' at row $row, column $column is the ground net; an active unit needs a net of its own"
+            }
+            foreach known $nets {
+                if {$known ne $net && [string equal -nocase $known $net]} {
+                    error "$name: map nets '$known' and '$net' differ only in case, which SPICE reads as one net"
+                }
+            }
+            if {$net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    if {[llength $nets] > $nets_max} {
+        error "$name: map names [llength $nets] nets ([join $nets {, }]), above the maximum $nets_max that the metal4 tracks can route"
+    }
+    return $params
+}
+
+# nets in the order of their first unit, top row first
+proc pantile::gen::mimarray_nets {map} {
+    set nets {}
+    foreach entries $map {
+        foreach net $entries {
+            if {$net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    return $nets
+}
+
+# centroid of each net as {row column}, counted from the top left unit
+proc pantile::gen::mimarray_centroids {map} {
+    set sums [dict create]
+    set row 0
+    foreach entries $map {
+        set column 0
+        foreach net $entries {
+            if {![dict exists $sums $net]} {
+                dict set sums $net {0 0 0}
+            }
+            lassign [dict get $sums $net] count rowsum columnsum
+            dict set sums $net [list [incr count] [expr {$rowsum + $row}] [expr {$columnsum + $column}]]
+            incr column
+        }
+        incr row
+    }
+    set centroids [dict create]
+    dict for {net sum} $sums {
+        lassign $sum count rowsum columnsum
+        dict set centroids $net [list [expr {double($rowsum) / $count}] [expr {double($columnsum) / $count}]]
+    }
+    return $centroids
+}
+
+# the nets whose centroid is not that of the first net, as a warning text each
+proc pantile::gen::mimarray_centroid_warnings {map} {
+    set centroids [mimarray_centroids $map]
+    set warnings {}
+    set first ""
+    dict for {net centroid} $centroids {
+        if {$first eq ""} {
+            set first $net
+            set reference $centroid
+            continue
+        }
+        lassign $centroid row column
+        lassign $reference row0 column0
+        if {abs($row - $row0) > 1e-9 || abs($column - $column0) > 1e-9} {
+            lappend warnings [format "mimarray: warning: map is not common-centroid, net %s has its centroid at row %g, column %g and net %s at row %g, column %g" \
+                $net [expr {$row + 1}] [expr {$column + 1}] $first [expr {$row0 + 1}] [expr {$column0 + 1}]]
+        }
+    }
+    return $warnings
+}
+
+proc pantile::gen::mimarray_snap {value} {
+    variable grid
+    return [expr {round($value / $grid) * $grid}]
+}
+
+proc pantile::gen::mimarray_box {layer llx lly urx ury} {
+    set box [list $layer]
+    foreach value [list $llx $lly $urx $ury] {
+        lappend box [format %.3f [mimarray_snap $value]]
+    }
+    return $box
+}
+
+# every shape and pin of the array, in um, origin at the lower left of the metal3 sheet
+proc pantile::gen::mimarray_plan {params} {
+    variable mimarray_rules
+    dict with mimarray_rules {}
+    dict with params {}
+
+    set nets [mimarray_nets $map]
+    set upper [lindex $nets 0]
+    set ring [expr {$dummies ? 1 : 0}]
+    set unit_rows [expr {$rows + 2 * $ring}]
+    set unit_columns [expr {$columns + 2 * $ring}]
+    set pitch_x [expr {$w + $column_gap}]
+    set pitch_y [expr {$l + $row_gap}]
+    set array_width [expr {$unit_columns * $w + ($unit_columns - 1) * $column_gap}]
+    set array_height [expr {$unit_rows * $l + ($unit_rows - 1) * $row_gap}]
+    set drop [expr {$via3_capm_space + $via3_size + $via3_metal4_enclosure}]
+
+    # the top and bottom bands carry the shield ties
+    set margin_x [expr {$sheet_margin + $ring * $drop}]
+    set margin_y [expr {$sheet_margin + $band_height + $ring * $drop}]
+    set sheet [list 0.0 0.0 [expr {$array_width + 2 * $margin_x}] [expr {$array_height + 2 * $margin_y}]]
+    set x0 $margin_x
+    set y0 $margin_y
+
+    set shapes {}
+    set tracks [dict create]
+
+    # units, top row first
+    for {set i 0} {$i < $unit_rows} {incr i} {
+        for {set j 0} {$j < $unit_columns} {incr j} {
+            set llx [expr {$x0 + $j * $pitch_x}]
+            set lly [expr {$y0 + ($unit_rows - 1 - $i) * $pitch_y}]
+            set urx [expr {$llx + $w}]
+            set ury [expr {$lly + $l}]
+            lappend shapes [mimarray_box mimcap $llx $lly $urx $ury]
+            lappend shapes [mimarray_box mimcc \
+                [expr {$llx + $capm_contact_inset}] [expr {$lly + $capm_contact_inset}] \
+                [expr {$urx - $capm_contact_inset}] [expr {$ury - $capm_contact_inset}]]
+            set px0 [expr {$llx + $plate_inset}]
+            set py0 [expr {$lly + $plate_inset}]
+            set px1 [expr {$urx - $plate_inset}]
+            set py1 [expr {$ury - $plate_inset}]
+            lappend shapes [mimarray_box metal4 $px0 $py0 $px1 $py1]
+
+            set active_row [expr {$i - $ring}]
+            set active_column [expr {$j - $ring}]
+            if {$active_row >= 0 && $active_row < $rows && $active_column >= 0 && $active_column < $columns} {
+                # active unit: a stub to its net's track, above for the first net and below for the second
+                set net [lindex $map $active_row $active_column]
+                if {$net eq $upper} {
+                    set ty0 [expr {$ury - $plate_inset + $metal4_space}]
+                    set ty1 [expr {$ty0 + $metal4_width}]
+                    lappend shapes [mimarray_box metal4 $px0 $py1 $px1 $ty0]
+                } else {
+                    set ty1 [expr {$lly + $plate_inset - $metal4_space}]
+                    set ty0 [expr {$ty1 - $metal4_width}]
+                    lappend shapes [mimarray_box metal4 $px0 $ty1 $px1 $py0]
+                }
+                dict set tracks [list $net $active_row] [list $ty0 $ty1]
+                continue
+            }
+
+            # dummy unit: top plate dropped to the sheet through via3 on its outer side
+            if {$i == 0} {
+                set vy0 [expr {$ury + $via3_capm_space}]
+                set vx0 [expr {($llx + $urx - $via3_size) / 2.0}]
+            } elseif {$i == $unit_rows - 1} {
+                set vy0 [expr {$lly - $via3_capm_space - $via3_size}]
+                set vx0 [expr {($llx + $urx - $via3_size) / 2.0}]
+            } elseif {$j == 0} {
+                set vx0 [expr {$llx - $via3_capm_space - $via3_size}]
+                set vy0 [expr {($lly + $ury - $via3_size) / 2.0}]
+            } else {
+                set vx0 [expr {$urx + $via3_capm_space}]
+                set vy0 [expr {($lly + $ury - $via3_size) / 2.0}]
+            }
+            set vx1 [expr {$vx0 + $via3_size}]
+            set vy1 [expr {$vy0 + $via3_size}]
+            set e $via3_metal4_enclosure
+            lappend shapes [mimarray_box metal4 \
+                [expr {min($px0, $vx0 - $e)}] [expr {min($py0, $vy0 - $e)}] \
+                [expr {max($px1, $vx1 + $e)}] [expr {max($py1, $vy1 + $e)}]]
+            lappend shapes [mimarray_box via3 $vx0 $vy0 $vx1 $vy1]
+        }
+    }
+
+    # tracks run across the array, to a spine on the left (first net) or right (second net)
+    set left [expr {$ring ? -$drop : $plate_inset}]
+    set right [expr {$array_width + ($ring ? $drop : -$plate_inset)}]
+    set spine_left [expr {$x0 + $left - $metal4_space - $metal4_width}]
+    set spine_right [expr {$x0 + $right + $metal4_space}]
+    set pins [dict create]
+    foreach net $nets {
+        set bottom ""
+        set top ""
+        dict for {key span} $tracks {
+            lassign $key track_net
+            if {$track_net ne $net} {
+                continue
+            }
+            lassign $span ty0 ty1
+            if {$net eq $upper} {
+                set tx0 $spine_left
+                set tx1 [expr {$x0 + $array_width - $plate_inset}]
+            } else {
+                set tx0 [expr {$x0 + $plate_inset}]
+                set tx1 [expr {$spine_right + $metal4_width}]
+            }
+            lappend shapes [mimarray_box metal4 $tx0 $ty0 $tx1 $ty1]
+            if {$bottom eq "" || $ty0 < $bottom} {
+                set bottom $ty0
+            }
+            if {$top eq "" || $ty1 > $top} {
+                set top $ty1
+            }
+        }
+        set sx0 [expr {$net eq $upper ? $spine_left : $spine_right}]
+        set spine [mimarray_box metal4 $sx0 $bottom [expr {$sx0 + $metal4_width}] $top]
+        lappend shapes $spine
+        dict set pins $net $spine
+    }
+
+    # ground sheet and the shield under everything
+    lappend shapes [mimarray_box metal3 {*}$sheet]
+    set outline [list [expr {min(0.0, $spine_left)}] 0.0 \
+        [expr {max([lindex $sheet 2], $spine_right + $metal4_width)}] [lindex $sheet 3]]
+    lappend shapes [mimarray_box $shield {*}$outline]
+
+    # shield ties along both bands
+    set band_center [expr {$sheet_margin / 2.0 + $band_height / 2.0}]
+    set tie_count [expr {max(1, int(([lindex $sheet 2] - 2 * $sheet_margin) / $via_pitch))}]
+    set tie_start [expr {([lindex $sheet 2] - ($tie_count - 1) * $via_pitch) / 2.0}]
+    foreach yc [list $band_center [expr {[lindex $sheet 3] - $band_center}]] {
+        for {set k 0} {$k < $tie_count} {incr k} {
+            set xc [expr {$tie_start + $k * $via_pitch}]
+            if {$shield eq "metal2"} {
+                lappend shapes [mimarray_box via2 \
+                    [expr {$xc - $via2_size / 2.0}] [expr {$yc - $via2_size / 2.0}] \
+                    [expr {$xc + $via2_size / 2.0}] [expr {$yc + $via2_size / 2.0}]]
+                continue
+            }
+            # metal1: via1 and via2 side by side on a metal2 patch, because Magic keeps them unstacked
+            set v1x0 [expr {$xc - $via1_size - $via_margin}]
+            set v2x0 [expr {$xc + $via_margin}]
+            lappend shapes [mimarray_box metal2 \
+                [expr {$v1x0 - $via_margin}] [expr {$yc - $via2_size / 2.0 - $via_margin}] \
+                [expr {$v2x0 + $via2_size + $via_margin}] [expr {$yc + $via2_size / 2.0 + $via_margin}]]
+            lappend shapes [mimarray_box via1 \
+                $v1x0 [expr {$yc - $via1_size / 2.0}] [expr {$v1x0 + $via1_size}] [expr {$yc + $via1_size / 2.0}]]
+            lappend shapes [mimarray_box via2 \
+                $v2x0 [expr {$yc - $via2_size / 2.0}] [expr {$v2x0 + $via2_size}] [expr {$yc + $via2_size / 2.0}]]
+        }
+    }
+    dict set pins $ground [mimarray_box metal3 0.0 0.0 [lindex $sheet 2] [expr {$sheet_margin + $band_height}]]
+
+    return [dict create shapes $shapes pins $pins outline [lrange [mimarray_box x {*}$outline] 1 end]]
+}
+
+# box values takes internal units under "units internal" and, unlike box with um, prints nothing
+proc pantile::gen::mimarray_magic_box {llx lly urx ury} {
+    set values {}
+    foreach value [list $llx $lly $urx $ury] {
+        lappend values [expr {int(round([magic::u2i $value]))}]
+    }
+    box values {*}$values
+}
+
+proc pantile::gen::mimarray_draw {cell params} {
+    set plan [mimarray_plan $params]
+
+    load $cell -silent
+    set units [units]
+    units internal
+
+    # metals first, then the plates and the contacts, which Magic paints over them
+    set order {metal1 metal2 metal3 mimcap metal4 via1 via2 via3 mimcc}
+    foreach layer $order {
+        foreach shape [dict get $plan shapes] {
+            lassign $shape shape_layer llx lly urx ury
+            if {$shape_layer eq $layer} {
+                mimarray_magic_box $llx $lly $urx $ury
+                paint $layer
+            }
+        }
+    }
+
+    set index 0
+    dict for {net pin} [dict get $plan pins] {
+        lassign $pin layer llx lly urx ury
+        mimarray_magic_box $llx $lly $urx $ury
+        label $net center $layer
+        port make [incr index]
+        port use [expr {$net eq [dict get $params ground] ? "ground" : "signal"}]
+        port class inout
+    }
+    box values 0 0 0 0
+    units $units
+    return [dict get $plan pins]
+}
+
+proc pantile::gen::mimarray {cell params} {
+    set params [merge mimarray [mimarray_defaults] $params]
+    mimarray_check $params
+    foreach warning [mimarray_centroid_warnings [dict get $params map]] {
+        puts stderr $warning
+    }
+    set pins [mimarray_draw $cell $params]
+    return [list $cell $pins]
+}

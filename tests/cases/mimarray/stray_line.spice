@@ -1,0 +1,6 @@
+* a line that is no SPICE card
+.subckt pair A B VSS
+X0 A VSS sky130_fd_pr__cap_mim_m3_1 l=2 w=2
+X1 B VSS sky130_fd_pr__cap_mim_m3_1 l=2 w=2
+ERROR: extraction stopped
+.ends pair
