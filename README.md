@@ -99,6 +99,8 @@ The sizes and wiring capacitances are the figures of `signoff run signoff/sample
 
 `make mimcap` compares the capacitance of each net of the extracted mimarray_demo with a hand value. It runs ngspice on the netlist that `signoff extract` writes and passes when the measured capacitance less the extracted wiring lies within 10% of the hand value. The hand value takes the kit's tt model of cap_mim_m3_1 as 2.0 fF/um2 over the drawn plate grown by 0.15 um in width and length, which is 10.125 fF for a 2.1 um unit.
 
+The table below is the output of `make mimcap` in a run of `make test`, after `signoff extract signoff/sampler.toml mimarray_demo`.
+
 | net | units | hand value | wiring | measured |
 | --- | --- | --- | --- | --- |
 | OUTP | 8 | 81.0 fF | 25.4 fF | 106.4 fF |
