@@ -8,8 +8,8 @@ namespace eval pantile::gen {
     variable grid 0.005
 }
 
-# defaults, then the caller's values; an unknown key is an error
-proc pantile::gen::merge {generator defaults params} {
+# every key of the defaults present and not empty, and no other key
+proc pantile::gen::require {generator defaults params} {
     if {[catch {dict size $params}]} {
         error "$generator: parameters must be a dictionary of name and value, got '$params'"
     }
@@ -18,17 +18,36 @@ proc pantile::gen::merge {generator defaults params} {
             error "$generator: unknown parameter '$key' (accepted: [join [dict keys $defaults] {, }])"
         }
     }
-    set merged [dict merge $defaults $params]
-    dict for {key value} $merged {
-        if {$value eq ""} {
+    foreach key [dict keys $defaults] {
+        if {![dict exists $params $key] || [dict get $params $key] eq ""} {
             error "$generator: parameter $key is missing"
         }
     }
-    return $merged
+    return $params
 }
 
+# defaults, then the caller's values
+proc pantile::gen::merge {generator defaults params} {
+    if {[catch {dict size $params}]} {
+        error "$generator: parameters must be a dictionary of name and value, got '$params'"
+    }
+    require $generator $defaults [dict merge $defaults $params]
+}
+
+proc pantile::gen::is_identifier {value} {
+    regexp {^[A-Za-z_][A-Za-z0-9_]*$} $value
+}
+
+proc pantile::gen::cell_name {generator cell} {
+    if {![is_identifier $cell]} {
+        error "$generator: cell name '$cell' is not a plain identifier"
+    }
+    return $cell
+}
+
+# NaN passes string is double, and compares false with every bound
 proc pantile::gen::number {generator name value} {
-    if {![string is double -strict $value]} {
+    if {![string is double -strict $value] || $value != $value} {
         error "$generator: $name = '$value' is not a number"
     }
     return $value

@@ -46,13 +46,10 @@ proc pantile::gen::mimarray_row_gap_min {} {
     }
 }
 
-proc pantile::gen::mimarray_identifier {value} {
-    return [regexp {^[A-Za-z_][A-Za-z0-9_]*$} $value]
-}
-
 proc pantile::gen::mimarray_check {params} {
     variable mimarray_rules
     set name mimarray
+    require $name [mimarray_defaults] $params
     dict with mimarray_rules {}
 
     # unit size
@@ -88,7 +85,7 @@ proc pantile::gen::mimarray_check {params} {
     choice $name shield [dict get $params shield] $shields
 
     set ground [dict get $params ground]
-    if {![mimarray_identifier $ground]} {
+    if {![is_identifier $ground]} {
         error "$name: ground = '$ground' is not a legal net name (a letter or underscore, then letters, digits or underscores)"
     }
 
@@ -113,7 +110,7 @@ proc pantile::gen::mimarray_check {params} {
         set column 0
         foreach net $entries {
             incr column
-            if {![mimarray_identifier $net]} {
+            if {![is_identifier $net]} {
                 error "$name: map entry '$net' at row $row, column $column is not a legal net name (a letter or underscore, then letters, digits or underscores)"
             }
             if {[string equal -nocase $net $ground]} {
@@ -407,6 +404,7 @@ proc pantile::gen::mimarray_draw {cell params} {
 }
 
 proc pantile::gen::mimarray {cell params} {
+    cell_name mimarray $cell
     set params [merge mimarray [mimarray_defaults] $params]
     mimarray_check $params
     foreach warning [mimarray_centroid_warnings [dict get $params map]] {

@@ -24,9 +24,6 @@ proc pantile::gen::switch_defaults {} {
 proc pantile::gen::switch_length {name value min max {what ""}} {
     variable switch_step
     number switch $name $value
-    if {$value != $value} {
-        error "switch: $name = '$value' is not a number"
-    }
     range switch $name $value $min $max um $what
     ongrid switch $name $value
     set steps [expr {$value / $switch_step}]
@@ -43,17 +40,7 @@ proc pantile::gen::switch_half {width} {
 
 proc pantile::gen::switch_check {params} {
     variable switch_limits
-    set defaults [switch_defaults]
-    dict for {key value} $params {
-        if {![dict exists $defaults $key]} {
-            error "switch: unknown parameter '$key'"
-        }
-    }
-    foreach key [dict keys $defaults] {
-        if {![dict exists $params $key] || [dict get $params $key] eq ""} {
-            error "switch: parameter $key is missing"
-        }
-    }
+    require switch [switch_defaults] $params
 
     set device [choice switch device [dict get $params device] {nfet_01v8 pfet_01v8}]
 
@@ -85,9 +72,7 @@ proc pantile::gen::switch_check {params} {
 # this proc hides Tcl's switch command from every proc of the namespace, so
 # code here must call ::switch
 proc pantile::gen::switch {cell params} {
-    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $cell]} {
-        error "switch: cell name '$cell' is not a plain identifier"
-    }
+    cell_name switch $cell
     set merged [merge switch [switch_defaults] $params]
     set w [dict get $merged w]
     if {![dict exists $params dummy_w] && [string is double -strict $w] && $w == $w} {

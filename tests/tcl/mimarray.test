@@ -224,6 +224,23 @@ test mimarray-unknown-2 {parameters that are no dictionary} -body {
     stops {w 2.0 l} "mimarray: parameters must be a dictionary*"
 } -result stopped
 
+test mimarray-nan-1 {NaN is no unit width} -body {
+    stops [demo w NaN] "mimarray: w = 'NaN' is not a number"
+} -result stopped
+test mimarray-cell-1 {a cell name with a space stops before drawing} -body {
+    set ::mimarray_draws 0
+    list [catch {pantile::gen::mimarray {bad cell} [demo]} message] $message $::mimarray_draws
+} -result {1 {mimarray: cell name 'bad cell' is not a plain identifier} 0}
+test mimarray-check-1 {the check alone refuses a missing parameter} -body {
+    set params [pantile::gen::merge mimarray [pantile::gen::mimarray_defaults] [demo]]
+    list [catch {pantile::gen::mimarray_check [dict remove $params shield]} message] $message
+} -result {1 {mimarray: parameter shield is missing}}
+test mimarray-check-2 {the check alone refuses an unknown parameter} -body {
+    set params [pantile::gen::merge mimarray [pantile::gen::mimarray_defaults] [demo]]
+    catch {pantile::gen::mimarray_check [dict replace $params colour red]} message
+    string match "mimarray: unknown parameter 'colour'*" $message
+} -result 1
+
 # the plan that the draw step paints
 proc plan {params} {
     set params [pantile::gen::merge mimarray [pantile::gen::mimarray_defaults] $params]

@@ -240,7 +240,7 @@ test switch-check-1 {the check alone wants every parameter} -body {
 test switch-check-2 {the check alone refuses an unknown parameter} -body {
     set params [dict set [pantile::gen::switch_defaults] colour red]
     list [catch {pantile::gen::switch_check $params} message] $message
-} -result {1 {switch: unknown parameter 'colour'}}
+} -result {1 {switch: unknown parameter 'colour' (accepted: device, w, l, nf, dummy_w, tap_width)}}
 
 rename pantile::gen::switch_draw {}
 rename pantile::gen::switch_draw_magic pantile::gen::switch_draw
