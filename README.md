@@ -14,7 +14,7 @@ Run the tests:
 
     make test
 
-`tools/setup` installs the Debian packages that the project uses and stops with a message when a tool below is missing. `make test` runs the tcltest cases, builds every layout and netlist from source, runs `signoff run signoff/sampler.toml` whole, runs the checks on the extracted views, and ends with a line of the form `N passed, N failed`. CI runs `.ci/run`, which calls the same two commands.
+`tools/setup` installs the Debian packages that the project uses and stops with a message when a tool below is missing. `make test` runs the tcltest cases, builds every layout and netlist from source, runs `signoff run signoff/sampler.toml` whole, runs the checks on the extracted views, and ends with a line of the form `N passed, N failed`. CI runs `.ci/run`, which runs `tools/setup` and then `make test`.
 
 ## Tools
 
