@@ -12,7 +12,7 @@ all: signoff
 
 layout: $(DEMOS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.tcl $(GENERATORS)
+build/gds/%.gds: layout/%.tcl layout/%.params $(GENERATORS)
 	@mkdir -p build/gds
 	$(MAGIC) $< </dev/null
 
@@ -28,9 +28,9 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 signoff: layout netlist
 	signoff run signoff/sampler.toml
 
-# hand value against the extracted demo array, at the demo's unit size
+# hand value against the extracted demo array, from the parameters that drew it
 mimcap:
-	tclsh bench/mimarray_cap.tcl -w 2.1 -l 2.1 -units "OUTP 8 OUTN 8" build/extracted/mimarray_demo.spice
+	tclsh bench/mimarray_cap.tcl -params layout/mimarray_demo.params build/extracted/mimarray_demo.spice
 
 unit:
 	tclsh tests/tcl/all.tcl

@@ -1,5 +1,7 @@
 #!/usr/bin/env tclsh
 
+source [file join [file dirname [file normalize [info script]]] .. gen pantile.tcl]
+
 namespace eval mimcap {
     # kit tt model of cap_mim_m3_1 in the continuous models: 2.0 fF/um2 over the drawn
     # plate grown by 0.15 um in width and in length (sw_cap_mim_ca, sw_cap_mim_dw)
@@ -7,7 +9,7 @@ namespace eval mimcap {
     variable grow_um 0.15
     variable model sky130_fd_pr__cap_mim_m3_1
     variable frequency 1e6
-    variable usage "usage: tclsh bench/mimarray_cap.tcl -w UM -l UM -units {NET COUNT ...} ?-ground VSS? ?-tolerance 0.10? ?-lib PATH? ?-work build/mimcap? EXTRACTED.spice"
+    variable usage "usage: tclsh bench/mimarray_cap.tcl {-params FILE | -w UM -l UM -units {NET COUNT ...}} ?-ground VSS? ?-tolerance 0.10? ?-lib PATH? ?-work build/mimcap? EXTRACTED.spice"
 }
 
 # one unit as area, perimeter and corner terms, in fF
@@ -242,22 +244,47 @@ proc mimcap::by_error {one other} {
     return [expr {$a < $b ? -1 : ($a > $b ? 1 : 0)}]
 }
 
+# unit size and the unit count of each net, from the parameter file that the layout draws
+proc mimcap::from_params {path} {
+    set params [pantile::gen::read_params mimarray $path]
+    set params [pantile::gen::merge mimarray [pantile::gen::mimarray_defaults] $params]
+    pantile::gen::mimarray_check $params
+    set units [dict create]
+    foreach row [dict get $params map] {
+        foreach net $row {
+            dict incr units $net
+        }
+    }
+    return [dict create -w [dict get $params w] -l [dict get $params l] -units $units \
+        -ground [dict get $params ground]]
+}
+
 proc mimcap::options {arguments} {
     variable usage
-    set options [dict create -w "" -l "" -units "" -ground VSS -tolerance 0.10 -lib "" -work build/mimcap]
+    set options [dict create -params "" -w "" -l "" -units "" -ground VSS -tolerance 0.10 -lib "" -work build/mimcap]
     if {[info exists ::env(PDK_ROOT)]} {
         dict set options -lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     }
     if {[llength $arguments] % 2 != 1} {
         error "expected option value pairs and one extracted netlist\n$usage"
     }
+    set given {}
     foreach {key value} [lrange $arguments 0 end-1] {
         if {![dict exists $options $key]} {
             error "unknown option $key (accepted: [join [dict keys $options] {, }])"
         }
         dict set options $key $value
+        lappend given $key
     }
     dict set options netlist [lindex $arguments end]
+    if {[dict get $options -params] ne ""} {
+        foreach key {-w -l -units -ground} {
+            if {$key in $given} {
+                error "-params gives the unit size, the units and the ground net, so $key must not be given with it"
+            }
+        }
+        set options [dict merge $options [from_params [dict get $options -params]]]
+    }
     foreach key {-w -l -tolerance} {
         set value [dict get $options $key]
         if {![string is double -strict $value] || $value <= 0} {

@@ -99,3 +99,25 @@ proc pantile::gen::device_width {generator name device width} {
 proc pantile::gen::um {value} {
     format %.3f $value
 }
+
+# a parameter file holds one dictionary of name and value; lines that start
+# with # are comments
+proc pantile::gen::read_params {generator path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "$generator: cannot read the parameter file $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach line [split $text \n] {
+        if {![string match #* [string trimleft $line]]} {
+            lappend lines $line
+        }
+    }
+    set params [join $lines \n]
+    if {[catch {dict size $params} size] || $size == 0} {
+        error "$generator: $path does not hold a dictionary of name and value"
+    }
+    return $params
+}

@@ -190,216 +190,245 @@ proc pantile::gen::mimarray_centroid_warnings {map} {
     return $warnings
 }
 
-proc pantile::gen::mimarray_snap {value} {
-    variable grid
-    return [expr {round($value / $grid) * $grid}]
-}
-
-proc pantile::gen::mimarray_box {layer llx lly urx ury} {
-    set box [list $layer]
-    foreach value [list $llx $lly $urx $ury] {
-        lappend box [format %.3f [mimarray_snap $value]]
-    }
-    return $box
-}
-
-# every shape and pin of the array, in um, origin at the lower left of the metal3 sheet
-proc pantile::gen::mimarray_plan {params} {
+# unit grid, pitches and the metal3 sheet, in um, origin at the lower left of the sheet
+proc pantile::gen::mimarray_frame {params} {
     variable mimarray_rules
     dict with mimarray_rules {}
     dict with params {}
 
-    set nets [mimarray_nets $map]
-    set upper [lindex $nets 0]
     set ring [expr {$dummies ? 1 : 0}]
     set unit_rows [expr {$rows + 2 * $ring}]
     set unit_columns [expr {$columns + 2 * $ring}]
-    set pitch_x [expr {$w + $column_gap}]
-    set pitch_y [expr {$l + $row_gap}]
     set array_width [expr {$unit_columns * $w + ($unit_columns - 1) * $column_gap}]
     set array_height [expr {$unit_rows * $l + ($unit_rows - 1) * $row_gap}]
     set drop [expr {$via3_capm_space + $via3_size + $via3_metal4_enclosure}]
 
     # the top and bottom bands carry the shield ties
-    set margin_x [expr {$sheet_margin + $ring * $drop}]
-    set margin_y [expr {$sheet_margin + $band_height + $ring * $drop}]
-    set sheet [list 0.0 0.0 [expr {$array_width + 2 * $margin_x}] [expr {$array_height + 2 * $margin_y}]]
-    set x0 $margin_x
-    set y0 $margin_y
+    set x0 [expr {$sheet_margin + $ring * $drop}]
+    set y0 [expr {$sheet_margin + $band_height + $ring * $drop}]
+
+    return [dict create \
+        ring $ring \
+        unit_rows $unit_rows \
+        unit_columns $unit_columns \
+        pitch_x [expr {$w + $column_gap}] \
+        pitch_y [expr {$l + $row_gap}] \
+        array_width $array_width \
+        drop $drop \
+        x0 $x0 \
+        y0 $y0 \
+        sheet [list 0.0 0.0 [expr {$array_width + 2 * $x0}] [expr {$array_height + 2 * $y0}]]]
+}
+
+# plates and contacts of every unit, top row first, with a stub from each
+# active unit to its net's track and a via3 drop from each dummy to the sheet;
+# returns the shapes and the track span of each net and row
+proc pantile::gen::mimarray_units {params frame} {
+    variable mimarray_rules
+    dict with mimarray_rules {}
+    dict with frame {}
+    set map [dict get $params map]
+    set upper [lindex [mimarray_nets $map] 0]
+    set rows [dict get $params rows]
+    set columns [dict get $params columns]
 
     set shapes {}
     set tracks [dict create]
-
-    # units, top row first
     for {set i 0} {$i < $unit_rows} {incr i} {
         for {set j 0} {$j < $unit_columns} {incr j} {
             set llx [expr {$x0 + $j * $pitch_x}]
             set lly [expr {$y0 + ($unit_rows - 1 - $i) * $pitch_y}]
-            set urx [expr {$llx + $w}]
-            set ury [expr {$lly + $l}]
-            lappend shapes [mimarray_box mimcap $llx $lly $urx $ury]
-            lappend shapes [mimarray_box mimcc \
-                [expr {$llx + $capm_contact_inset}] [expr {$lly + $capm_contact_inset}] \
-                [expr {$urx - $capm_contact_inset}] [expr {$ury - $capm_contact_inset}]]
-            set px0 [expr {$llx + $plate_inset}]
-            set py0 [expr {$lly + $plate_inset}]
-            set px1 [expr {$urx - $plate_inset}]
-            set py1 [expr {$ury - $plate_inset}]
-            lappend shapes [mimarray_box metal4 $px0 $py0 $px1 $py1]
+            set unit [list $llx $lly [expr {$llx + [dict get $params w]}] [expr {$lly + [dict get $params l]}]]
+            lappend shapes {*}[mimarray_unit $unit]
 
-            set active_row [expr {$i - $ring}]
-            set active_column [expr {$j - $ring}]
-            if {$active_row >= 0 && $active_row < $rows && $active_column >= 0 && $active_column < $columns} {
-                # active unit: a stub to its net's track, above for the first net and below for the second
-                set net [lindex $map $active_row $active_column]
-                if {$net eq $upper} {
-                    set ty0 [expr {$ury - $plate_inset + $metal4_space}]
-                    set ty1 [expr {$ty0 + $metal4_width}]
-                    lappend shapes [mimarray_box metal4 $px0 $py1 $px1 $ty0]
-                } else {
-                    set ty1 [expr {$lly + $plate_inset - $metal4_space}]
-                    set ty0 [expr {$ty1 - $metal4_width}]
-                    lappend shapes [mimarray_box metal4 $px0 $ty1 $px1 $py0]
-                }
-                dict set tracks [list $net $active_row] [list $ty0 $ty1]
-                continue
-            }
-
-            # dummy unit: top plate dropped to the sheet through via3 on its outer side
-            if {$i == 0} {
-                set vy0 [expr {$ury + $via3_capm_space}]
-                set vx0 [expr {($llx + $urx - $via3_size) / 2.0}]
-            } elseif {$i == $unit_rows - 1} {
-                set vy0 [expr {$lly - $via3_capm_space - $via3_size}]
-                set vx0 [expr {($llx + $urx - $via3_size) / 2.0}]
-            } elseif {$j == 0} {
-                set vx0 [expr {$llx - $via3_capm_space - $via3_size}]
-                set vy0 [expr {($lly + $ury - $via3_size) / 2.0}]
+            set row [expr {$i - $ring}]
+            set column [expr {$j - $ring}]
+            if {$row >= 0 && $row < $rows && $column >= 0 && $column < $columns} {
+                set net [lindex $map $row $column]
+                lassign [mimarray_stub $unit [expr {$net eq $upper}]] stub span
+                lappend shapes $stub
+                dict set tracks [list $net $row] $span
             } else {
-                set vx0 [expr {$urx + $via3_capm_space}]
-                set vy0 [expr {($lly + $ury - $via3_size) / 2.0}]
+                lappend shapes {*}[mimarray_drop $unit $i $j $unit_rows]
             }
-            set vx1 [expr {$vx0 + $via3_size}]
-            set vy1 [expr {$vy0 + $via3_size}]
-            set e $via3_metal4_enclosure
-            lappend shapes [mimarray_box metal4 \
-                [expr {min($px0, $vx0 - $e)}] [expr {min($py0, $vy0 - $e)}] \
-                [expr {max($px1, $vx1 + $e)}] [expr {max($py1, $vy1 + $e)}]]
-            lappend shapes [mimarray_box via3 $vx0 $vy0 $vx1 $vy1]
         }
     }
+    return [dict create shapes $shapes tracks $tracks]
+}
 
-    # tracks run across the array, to a spine on the left (first net) or right (second net)
+proc pantile::gen::mimarray_unit {unit} {
+    variable mimarray_rules
+    dict with mimarray_rules {}
+    lassign $unit llx lly urx ury
+    return [list \
+        [shape mimcap $llx $lly $urx $ury] \
+        [shape mimcc [expr {$llx + $capm_contact_inset}] [expr {$lly + $capm_contact_inset}] \
+            [expr {$urx - $capm_contact_inset}] [expr {$ury - $capm_contact_inset}]] \
+        [shape metal4 [expr {$llx + $plate_inset}] [expr {$lly + $plate_inset}] \
+            [expr {$urx - $plate_inset}] [expr {$ury - $plate_inset}]]]
+}
+
+# an active unit's stub to its track, above for the first net and below for
+# the second; returns the stub and the track's span
+proc pantile::gen::mimarray_stub {unit above} {
+    variable mimarray_rules
+    dict with mimarray_rules {}
+    lassign $unit llx lly urx ury
+    set px0 [expr {$llx + $plate_inset}]
+    set px1 [expr {$urx - $plate_inset}]
+    if {$above} {
+        set ty0 [expr {$ury - $plate_inset + $metal4_space}]
+        set stub [shape metal4 $px0 [expr {$ury - $plate_inset}] $px1 $ty0]
+        return [list $stub [list $ty0 [expr {$ty0 + $metal4_width}]]]
+    }
+    set ty1 [expr {$lly + $plate_inset - $metal4_space}]
+    set stub [shape metal4 $px0 $ty1 $px1 [expr {$lly + $plate_inset}]]
+    return [list $stub [list [expr {$ty1 - $metal4_width}] $ty1]]
+}
+
+# a dummy's top plate dropped to the sheet through via3 on its outer side
+proc pantile::gen::mimarray_drop {unit i j unit_rows} {
+    variable mimarray_rules
+    dict with mimarray_rules {}
+    lassign $unit llx lly urx ury
+    if {$i == 0} {
+        set vy0 [expr {$ury + $via3_capm_space}]
+        set vx0 [expr {($llx + $urx - $via3_size) / 2.0}]
+    } elseif {$i == $unit_rows - 1} {
+        set vy0 [expr {$lly - $via3_capm_space - $via3_size}]
+        set vx0 [expr {($llx + $urx - $via3_size) / 2.0}]
+    } elseif {$j == 0} {
+        set vx0 [expr {$llx - $via3_capm_space - $via3_size}]
+        set vy0 [expr {($lly + $ury - $via3_size) / 2.0}]
+    } else {
+        set vx0 [expr {$urx + $via3_capm_space}]
+        set vy0 [expr {($lly + $ury - $via3_size) / 2.0}]
+    }
+    set vx1 [expr {$vx0 + $via3_size}]
+    set vy1 [expr {$vy0 + $via3_size}]
+    set e $via3_metal4_enclosure
+    return [list \
+        [shape metal4 \
+            [expr {min($llx + $plate_inset, $vx0 - $e)}] [expr {min($lly + $plate_inset, $vy0 - $e)}] \
+            [expr {max($urx - $plate_inset, $vx1 + $e)}] [expr {max($ury - $plate_inset, $vy1 + $e)}]] \
+        [shape via3 $vx0 $vy0 $vx1 $vy1]]
+}
+
+# tracks run across the array to a spine on the left (first net) or on the
+# right (second net); each spine is its net's pin
+proc pantile::gen::mimarray_routing {params frame tracks} {
+    variable mimarray_rules
+    dict with mimarray_rules {}
+    dict with frame {}
+    set nets [mimarray_nets [dict get $params map]]
+    set upper [lindex $nets 0]
+
     set left [expr {$ring ? -$drop : $plate_inset}]
     set right [expr {$array_width + ($ring ? $drop : -$plate_inset)}]
     set spine_left [expr {$x0 + $left - $metal4_space - $metal4_width}]
     set spine_right [expr {$x0 + $right + $metal4_space}]
+
+    set shapes {}
     set pins [dict create]
     foreach net $nets {
-        set bottom ""
-        set top ""
+        if {$net eq $upper} {
+            set tx0 $spine_left
+            set tx1 [expr {$x0 + $array_width - $plate_inset}]
+            set spine $spine_left
+        } else {
+            set tx0 [expr {$x0 + $plate_inset}]
+            set tx1 [expr {$spine_right + $metal4_width}]
+            set spine $spine_right
+        }
+        set spans {}
         dict for {key span} $tracks {
-            lassign $key track_net
-            if {$track_net ne $net} {
-                continue
-            }
-            lassign $span ty0 ty1
-            if {$net eq $upper} {
-                set tx0 $spine_left
-                set tx1 [expr {$x0 + $array_width - $plate_inset}]
-            } else {
-                set tx0 [expr {$x0 + $plate_inset}]
-                set tx1 [expr {$spine_right + $metal4_width}]
-            }
-            lappend shapes [mimarray_box metal4 $tx0 $ty0 $tx1 $ty1]
-            if {$bottom eq "" || $ty0 < $bottom} {
-                set bottom $ty0
-            }
-            if {$top eq "" || $ty1 > $top} {
-                set top $ty1
+            if {[lindex $key 0] eq $net} {
+                lappend shapes [shape metal4 $tx0 {*}[linsert $span 1 $tx1]]
+                lappend spans {*}$span
             }
         }
-        set sx0 [expr {$net eq $upper ? $spine_left : $spine_right}]
-        set spine [mimarray_box metal4 $sx0 $bottom [expr {$sx0 + $metal4_width}] $top]
-        lappend shapes $spine
-        dict set pins $net $spine
+        set spans [lsort -real $spans]
+        set pin [shape metal4 $spine [lindex $spans 0] [expr {$spine + $metal4_width}] [lindex $spans end]]
+        lappend shapes $pin
+        dict set pins $net $pin
     }
-
-    # ground sheet and the shield under everything
-    lappend shapes [mimarray_box metal3 {*}$sheet]
     set outline [list [expr {min(0.0, $spine_left)}] 0.0 \
         [expr {max([lindex $sheet 2], $spine_right + $metal4_width)}] [lindex $sheet 3]]
-    lappend shapes [mimarray_box $shield {*}$outline]
+    return [dict create shapes $shapes pins $pins outline $outline]
+}
 
-    # shield ties along both bands
+# ground sheet and the shield under everything, tied along both bands
+proc pantile::gen::mimarray_shield {params frame outline} {
+    variable mimarray_rules
+    dict with mimarray_rules {}
+    set sheet [dict get $frame sheet]
+    set shield [dict get $params shield]
+    set shapes [list [shape metal3 {*}$sheet] [shape $shield {*}$outline]]
+
     set band_center [expr {$sheet_margin / 2.0 + $band_height / 2.0}]
     set tie_count [expr {max(1, int(([lindex $sheet 2] - 2 * $sheet_margin) / $via_pitch))}]
     set tie_start [expr {([lindex $sheet 2] - ($tie_count - 1) * $via_pitch) / 2.0}]
     foreach yc [list $band_center [expr {[lindex $sheet 3] - $band_center}]] {
         for {set k 0} {$k < $tie_count} {incr k} {
             set xc [expr {$tie_start + $k * $via_pitch}]
-            if {$shield eq "metal2"} {
-                lappend shapes [mimarray_box via2 \
-                    [expr {$xc - $via2_size / 2.0}] [expr {$yc - $via2_size / 2.0}] \
-                    [expr {$xc + $via2_size / 2.0}] [expr {$yc + $via2_size / 2.0}]]
-                continue
-            }
-            # metal1: via1 and via2 side by side on a metal2 patch, because Magic keeps them unstacked
-            set v1x0 [expr {$xc - $via1_size - $via_margin}]
-            set v2x0 [expr {$xc + $via_margin}]
-            lappend shapes [mimarray_box metal2 \
-                [expr {$v1x0 - $via_margin}] [expr {$yc - $via2_size / 2.0 - $via_margin}] \
-                [expr {$v2x0 + $via2_size + $via_margin}] [expr {$yc + $via2_size / 2.0 + $via_margin}]]
-            lappend shapes [mimarray_box via1 \
-                $v1x0 [expr {$yc - $via1_size / 2.0}] [expr {$v1x0 + $via1_size}] [expr {$yc + $via1_size / 2.0}]]
-            lappend shapes [mimarray_box via2 \
-                $v2x0 [expr {$yc - $via2_size / 2.0}] [expr {$v2x0 + $via2_size}] [expr {$yc + $via2_size / 2.0}]]
+            lappend shapes {*}[mimarray_tie $shield $xc $yc]
         }
     }
-    dict set pins $ground [mimarray_box metal3 0.0 0.0 [lindex $sheet 2] [expr {$sheet_margin + $band_height}]]
-
-    return [dict create shapes $shapes pins $pins outline [lrange [mimarray_box x {*}$outline] 1 end]]
+    return $shapes
 }
 
-# box values takes internal units under "units internal" and, unlike box with um, prints nothing
-proc pantile::gen::mimarray_magic_box {llx lly urx ury} {
-    set values {}
-    foreach value [list $llx $lly $urx $ury] {
-        lappend values [expr {int(round([magic::u2i $value]))}]
+proc pantile::gen::mimarray_tie {shield xc yc} {
+    variable mimarray_rules
+    dict with mimarray_rules {}
+    set half2 [expr {$via2_size / 2.0}]
+    if {$shield eq "metal2"} {
+        return [list [shape via2 [expr {$xc - $half2}] [expr {$yc - $half2}] \
+            [expr {$xc + $half2}] [expr {$yc + $half2}]]]
     }
-    box values {*}$values
+
+    # via1 and via2 side by side on a metal2 patch, because Magic keeps them unstacked
+    set v1x0 [expr {$xc - $via1_size - $via_margin}]
+    set v2x0 [expr {$xc + $via_margin}]
+    set half1 [expr {$via1_size / 2.0}]
+    return [list \
+        [shape metal2 [expr {$v1x0 - $via_margin}] [expr {$yc - $half2 - $via_margin}] \
+            [expr {$v2x0 + $via2_size + $via_margin}] [expr {$yc + $half2 + $via_margin}]] \
+        [shape via1 $v1x0 [expr {$yc - $half1}] [expr {$v1x0 + $via1_size}] [expr {$yc + $half1}]] \
+        [shape via2 $v2x0 [expr {$yc - $half2}] [expr {$v2x0 + $via2_size}] [expr {$yc + $half2}]]]
 }
 
+# every shape and pin of the array, in um, origin at the lower left of the metal3 sheet
+proc pantile::gen::mimarray_plan {params} {
+    variable mimarray_rules
+    set frame [mimarray_frame $params]
+    set units [mimarray_units $params $frame]
+    set routing [mimarray_routing $params $frame [dict get $units tracks]]
+    set outline [dict get $routing outline]
+    set shield [mimarray_shield $params $frame $outline]
+
+    set ground [dict get $params ground]
+    set pins [dict get $routing pins]
+    set uses [dict create]
+    foreach net [dict keys $pins] {
+        dict set uses $net signal
+    }
+    set band [expr {[dict get $mimarray_rules sheet_margin] + [dict get $mimarray_rules band_height]}]
+    dict set pins $ground [shape metal3 0.0 0.0 [lindex [dict get $frame sheet] 2] $band]
+    dict set uses $ground ground
+
+    return [dict create \
+        shapes [concat [dict get $units shapes] [dict get $routing shapes] $shield] \
+        pins $pins \
+        uses $uses \
+        outline [lrange [shape x {*}$outline] 1 end]]
+}
+
+# metals first, then the plates and the contacts, which Magic paints over them
 proc pantile::gen::mimarray_draw {cell params} {
     set plan [mimarray_plan $params]
-
-    load $cell -silent
-    set units [units]
-    units internal
-
-    # metals first, then the plates and the contacts, which Magic paints over them
-    set order {metal1 metal2 metal3 mimcap metal4 via1 via2 via3 mimcc}
-    foreach layer $order {
-        foreach shape [dict get $plan shapes] {
-            lassign $shape shape_layer llx lly urx ury
-            if {$shape_layer eq $layer} {
-                mimarray_magic_box $llx $lly $urx $ury
-                paint $layer
-            }
-        }
-    }
-
-    set index 0
-    dict for {net pin} [dict get $plan pins] {
-        lassign $pin layer llx lly urx ury
-        mimarray_magic_box $llx $lly $urx $ury
-        label $net center $layer
-        port make [incr index]
-        port use [expr {$net eq [dict get $params ground] ? "ground" : "signal"}]
-        port class inout
-    }
-    box values 0 0 0 0
-    units $units
+    set saved [open_cell mimarray $cell]
+    paint_plan $plan {metal1 metal2 metal3 mimcap metal4 via1 via2 via3 mimcc}
+    finish_cell $saved
     return [dict get $plan pins]
 }
 

@@ -1,10 +1,10 @@
 # source this file to load the generator library; it needs Magic only to draw
 set pantile_gen_dir [file dirname [file normalize [info script]]]
-source [file join $pantile_gen_dir common.tcl]
-foreach generator {switch mimarray} {
-    set path [file join $pantile_gen_dir $generator.tcl]
-    if {[file exists $path]} {
-        source $path
+foreach pantile_gen_file {common draw switch mimarray} {
+    set pantile_gen_path [file join $pantile_gen_dir $pantile_gen_file.tcl]
+    if {![file exists $pantile_gen_path]} {
+        error "pantile: $pantile_gen_path is missing, so the generator library cannot load"
     }
+    source $pantile_gen_path
 }
-unset generator path
+unset pantile_gen_file pantile_gen_path

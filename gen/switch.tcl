@@ -8,6 +8,18 @@ namespace eval pantile::gen {
         l         {0.15 2.0} \
         nf        {1 20} \
         tap_width {0.29 1.0}]
+
+    # metals, vias and taps around the row, in um
+    variable switch_rules [dict create \
+        m1_width 0.23 \
+        m1_space 0.14 \
+        via 0.26 \
+        via_extend 0.03 \
+        m2_bar 0.3 \
+        cut 0.17 \
+        cut_space 0.19 \
+        nwell_margin 0.18 \
+        spread 5.0]
 }
 
 # dummy_w follows w when it is not given: half of w, rounded down to the step
@@ -82,307 +94,282 @@ proc pantile::gen::switch {cell params} {
     return [switch_draw $cell $checked]
 }
 
-# drawing works in whole nanometres to keep sums on the grid
-proc pantile::gen::switch_nm {um} {
-    expr {int(round($um * 1000.0))}
-}
-
-proc pantile::gen::switch_box {llx lly urx ury} {
-    box values {*}[lmap nm [list $llx $lly $urx $ury] {
-        format %.3fum [expr {$nm / 1000.0}]
-    }]
-}
-
-proc pantile::gen::switch_rect {layer llx lly urx ury} {
-    switch_box $llx $lly $urx $ury
-    paint $layer
-}
-
-# bounding box in nm of the paint of one layer inside a window, or empty
-proc pantile::gen::switch_probe {layer llx lly urx ury} {
-    select clear
-    switch_box $llx $lly $urx $ury
-    select area $layer
-    if {[llength [lindex [what -list] 0]] == 0} {
-        select clear
-        return {}
-    }
-    set found [lmap um [select bbox] {switch_nm $um}]
-    select clear
-    return $found
-}
-
-# place one kit device, then read back its diffusion, its contact columns and
-# the heights of its poly contacts, all relative to the diffusion centre
-proc pantile::gen::switch_device {instance params width} {
-    set kit sky130::sky130_fd_pr__[dict get $params device]
-    set nf [dict get $params nf]
-    magic::gencell $kit $instance w [um $width] l [dict get $params l] nf $nf \
-        m 1 guard 0
-
-    select cell $instance
-    set bbox [lmap um [box values] {switch_nm $um}]
-    select clear
-    lassign $bbox llx lly urx ury
-
-    set diff [expr {[dict get $params device] eq "nfet_01v8" ? "ndiff" : "pdiff"}]
-    set contact [expr {$diff eq "ndiff" ? "ndc" : "pdc"}]
-    lassign [switch_probe $diff $llx $lly $urx $ury] dllx dlly durx dury
-    set cx [expr {($dllx + $durx) / 2}]
-    set cy [expr {($dlly + $dury) / 2}]
-
-    # columns are equally spaced between the outer contacts
-    lassign [switch_probe $contact $llx [expr {$cy - 5}] $urx [expr {$cy + 5}]] first _ last
-    set pitch [expr {double($last - $first - 170) / $nf}]
-    set columns {}
-    for {set k 0} {$k <= $nf} {incr k} {
-        set guess [expr {int(round($first + 85 + $k * $pitch))}]
-        lassign [switch_probe $contact [expr {$guess - 150}] [expr {$cy - 5}] \
-            [expr {$guess + 150}] [expr {$cy + 5}]] left _ right
-        if {$right - $left != 170} {
-            error "switch: column $k of $instance not found near x = $guess nm"
-        }
-        lappend columns [expr {($left + $right) / 2 - $cx}]
-    }
-
-    set top [switch_probe pc $llx $dury $urx $ury]
-    set bottom [switch_probe pc $llx $lly $urx $dlly]
-    set gates {}
-    foreach found [list $top $bottom] {
-        if {$found eq {}} {
-            lappend gates {}
-        } else {
-            lappend gates [expr {([lindex $found 1] + [lindex $found 3]) / 2 - $cy}]
-        }
-    }
-
-    return [dict create instance $instance x $cx y $cy columns $columns \
-        top [lindex $gates 0] bottom [lindex $gates 1] \
-        half [expr {($durx - $dllx) / 2}]]
-}
-
-proc pantile::gen::switch_move {device x y} {
-    select cell [dict get $device instance]
-    set dx [expr {$x - [dict get $device x]}]
-    set dy [expr {$y - [dict get $device y]}]
-    if {$dx > 0} {move e [format %.3fum [expr {$dx / 1000.0}]]}
-    if {$dx < 0} {move w [format %.3fum [expr {-$dx / 1000.0}]]}
-    if {$dy > 0} {move n [format %.3fum [expr {$dy / 1000.0}]]}
-    if {$dy < 0} {move s [format %.3fum [expr {-$dy / 1000.0}]]}
-    select clear
-    dict set device x $x
-    dict set device y $y
-    return $device
-}
-
-proc pantile::gen::switch_draw {cell params} {
-    if {[cellname list exists $cell] ne "0"} {
-        error "switch: cell $cell already exists"
-    }
-    set saved_units [units]
-    units microns
-    cellname create $cell
-    load $cell
-    box values 0 0 0 0
-
-    set nfet [expr {[dict get $params device] eq "nfet_01v8"}]
-    set nf [dict get $params nf]
-    set tap [switch_nm [dict get $params tap_width]]
-
-    # rules used below, in nm
-    set m1_width 230
-    set m1_space 140
-    set via 260
-    set via_extend 30
-    set m2_bar 300
-
-    # devices, built apart and moved into the row afterwards
-    set devices {}
-    set offset 0
+# the three devices, placed apart so that each can be probed alone
+proc pantile::gen::switch_devices {params} {
+    variable switch_rules
+    set devices [dict create]
+    set x 0.0
     foreach {name width} [list \
             dummy_d [dict get $params dummy_w] \
             main [dict get $params w] \
             dummy_s [dict get $params dummy_w]] {
-        box values [format %.3fum [expr {$offset / 1000.0}]] 0 \
-            [format %.3fum [expr {$offset / 1000.0}]] 0
-        dict set devices $name [switch_device x$name $params $width]
-        incr offset [expr {2 * [dict get $devices $name half] + 5000}]
+        place_box $x 0 $x 0
+        dict set devices $name [kit_device x$name [dict get $params device] $width \
+            [dict get $params l] [dict get $params nf]]
+        set x [expr {$x + 2 * [dict get $devices $name half] + [dict get $switch_rules spread]}]
     }
+    return $devices
+}
 
-    # row of devices, spaced by their outer columns, which the via1 pads widen
-    set column_half [expr {$via / 2}]
-    set gap [expr {$m1_space + $m1_width + $m1_space}]
-    set placed {}
-    set x [expr {$tap + $m1_space + $m1_width + $m1_space + $column_half}]
+# device centres and contact columns along the row; the outer columns carry
+# via1 pads, which set the spacing
+proc pantile::gen::switch_row {params devices} {
+    variable switch_rules
+    dict with switch_rules {}
+    set tap [dict get $params tap_width]
+    set column_half [expr {$via / 2.0}]
+    set track [expr {$m1_space + $m1_width + $m1_space}]
+
+    set row [dict create]
+    set x [expr {$tap + $track + $column_half}]
     foreach name {dummy_d main dummy_s} {
-        set device [dict get $devices $name]
-        set columns [dict get $device columns]
+        set columns [dict get $devices $name columns]
         set centre [expr {$x - [lindex $columns 0]}]
-        dict set placed $name [list $centre [lmap c $columns {expr {$c + $centre}}]]
-        set inner_right [expr {$centre + [lindex $columns end]}]
-        set x [expr {$inner_right + 2 * $column_half + $gap}]
+        set placed [lmap column $columns {expr {$column + $centre}}]
+        dict set row $name [dict create x $centre columns $placed]
+        set x [expr {[lindex $placed end] + 2 * $column_half + $track}]
     }
+    dict set row width [expr {[lindex $placed end] + $column_half + $track + $tap}]
+    return $row
+}
 
-    # heights: G bars at the switch's contacts, GD bars outside them
-    set main [dict get $devices main]
-    set g_top [dict get $main top]
-    set g_bottom [dict get $main bottom]
+# heights from the bottom of the tap ring: G bars at the switch's poly
+# contacts, GD bars outside them, then the D and S bars
+proc pantile::gen::switch_levels {params devices} {
+    variable switch_rules
+    dict with switch_rules {}
+    set tap [dict get $params tap_width]
+    set g_top [dict get $devices main top]
+    set g_bottom [dict get $devices main bottom]
     if {$g_top eq {} || $g_bottom eq {}} {
         error "switch: the kit drew the switch without gate contacts on both ends"
     }
-    set half_bar [expr {$m1_width / 2}]
-    set gd_top_low [expr {$g_top + $half_bar + $m1_space}]
-    set gd_top_high [expr {$gd_top_low + $m1_width}]
-    set gd_bottom_high [expr {$g_bottom - $half_bar - $m1_space}]
-    set gd_bottom_low [expr {$gd_bottom_high - $m1_width}]
-    set d_bar_high [expr {$gd_top_high + $m2_bar}]
-    set s_bar_low [expr {$gd_bottom_low - $m2_bar}]
-    set ring_low [expr {$s_bar_low - $tap}]
-    set ring_high [expr {$d_bar_high + $tap}]
-    set ring_right [expr {$inner_right + $column_half + $m1_space + $m1_width + $m1_space + $tap}]
 
-    # shift so that the ring starts at the origin
-    set y0 [expr {-$ring_low}]
-    foreach name {dummy_d main dummy_s} {
-        dict set devices $name [switch_move [dict get $devices $name] \
-            [lindex [dict get $placed $name] 0] $y0]
-    }
-    set height [expr {$ring_high - $ring_low}]
-    set width $ring_right
+    set half_bar [expr {$m1_width / 2.0}]
+    set gd_top [expr {$g_top + $half_bar + $m1_space}]
+    set gd_bottom [expr {$g_bottom - $half_bar - $m1_space - $m1_width}]
+    set d_bar [expr {$gd_top + $m1_width + $m2_bar}]
+    set s_bar [expr {$gd_bottom - $m2_bar}]
+    set y [expr {$tap - $s_bar}]
 
-    # gate bars
-    set main_columns [lindex [dict get $placed main] 1]
-    set g_left [expr {[lindex $main_columns 0] - $column_half - $m1_space - $m1_width}]
-    set g_right [expr {[lindex $main_columns end] + $column_half + $m1_space + $m1_width}]
-    foreach level [list $g_top $g_bottom] {
-        switch_rect metal1 $g_left [expr {$y0 + $level - $half_bar}] \
-            $g_right [expr {$y0 + $level + $half_bar}]
-    }
-    foreach side [list $g_left [expr {$g_right - $m1_width}]] {
-        switch_rect metal1 $side [expr {$y0 + $g_bottom - $half_bar}] \
-            [expr {$side + $m1_width}] [expr {$y0 + $g_top + $half_bar}]
-    }
+    return [dict create \
+        y $y \
+        g_top [expr {$y + $g_top}] \
+        g_bottom [expr {$y + $g_bottom}] \
+        gd_top [expr {$y + $gd_top}] \
+        gd_bottom [expr {$y + $gd_bottom}] \
+        d_bar [expr {$y + $d_bar}] \
+        s_bar [expr {$y + $s_bar}] \
+        height [expr {$y + $d_bar + $tap}]]
+}
 
-    # dummy gate loop
-    set gd_left [expr {$tap + $m1_space}]
-    set gd_right [expr {$ring_right - $tap - $m1_space}]
-    switch_rect metal1 $gd_left [expr {$y0 + $gd_top_low}] $gd_right [expr {$y0 + $gd_top_high}]
-    switch_rect metal1 $gd_left [expr {$y0 + $gd_bottom_low}] $gd_right [expr {$y0 + $gd_bottom_high}]
-    switch_rect metal1 $gd_left [expr {$y0 + $gd_bottom_low}] \
-        [expr {$gd_left + $m1_width}] [expr {$y0 + $gd_top_high}]
-    switch_rect metal1 [expr {$gd_right - $m1_width}] [expr {$y0 + $gd_bottom_low}] \
-        $gd_right [expr {$y0 + $gd_top_high}]
+# G: a bar at each poly contact row of the switch, joined at both ends
+proc pantile::gen::switch_gate_bars {row levels} {
+    variable switch_rules
+    dict with switch_rules {}
+    set columns [dict get $row main columns]
+    set half_bar [expr {$m1_width / 2.0}]
+    set reach [expr {$via / 2.0 + $m1_space + $m1_width}]
+    set left [expr {[lindex $columns 0] - $reach}]
+    set right [expr {[lindex $columns end] + $reach}]
+    set top [dict get $levels g_top]
+    set bottom [dict get $levels g_bottom]
+
+    set shapes {}
+    foreach level [list $top $bottom] {
+        lappend shapes [shape metal1 $left [expr {$level - $half_bar}] $right [expr {$level + $half_bar}]]
+    }
+    foreach side [list $left [expr {$right - $m1_width}]] {
+        lappend shapes [shape metal1 $side [expr {$bottom - $half_bar}] \
+            [expr {$side + $m1_width}] [expr {$top + $half_bar}]]
+    }
+    return $shapes
+}
+
+# GD: a loop just inside the tap ring, with a bar out to each dummy's poly contacts
+proc pantile::gen::switch_dummy_gates {params devices row levels} {
+    variable switch_rules
+    dict with switch_rules {}
+    set tap [dict get $params tap_width]
+    set half_bar [expr {$m1_width / 2.0}]
+    set left [expr {$tap + $m1_space}]
+    set right [expr {[dict get $row width] - $tap - $m1_space}]
+    set low [dict get $levels gd_bottom]
+    set high [expr {[dict get $levels gd_top] + $m1_width}]
+
+    set shapes [list \
+        [shape metal1 $left [dict get $levels gd_top] $right $high] \
+        [shape metal1 $left $low $right [expr {$low + $m1_width}]] \
+        [shape metal1 $left $low [expr {$left + $m1_width}] $high] \
+        [shape metal1 [expr {$right - $m1_width}] $low $right $high]]
     foreach name {dummy_d dummy_s} {
-        set device [dict get $devices $name]
-        set columns [lindex [dict get $placed $name] 1]
+        set columns [dict get $row $name columns]
         if {$name eq "dummy_d"} {
-            set from $gd_left
-            set to [expr {[lindex $columns end] - $column_half}]
+            set from $left
+            set to [expr {[lindex $columns end] - $via / 2.0}]
         } else {
-            set from [expr {[lindex $columns 0] + $column_half}]
-            set to $gd_right
+            set from [expr {[lindex $columns 0] + $via / 2.0}]
+            set to $right
         }
-        foreach level [list [dict get $device top] [dict get $device bottom]] {
+        foreach end {top bottom} {
+            set level [dict get $devices $name $end]
             if {$level ne {}} {
-                switch_rect metal1 $from [expr {$y0 + $level - $half_bar}] \
-                    $to [expr {$y0 + $level + $half_bar}]
+                set level [expr {[dict get $levels y] + $level}]
+                lappend shapes [shape metal1 $from [expr {$level - $half_bar}] \
+                    $to [expr {$level + $half_bar}]]
             }
         }
     }
+    return $shapes
+}
 
-    # drain and source straps on metal2
+# D and S on metal2: a via1 on every column, up to the D bar or down to the S
+# bar; the switch alternates D and S, each dummy is shorted to its own side
+proc pantile::gen::switch_straps {params row levels} {
+    variable switch_rules
+    dict with switch_rules {}
     set drains {}
     set sources {}
-    for {set k 0} {$k <= $nf} {incr k} {
+    set k 0
+    foreach column [dict get $row main columns] {
         if {$k % 2 == 0} {
-            lappend drains [lindex $main_columns $k]
+            lappend drains $column
         } else {
-            lappend sources [lindex $main_columns $k]
+            lappend sources $column
         }
+        incr k
     }
-    lappend drains {*}[lindex [dict get $placed dummy_d] 1]
-    lappend sources {*}[lindex [dict get $placed dummy_s] 1]
-    set half_via [expr {$via / 2}]
+    lappend drains {*}[dict get $row dummy_d columns]
+    lappend sources {*}[dict get $row dummy_s columns]
+
+    set y [dict get $levels y]
+    set half_via [expr {$via / 2.0}]
+    set pad_low [expr {$y - $half_via - $via_extend}]
+    set pad_high [expr {$y + $half_via + $via_extend}]
+    set shapes {}
     foreach column [concat $drains $sources] {
-        switch_rect metal1 [expr {$column - $half_via}] [expr {$y0 - $half_via - $via_extend}] \
-            [expr {$column + $half_via}] [expr {$y0 + $half_via + $via_extend}]
-        switch_rect via1 [expr {$column - $half_via}] [expr {$y0 - $half_via}] \
-            [expr {$column + $half_via}] [expr {$y0 + $half_via}]
+        set left [expr {$column - $half_via}]
+        set right [expr {$column + $half_via}]
+        lappend shapes [shape metal1 $left $pad_low $right $pad_high] \
+            [shape via1 $left [expr {$y - $half_via}] $right [expr {$y + $half_via}]]
     }
     foreach column $drains {
-        switch_rect metal2 [expr {$column - $half_via}] [expr {$y0 - $half_via - $via_extend}] \
-            [expr {$column + $half_via}] [expr {$y0 + $d_bar_high}]
+        lappend shapes [shape metal2 [expr {$column - $half_via}] $pad_low \
+            [expr {$column + $half_via}] [dict get $levels d_bar]]
     }
     foreach column $sources {
-        switch_rect metal2 [expr {$column - $half_via}] [expr {$y0 + $s_bar_low}] \
-            [expr {$column + $half_via}] [expr {$y0 + $half_via + $via_extend}]
+        lappend shapes [shape metal2 [expr {$column - $half_via}] [dict get $levels s_bar] \
+            [expr {$column + $half_via}] $pad_high]
     }
-    set drains [lsort -integer $drains]
-    set sources [lsort -integer $sources]
-    set d_bar [list [expr {[lindex $drains 0] - $half_via}] [expr {$y0 + $d_bar_high - $m2_bar}] \
-        [expr {[lindex $drains end] + $half_via}] [expr {$y0 + $d_bar_high}]]
-    set s_bar [list [expr {[lindex $sources 0] - $half_via}] [expr {$y0 + $s_bar_low}] \
-        [expr {[lindex $sources end] + $half_via}] [expr {$y0 + $s_bar_low + $m2_bar}]]
-    switch_rect metal2 {*}$d_bar
-    switch_rect metal2 {*}$s_bar
 
-    # body tap ring
-    if {$nfet} {
-        set tap_diff psd
-        set tap_contact psc
+    set drains [lsort -real $drains]
+    set sources [lsort -real $sources]
+    set d_bar [shape metal2 [expr {[lindex $drains 0] - $half_via}] [expr {[dict get $levels d_bar] - $m2_bar}] \
+        [expr {[lindex $drains end] + $half_via}] [dict get $levels d_bar]]
+    set s_bar [shape metal2 [expr {[lindex $sources 0] - $half_via}] [dict get $levels s_bar] \
+        [expr {[lindex $sources end] + $half_via}] [expr {[dict get $levels s_bar] + $m2_bar}]]
+    lappend shapes $d_bar $s_bar
+    return [dict create shapes $shapes D $d_bar S $s_bar]
+}
+
+# body tap ring, with an n-well around it for a pfet
+proc pantile::gen::switch_tap_ring {params row levels} {
+    variable switch_rules
+    dict with switch_rules {}
+    set tap [dict get $params tap_width]
+    set width [dict get $row width]
+    set height [dict get $levels height]
+    if {[dict get $params device] eq "nfet_01v8"} {
+        lassign {psd psc} diffusion contact
     } else {
-        set tap_diff nsd
-        set tap_contact nsc
+        lassign {nsd nsc} diffusion contact
     }
+
     # contacts of the side strips stop short of the top and bottom strips,
     # whose contacts run through the corners, to keep cut spacing there
-    set inset [expr {($tap - 170) / 2}]
-    set cut_space 190
+    set inset [expr {($tap - $cut) / 2.0}]
+    set shapes {}
     foreach side [list \
             [list 0 0 $width $tap] \
             [list 0 [expr {$height - $tap}] $width $height] \
             [list 0 0 $tap $height] \
             [list [expr {$width - $tap}] 0 $width $height]] {
         lassign $side llx lly urx ury
-        foreach layer [list $tap_diff locali metal1] {
-            switch_rect $layer $llx $lly $urx $ury
+        foreach layer [list $diffusion locali metal1] {
+            lappend shapes [shape $layer {*}$side]
         }
         if {$urx - $llx > $ury - $lly} {
-            set cut [list [expr {$llx + $tap}] [expr {$lly + $inset}] \
+            set cuts [list [expr {$llx + $tap}] [expr {$lly + $inset}] \
                 [expr {$urx - $tap}] [expr {$ury - $inset}]]
         } else {
-            set cut [list [expr {$llx + $inset}] [expr {$lly + $tap + $cut_space}] \
+            set cuts [list [expr {$llx + $inset}] [expr {$lly + $tap + $cut_space}] \
                 [expr {$urx - $inset}] [expr {$ury - $tap - $cut_space}]]
         }
-        switch_rect $tap_contact {*}$cut
-        switch_rect mcon {*}$cut
+        lappend shapes [shape $contact {*}$cuts] [shape mcon {*}$cuts]
     }
-    if {!$nfet} {
-        switch_rect nwell -180 -180 [expr {$width + 180}] [expr {$height + 180}]
+    if {$diffusion eq "nsd"} {
+        lappend shapes [shape nwell -$nwell_margin -$nwell_margin \
+            [expr {$width + $nwell_margin}] [expr {$height + $nwell_margin}]]
     }
+    return $shapes
+}
 
-    # ports, in the order of the schematic
-    set g_bar [list $g_left [expr {$y0 + $g_top - $half_bar}] $g_right [expr {$y0 + $g_top + $half_bar}]]
-    set gd_bar [list $gd_left [expr {$y0 + $gd_top_low}] $gd_right [expr {$y0 + $gd_top_high}]]
-    set b_bar [list 0 0 $width $tap]
-    set pins {}
-    set index 0
-    foreach {name layer rect use} [list \
-            D metal2 $d_bar signal \
-            S metal2 $s_bar signal \
-            G metal1 $g_bar signal \
-            GD metal1 $gd_bar signal \
-            B metal1 $b_bar [expr {$nfet ? "ground" : "power"}]] {
-        switch_box {*}$rect
-        label $name c $layer
-        port make [incr index]
-        port class inout
-        port use $use
-        dict set pins $name [list $layer {*}[lmap nm $rect {um [expr {$nm / 1000.0}]}]]
-    }
+# ports in the order of the schematic
+proc pantile::gen::switch_pins {params row levels straps} {
+    variable switch_rules
+    dict with switch_rules {}
+    set tap [dict get $params tap_width]
+    set reach [expr {$via / 2.0 + $m1_space + $m1_width}]
+    set columns [dict get $row main columns]
+    set g_top [dict get $levels g_top]
+    set gd_top [dict get $levels gd_top]
+    set body [expr {[dict get $params device] eq "nfet_01v8" ? "ground" : "power"}]
 
-    select top cell
-    select clear
-    units {*}$saved_units
-    return [list $cell $pins]
+    set pins [dict create \
+        D [dict get $straps D] \
+        S [dict get $straps S] \
+        G [shape metal1 [expr {[lindex $columns 0] - $reach}] [expr {$g_top - $m1_width / 2.0}] \
+            [expr {[lindex $columns end] + $reach}] [expr {$g_top + $m1_width / 2.0}]] \
+        GD [shape metal1 [expr {$tap + $m1_space}] $gd_top \
+            [expr {[dict get $row width] - $tap - $m1_space}] [expr {$gd_top + $m1_width}]] \
+        B [shape metal1 0 0 [dict get $row width] $tap]]
+    set uses [dict create D signal S signal G signal GD signal B $body]
+    return [dict create pins $pins uses $uses]
+}
+
+# every shape and pin of the cell in um, with the ring's lower left corner at
+# the origin, and where each probed device must be moved
+proc pantile::gen::switch_plan {params devices} {
+    set row [switch_row $params $devices]
+    set levels [switch_levels $params $devices]
+    set straps [switch_straps $params $row $levels]
+
+    set shapes [concat \
+        [switch_gate_bars $row $levels] \
+        [switch_dummy_gates $params $devices $row $levels] \
+        [dict get $straps shapes] \
+        [switch_tap_ring $params $row $levels]]
+    set moves [dict create]
+    foreach name {dummy_d main dummy_s} {
+        set device [dict get $devices $name]
+        dict set moves [dict get $device instance] [list \
+            [expr {[dict get $row $name x] - [dict get $device x]}] \
+            [expr {[dict get $levels y] - [dict get $device y]}]]
+    }
+    set plan [switch_pins $params $row $levels $straps]
+    dict set plan shapes $shapes
+    dict set plan moves $moves
+    dict set plan outline [shape x 0 0 [dict get $row width] [dict get $levels height]]
+    return $plan
+}
+
+proc pantile::gen::switch_draw {cell params} {
+    set saved [open_cell switch $cell]
+    set plan [switch_plan $params [switch_devices $params]]
+    dict for {instance move} [dict get $plan moves] {
+        move_instance $instance {*}$move
+    }
+    paint_plan $plan
+    finish_cell $saved
+    return [list $cell [dict get $plan pins]]
 }

@@ -113,4 +113,27 @@ test mimcap-main-8 {the second net 10.5% above the hand value} -body {
     run_check -w 2 -l 2 -units {A 2 B 2} [case wide_b.spice]
 } -result 1 -match regexp -output {\nB +2 +2 +18\.490 +2\.000 +22\.425 +\+10\.47%  miss\n.*\nworst B: .* MISS\n}
 
+# unit size and counts from a parameter file
+test mimcap-params-1 {the demo parameter file gives the demo's units} -body {
+    mimcap::from_params [file join $root layout mimarray_demo.params]
+} -result {-w 2.1 -l 2.1 -units {OUTP 8 OUTN 8} -ground VSS}
+test mimcap-params-2 {unequal counts, the larger net second} -body {
+    mimcap::from_params [case uneven.params]
+} -result {-w 3.0 -l 2.5 -units {B 2 A 1} -ground AGND}
+test mimcap-params-3 {a missing parameter file} -body {
+    run_check -params [case absent.params] [case two_nets.spice]
+} -result 2 -errorOutput "mimarray_cap: mimarray: cannot read the parameter file [case absent.params]\n"
+test mimcap-params-4 {a garbled parameter file} -body {
+    run_check -params [case garbled.params] [case two_nets.spice]
+} -result 2 -match glob -errorOutput "mimarray_cap: mimarray: *garbled.params does not hold a dictionary of name and value\n"
+test mimcap-params-5 {a parameter file that the generator refuses} -body {
+    run_check -params [case small_unit.params] [case two_nets.spice]
+} -result 2 -errorOutput "mimarray_cap: mimarray: w = 1.995 um is below the kit minimum 2.0 um\n"
+test mimcap-params-6 {a unit size beside a parameter file} -body {
+    run_check -params [case two_nets.params] -w 2 [case two_nets.spice]
+} -result 2 -match glob -errorOutput "mimarray_cap: -params gives the unit size, the units and the ground net, so -w must not be given with it\n"
+test mimcap-params-7 {both nets on the hand value, from a parameter file} -body {
+    run_check -params [case two_nets.params] [case two_nets.spice]
+} -result 0 -match regexp -output {\nA +2 +2 +18\.490 +5\.250 +23\.740 +\+0\.00%  pass\n}
+
 cleanupTests

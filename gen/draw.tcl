@@ -1,0 +1,164 @@
+# plans are lists of {layer llx lly urx ury} in um; only the procs that take
+# a plan or an instance need Magic
+
+namespace eval pantile::gen {
+    # diffusion and its contact, by kit device
+    variable device_layers [dict create \
+        nfet_01v8 {ndiff ndc} \
+        pfet_01v8 {pdiff pdc}]
+
+    # licon as the kit's generator draws it, in um
+    variable contact_size 0.17
+}
+
+proc pantile::gen::snap {value} {
+    variable grid
+    format %.3f [expr {round($value / $grid) * $grid}]
+}
+
+proc pantile::gen::shape {layer llx lly urx ury} {
+    list $layer [snap $llx] [snap $lly] [snap $urx] [snap $ury]
+}
+
+# box values with a unit suffix works under every setting of units, and prints nothing
+proc pantile::gen::place_box {llx lly urx ury} {
+    box values {*}[lmap value [list $llx $lly $urx $ury] {format %sum [snap $value]}]
+}
+
+proc pantile::gen::paint_box {layer llx lly urx ury} {
+    place_box $llx $lly $urx $ury
+    paint $layer
+}
+
+# a new cell, drawn in um; returns the caller's units for finish_cell
+proc pantile::gen::open_cell {generator cell} {
+    if {[cellname list exists $cell] ne "0"} {
+        error "$generator: cell $cell already exists"
+    }
+    set saved [units]
+    units microns
+    cellname create $cell
+    load $cell
+    box values 0 0 0 0
+    return $saved
+}
+
+proc pantile::gen::finish_cell {saved} {
+    select top cell
+    select clear
+    box values 0 0 0 0
+    units {*}$saved
+}
+
+# shapes in plan order, or layer by layer where an order is given, then the
+# pins as ports numbered in plan order
+proc pantile::gen::paint_plan {plan {order {}}} {
+    set shapes [dict get $plan shapes]
+    if {$order eq {}} {
+        foreach shape $shapes {
+            paint_box {*}$shape
+        }
+    } else {
+        foreach shape $shapes {
+            if {[lindex $shape 0] ni $order} {
+                error "paint_plan: layer [lindex $shape 0] is not in the paint order ([join $order {, }])"
+            }
+        }
+        foreach layer $order {
+            foreach shape $shapes {
+                if {[lindex $shape 0] eq $layer} {
+                    paint_box {*}$shape
+                }
+            }
+        }
+    }
+
+    set index 0
+    dict for {name pin} [dict get $plan pins] {
+        lassign $pin layer llx lly urx ury
+        place_box $llx $lly $urx $ury
+        label $name center $layer
+        port make [incr index]
+        port class inout
+        port use [dict get $plan uses $name]
+    }
+}
+
+# bounding box in um of one layer's paint inside a window, or empty
+proc pantile::gen::probe {layer llx lly urx ury} {
+    select clear
+    place_box $llx $lly $urx $ury
+    select area $layer
+    if {[llength [lindex [what -list] 0]] == 0} {
+        select clear
+        return {}
+    }
+    set saved [units]
+    units microns
+    set found [select bbox]
+    units {*}$saved
+    select clear
+    return $found
+}
+
+proc pantile::gen::move_instance {instance dx dy} {
+    select cell $instance
+    set dx [snap $dx]
+    set dy [snap $dy]
+    if {$dx > 0} {move e ${dx}um}
+    if {$dx < 0} {move w [snap [expr {-$dx}]]um}
+    if {$dy > 0} {move n ${dy}um}
+    if {$dy < 0} {move s [snap [expr {-$dy}]]um}
+    select clear
+}
+
+# place a kit transistor at the box and read back what it drew: the centre of
+# its diffusion, and relative to it the contact columns left to right, the
+# heights of the poly contacts above and below (empty where none) and half the
+# diffusion length
+proc pantile::gen::kit_device {instance device w l nf} {
+    variable device_layers
+    variable contact_size
+    magic::gencell sky130::sky130_fd_pr__$device $instance w [um $w] l $l nf $nf m 1 guard 0
+
+    set saved [units]
+    units microns
+    select cell $instance
+    lassign [box values] llx lly urx ury
+    select clear
+    units {*}$saved
+
+    lassign [dict get $device_layers $device] diffusion contact
+    lassign [probe $diffusion $llx $lly $urx $ury] dllx dlly durx dury
+    set cx [expr {($dllx + $durx) / 2.0}]
+    set cy [expr {($dlly + $dury) / 2.0}]
+
+    # columns are equally spaced between the outer contacts
+    set half_cut [expr {$contact_size / 2.0}]
+    set strip [list [expr {$cy - 0.005}] [expr {$cy + 0.005}]]
+    lassign [probe $contact $llx [lindex $strip 0] $urx [lindex $strip 1]] first _ last
+    set pitch [expr {($last - $first - $contact_size) / $nf}]
+    set columns {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set guess [expr {$first + $half_cut + $k * $pitch}]
+        lassign [probe $contact [expr {$guess - 0.15}] [lindex $strip 0] \
+            [expr {$guess + 0.15}] [lindex $strip 1]] left _ right
+        if {$left eq "" || abs($right - $left - $contact_size) > 1e-6} {
+            error "kit_device: contact column $k of $instance not found near x = [snap $guess] um"
+        }
+        lappend columns [expr {($left + $right) / 2.0 - $cx}]
+    }
+
+    set gates {}
+    foreach window [list [list $llx $dury $urx $ury] [list $llx $lly $urx $dlly]] {
+        set found [probe pc {*}$window]
+        if {$found eq {}} {
+            lappend gates {}
+        } else {
+            lappend gates [expr {([lindex $found 1] + [lindex $found 3]) / 2.0 - $cy}]
+        }
+    }
+
+    return [dict create instance $instance x $cx y $cy columns $columns \
+        top [lindex $gates 0] bottom [lindex $gates 1] half [expr {($durx - $dllx) / 2.0}]]
+}
