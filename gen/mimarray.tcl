@@ -304,6 +304,8 @@ proc pantile::gen::mimarray_drop {unit i j unit_rows} {
         set vx0 [expr {$urx + $via3_capm_space}]
         set vy0 [expr {($lly + $ury - $via3_size) / 2.0}]
     }
+    set vx0 [snap $vx0]
+    set vy0 [snap $vy0]
     set vx1 [expr {$vx0 + $via3_size}]
     set vy1 [expr {$vy0 + $via3_size}]
     set e $via3_metal4_enclosure
@@ -370,7 +372,8 @@ proc pantile::gen::mimarray_shield {params frame outline} {
     set tie_start [expr {([lindex $sheet 2] - ($tie_count - 1) * $via_pitch) / 2.0}]
     foreach yc [list $band_center [expr {[lindex $sheet 3] - $band_center}]] {
         for {set k 0} {$k < $tie_count} {incr k} {
-            set xc [expr {$tie_start + $k * $via_pitch}]
+            # a centre half a grid step off would round the two edges apart
+            set xc [snap [expr {$tie_start + $k * $via_pitch}]]
             lappend shapes {*}[mimarray_tie $shield $xc $yc]
         }
     }

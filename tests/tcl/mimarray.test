@@ -297,6 +297,27 @@ test mimarray-plan-5 {a metal1 shield is tied through via1 and via2} -body {
     expr {[llength [layer_boxes $units via1]] > 0 && [llength [layer_boxes $units via1]] == [llength [layer_boxes $units via2]]}
 } -result 1
 
+# Magic writes no cut where a via is drawn narrower than its size
+test mimarray-plan-6 {every via at its exact size, also where the sheet width is an odd number of grid steps} -body {
+    set wrong {}
+    foreach params [list \
+            [list column_gap 0.955 dummies 0 map [filled 4 4 HOLD] w 2.1 l 2.1] \
+            [demo column_gap 0.955 w 2.1 l 2.1 shield metal1] \
+            [demo w 2.345 l 3.005] \
+            [demo]] {
+        set units [plan $params]
+        foreach {layer size} {via1 0.26 via2 0.28 via3 0.32} {
+            foreach box [layer_boxes $units $layer] {
+                lassign $box llx lly urx ury
+                if {abs($urx - $llx - $size) > 1e-6 || abs($ury - $lly - $size) > 1e-6} {
+                    lappend wrong [list $layer {*}$box]
+                }
+            }
+        }
+    }
+    lrange $wrong 0 3
+} -result {}
+
 rename pantile::gen::mimarray_draw {}
 rename pantile::gen::mimarray_draw_magic pantile::gen::mimarray_draw
 cleanupTests
