@@ -13,11 +13,18 @@ namespace eval pantile::gen {
 
 proc pantile::gen::snap {value} {
     variable grid
+    if {![string is double -strict $value] || $value != $value || abs($value) > 1e6} {
+        error "snap: '$value' is not a coordinate in um"
+    }
     format %.3f [expr {round($value / $grid) * $grid}]
 }
 
+proc pantile::gen::rect {llx lly urx ury} {
+    list [snap $llx] [snap $lly] [snap $urx] [snap $ury]
+}
+
 proc pantile::gen::shape {layer llx lly urx ury} {
-    list $layer [snap $llx] [snap $lly] [snap $urx] [snap $ury]
+    list $layer {*}[rect $llx $lly $urx $ury]
 }
 
 # box values with a unit suffix works under every setting of units, and prints nothing

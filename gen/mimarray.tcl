@@ -423,7 +423,7 @@ proc pantile::gen::mimarray_plan {params} {
         shapes [concat [dict get $units shapes] [dict get $routing shapes] $shield] \
         pins $pins \
         uses $uses \
-        outline [lrange [shape x {*}$outline] 1 end]]
+        outline [rect {*}$outline]]
 }
 
 # metals first, then the plates and the contacts, which Magic paints over them

@@ -359,7 +359,7 @@ proc pantile::gen::switch_plan {params devices} {
     set plan [switch_pins $params $row $levels $straps]
     dict set plan shapes $shapes
     dict set plan moves $moves
-    dict set plan outline [shape x 0 0 [dict get $row width] [dict get $levels height]]
+    dict set plan outline [rect 0 0 [dict get $row width] [dict get $levels height]]
     return $plan
 }
 
