@@ -40,7 +40,20 @@ Every generator takes a dictionary of parameters, merges it with its defaults, c
     source gen/pantile.tcl
     lassign [pantile::gen::switch sw1 {device nfet_01v8 w 0.84 l 0.15 nf 1}] cell pins
 
-The generators run inside Magic, loaded with the kit's magicrc. Their checks are plain Tcl, so the tests run in tclsh. Each generator is split as Magic's own sky130 device generators are, into `NAME_defaults`, `NAME_check` and `NAME_draw`, and `NAME_defaults` lists every accepted parameter.
+The generators run inside Magic, loaded with the kit's magicrc. Each generator is split as Magic's own sky130 device generators are, into `NAME_defaults`, `NAME_check` and `NAME_draw`, and `NAME_defaults` lists every accepted parameter. `NAME_draw` refuses a cell that exists already. gen/pantile.tcl loads gen/common.tcl, gen/draw.tcl and one file for each generator, and stops with the path of any file that is missing.
+
+A generator plans its raw-layer shapes in um before anything is painted, so the checks and the geometry are tested in tclsh without Magic. A plan is a dictionary with the keys `shapes` (a list of `layer llx lly urx ury`), `pins` (name to `layer llx lly urx ury`) and `uses` (name to the port use). Every coordinate is rounded to the 0.005 um grid where the shape is made. Only the procedures of gen/draw.tcl below touch Magic.
+
+| procedure | purpose |
+| --- | --- |
+| `shape layer llx lly urx ury` | one shape of a plan, on the grid |
+| `open_cell generator cell`, `finish_cell saved` | a new cell drawn in um, and the caller's units restored |
+| `paint_plan plan ?order?` | paints the shapes in plan order, or layer by layer in the given order, then makes the pins ports in plan order |
+| `kit_device instance device w l nf` | places a kit transistor at the box and returns its diffusion centre, contact columns and poly-contact heights |
+| `probe layer llx lly urx ury` | bounding box of one layer's paint inside a window |
+| `move_instance instance dx dy` | moves a placed instance by a distance in um |
+
+`read_params generator path` reads a parameter file, which holds one dictionary and may carry comment lines that start with `#`.
 
 ### switch
 
@@ -88,16 +101,16 @@ The top plates are routed on metal4 only, which limits the map to two nets. A ma
 
 ## Demo cells
 
-Each demo cell is drawn by a script in layout/, has a schematic in xschem/ drawn apart from the layout, and is listed in signoff/sampler.toml.
+Each demo cell is drawn by a script in layout/ from the parameter file beside it (layout/switch_demo.params, layout/mimarray_demo.params). It has a schematic in xschem/ drawn apart from the layout and is listed in signoff/sampler.toml.
 
 | cell | contents | size | wiring |
 | --- | --- | --- | --- |
-| switch_demo | nfet_01v8 switch, W = 0.84 um, L = 0.15 um, two 0.42 um dummies | 4.98 x 3.78 um, 18.8 um2 | 5.1 fF |
+| switch_demo | nfet_01v8 switch, W = 0.84 um, L = 0.15 um, two 0.42 um dummies | 4.97 x 3.79 um, 18.84 um2 | 5.1 fF |
 | mimarray_demo | 4 x 4 units of 2.1 x 2.1 um, OUTP and OUTN in common centroid, 20 dummy units | 19.65 x 24.10 um, 473.6 um2 | 57.2 fF |
 
-The sizes and wiring capacitances are the figures of `signoff run signoff/sampler.toml` (the figures line and the pex check), in which both cells pass drc, lvs and pex.
+The sizes and wiring capacitances are the figures of `signoff run signoff/sampler.toml` (the figures line and the pex check), in which both cells pass drc, lvs and pex. A size is the bounding box of every GDS layer, implants included, so the switch's tap ring itself is 4.72 x 3.54 um.
 
-`make mimcap` compares the capacitance of each net of the extracted mimarray_demo with a hand value. It runs ngspice on the netlist that `signoff extract` writes and passes when the measured capacitance less the extracted wiring lies within 10% of the hand value. The hand value takes the kit's tt model of cap_mim_m3_1 as 2.0 fF/um2 over the drawn plate grown by 0.15 um in width and length, which is 10.125 fF for a 2.1 um unit.
+`make mimcap` compares the capacitance of each net of the extracted mimarray_demo with a hand value. It reads the unit size and the unit count of each net from layout/mimarray_demo.params, the file that the demo is drawn from, runs ngspice on the netlist that `signoff extract` writes, and passes when the measured capacitance less the extracted wiring lies within 10% of the hand value. The hand value takes the kit's tt model of cap_mim_m3_1 as 2.0 fF/um2 over the drawn plate grown by 0.15 um in width and length, which is 10.125 fF for a 2.1 um unit.
 
 The table below is the output of `make mimcap` in a run of `make test`, after `signoff extract signoff/sampler.toml mimarray_demo`.
 
@@ -113,7 +126,7 @@ Of the 25.4 fF of wiring on each output, 9.05 fF lies between OUTP and OUTN, mos
 | path | contents |
 | --- | --- |
 | gen/ | the generators, loaded by gen/pantile.tcl |
-| layout/ | Magic scripts that draw the demo cells into build/gds/ |
+| layout/ | Magic scripts that draw the demo cells into build/gds/, and their parameter files |
 | xschem/ | schematics, netlisted into build/netlist/ |
 | bench/ | checks on extracted views |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
