@@ -89,8 +89,15 @@ proc pantile::gen::mimarray_check {params} {
         error "$name: ground = '$ground' is not a legal net name (a letter or underscore, then letters, digits or underscores)"
     }
 
-    # map: a list of rows, each a list of net names
-    set map [dict get $params map]
+    mimarray_check_map [dict get $params map] $rows $columns $ground
+    return $params
+}
+
+# map: a list of rows, each a list of net names, at most two nets
+proc pantile::gen::mimarray_check_map {map rows columns ground} {
+    variable mimarray_rules
+    set name mimarray
+    set nets_max [dict get $mimarray_rules nets_max]
     if {[catch {llength $map} count]} {
         error "$name: map = '$map' is not a list of rows"
     }
@@ -129,7 +136,6 @@ proc pantile::gen::mimarray_check {params} {
     if {[llength $nets] > $nets_max} {
         error "$name: map names [llength $nets] nets ([join $nets {, }]), above the maximum $nets_max that the metal4 tracks can route"
     }
-    return $params
 }
 
 # nets in the order of their first unit, top row first

@@ -183,7 +183,7 @@ proc pantile::gen::switch_gate_bars {row levels} {
         lappend shapes [shape metal1 $side [expr {$bottom - $half_bar}] \
             [expr {$side + $m1_width}] [expr {$top + $half_bar}]]
     }
-    return $shapes
+    return [dict create shapes $shapes G [lindex $shapes 0]]
 }
 
 # GD: a loop just inside the tap ring, with a bar out to each dummy's poly contacts
@@ -197,8 +197,9 @@ proc pantile::gen::switch_dummy_gates {params devices row levels} {
     set low [dict get $levels gd_bottom]
     set high [expr {[dict get $levels gd_top] + $m1_width}]
 
+    set gd_bar [shape metal1 $left [dict get $levels gd_top] $right $high]
     set shapes [list \
-        [shape metal1 $left [dict get $levels gd_top] $right $high] \
+        $gd_bar \
         [shape metal1 $left $low $right [expr {$low + $m1_width}]] \
         [shape metal1 $left $low [expr {$left + $m1_width}] $high] \
         [shape metal1 [expr {$right - $m1_width}] $low $right $high]]
@@ -220,7 +221,7 @@ proc pantile::gen::switch_dummy_gates {params devices row levels} {
             }
         }
     }
-    return $shapes
+    return [dict create shapes $shapes GD $gd_bar]
 }
 
 # D and S on metal2: a via1 on every column, up to the D bar or down to the S
@@ -315,24 +316,14 @@ proc pantile::gen::switch_tap_ring {params row levels} {
 }
 
 # ports in the order of the schematic
-proc pantile::gen::switch_pins {params row levels straps} {
-    variable switch_rules
-    dict with switch_rules {}
+proc pantile::gen::switch_pins {params row bars} {
     set tap [dict get $params tap_width]
-    set reach [expr {$via / 2.0 + $m1_space + $m1_width}]
-    set columns [dict get $row main columns]
-    set g_top [dict get $levels g_top]
-    set gd_top [dict get $levels gd_top]
+    set pins [dict create]
+    foreach name {D S G GD} {
+        dict set pins $name [dict get $bars $name]
+    }
+    dict set pins B [shape metal1 0 0 [dict get $row width] $tap]
     set body [expr {[dict get $params device] eq "nfet_01v8" ? "ground" : "power"}]
-
-    set pins [dict create \
-        D [dict get $straps D] \
-        S [dict get $straps S] \
-        G [shape metal1 [expr {[lindex $columns 0] - $reach}] [expr {$g_top - $m1_width / 2.0}] \
-            [expr {[lindex $columns end] + $reach}] [expr {$g_top + $m1_width / 2.0}]] \
-        GD [shape metal1 [expr {$tap + $m1_space}] $gd_top \
-            [expr {[dict get $row width] - $tap - $m1_space}] [expr {$gd_top + $m1_width}]] \
-        B [shape metal1 0 0 [dict get $row width] $tap]]
     set uses [dict create D signal S signal G signal GD signal B $body]
     return [dict create pins $pins uses $uses]
 }
@@ -342,11 +333,13 @@ proc pantile::gen::switch_pins {params row levels straps} {
 proc pantile::gen::switch_plan {params devices} {
     set row [switch_row $params $devices]
     set levels [switch_levels $params $devices]
+    set gates [switch_gate_bars $row $levels]
+    set dummy_gates [switch_dummy_gates $params $devices $row $levels]
     set straps [switch_straps $params $row $levels]
 
     set shapes [concat \
-        [switch_gate_bars $row $levels] \
-        [switch_dummy_gates $params $devices $row $levels] \
+        [dict get $gates shapes] \
+        [dict get $dummy_gates shapes] \
         [dict get $straps shapes] \
         [switch_tap_ring $params $row $levels]]
     set moves [dict create]
@@ -356,7 +349,9 @@ proc pantile::gen::switch_plan {params devices} {
             [expr {[dict get $row $name x] - [dict get $device x]}] \
             [expr {[dict get $levels y] - [dict get $device y]}]]
     }
-    set plan [switch_pins $params $row $levels $straps]
+    set bars [dict merge [dict remove $straps shapes] [dict remove $gates shapes] \
+        [dict remove $dummy_gates shapes]]
+    set plan [switch_pins $params $row $bars]
     dict set plan shapes $shapes
     dict set plan moves $moves
     dict set plan outline [rect 0 0 [dict get $row width] [dict get $levels height]]
