@@ -92,7 +92,9 @@ First review
      - The whole signoff run is held to 45 minutes on two cores (taskset -c 0,1). Benches are merged, with the
        tones in one deck, both droop inputs in one deck and the supply current read from the thd run. The study
        runs outside CI and its chosen values are committed (*pantile-sampler architecture*, Tests and budgets).
-     - A recorded timing of ``signoff run`` under taskset -c 0,1 with every change to the benches. Open.
+     - A recorded timing of ``signoff run`` under taskset -c 0,1 with every change to the benches. The first
+       figure has no bench in it: ``taskset -c 0,1 make test`` on a fresh clone of commit 8190f29 took 43 s
+       of wall time (203 cases, the two demo cells through signoff run). Open.
    * - R8
      - The offset study sizes a switch that is not the one drawn.
      - medium
