@@ -246,9 +246,7 @@ proc mimcap::by_error {one other} {
 
 # unit size and the unit count of each net, from the parameter file that the layout draws
 proc mimcap::from_params {path} {
-    set params [pantile::gen::read_params mimarray $path]
-    set params [pantile::gen::merge mimarray [pantile::gen::mimarray_defaults] $params]
-    pantile::gen::mimarray_check $params
+    set params [pantile::gen::mimarray_params [pantile::gen::read_params mimarray $path]]
     set units [dict create]
     foreach row [dict get $params map] {
         foreach net $row {

@@ -2,10 +2,11 @@
 # a plan or an instance need Magic
 
 namespace eval pantile::gen {
-    # diffusion and its contact, by kit device
+    # layers of each kit device: its diffusion and contact, and the body tap
+    # with its contact and well (none for an nfet in the substrate)
     variable device_layers [dict create \
-        nfet_01v8 {ndiff ndc} \
-        pfet_01v8 {pdiff pdc}]
+        nfet_01v8 {diffusion ndiff contact ndc tap psd tap_contact psc well {} body ground} \
+        pfet_01v8 {diffusion pdiff contact pdc tap nsd tap_contact nsc well nwell body power}]
 
     # licon as the kit's generator draws it, in um
     variable contact_size 0.17
@@ -91,6 +92,15 @@ proc pantile::gen::paint_plan {plan {order {}}} {
     }
 }
 
+# select bbox answers in the units of the moment
+proc pantile::gen::selection_um {} {
+    set saved [units]
+    units microns
+    set found [select bbox]
+    units {*}$saved
+    return $found
+}
+
 # bounding box in um of one layer's paint inside a window, or empty
 proc pantile::gen::probe {layer llx lly urx ury} {
     select clear
@@ -100,10 +110,7 @@ proc pantile::gen::probe {layer llx lly urx ury} {
         select clear
         return {}
     }
-    set saved [units]
-    units microns
-    set found [select bbox]
-    units {*}$saved
+    set found [selection_um]
     select clear
     return $found
 }
@@ -128,22 +135,28 @@ proc pantile::gen::kit_device {instance device w l nf} {
     variable contact_size
     magic::gencell sky130::sky130_fd_pr__$device $instance w [um $w] l $l nf $nf m 1 guard 0
 
-    set saved [units]
-    units microns
     select cell $instance
-    lassign [box values] llx lly urx ury
+    lassign [selection_um] llx lly urx ury
     select clear
-    units {*}$saved
 
-    lassign [dict get $device_layers $device] diffusion contact
-    lassign [probe $diffusion $llx $lly $urx $ury] dllx dlly durx dury
+    set diffusion [dict get $device_layers $device diffusion]
+    set contact [dict get $device_layers $device contact]
+    set found [probe $diffusion $llx $lly $urx $ury]
+    if {$found eq {}} {
+        error "kit_device: $instance has no $diffusion"
+    }
+    lassign $found dllx dlly durx dury
     set cx [expr {($dllx + $durx) / 2.0}]
     set cy [expr {($dlly + $dury) / 2.0}]
 
     # columns are equally spaced between the outer contacts
     set half_cut [expr {$contact_size / 2.0}]
     set strip [list [expr {$cy - 0.005}] [expr {$cy + 0.005}]]
-    lassign [probe $contact $llx [lindex $strip 0] $urx [lindex $strip 1]] first _ last
+    set found [probe $contact $llx [lindex $strip 0] $urx [lindex $strip 1]]
+    if {$found eq {}} {
+        error "kit_device: $instance has no $contact across the middle of its $diffusion"
+    }
+    lassign $found first _ last
     set pitch [expr {($last - $first - $contact_size) / $nf}]
     set columns {}
     for {set k 0} {$k <= $nf} {incr k} {

@@ -441,10 +441,14 @@ proc pantile::gen::mimarray_draw {cell params} {
     return [dict get $plan pins]
 }
 
+# the caller's values over the defaults, checked
+proc pantile::gen::mimarray_params {params} {
+    mimarray_check [merge mimarray [mimarray_defaults] $params]
+}
+
 proc pantile::gen::mimarray {cell params} {
     cell_name mimarray $cell
-    set params [merge mimarray [mimarray_defaults] $params]
-    mimarray_check $params
+    set params [mimarray_params $params]
     foreach warning [mimarray_centroid_warnings [dict get $params map]] {
         puts stderr $warning
     }

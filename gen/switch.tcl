@@ -85,13 +85,17 @@ proc pantile::gen::switch_check {params} {
 # code here must call ::switch
 proc pantile::gen::switch {cell params} {
     cell_name switch $cell
+    return [switch_draw $cell [switch_params $params]]
+}
+
+# the caller's values over the defaults, checked; dummy_w follows w unless given
+proc pantile::gen::switch_params {params} {
     set merged [merge switch [switch_defaults] $params]
     set w [dict get $merged w]
     if {![dict exists $params dummy_w] && [string is double -strict $w] && $w == $w} {
         dict set merged dummy_w [switch_half $w]
     }
-    set checked [switch_check $merged]
-    return [switch_draw $cell $checked]
+    return [switch_check $merged]
 }
 
 # the three devices, placed apart so that each can be probed alone
@@ -280,11 +284,8 @@ proc pantile::gen::switch_tap_ring {params row levels} {
     set tap [dict get $params tap_width]
     set width [dict get $row width]
     set height [dict get $levels height]
-    if {[dict get $params device] eq "nfet_01v8"} {
-        lassign {psd psc} diffusion contact
-    } else {
-        lassign {nsd nsc} diffusion contact
-    }
+    variable device_layers
+    set layers [dict get $device_layers [dict get $params device]]
 
     # contacts of the side strips stop short of the top and bottom strips,
     # whose contacts run through the corners, to keep cut spacing there
@@ -296,7 +297,7 @@ proc pantile::gen::switch_tap_ring {params row levels} {
             [list 0 0 $tap $height] \
             [list [expr {$width - $tap}] 0 $width $height]] {
         lassign $side llx lly urx ury
-        foreach layer [list $diffusion locali metal1] {
+        foreach layer [list [dict get $layers tap] locali metal1] {
             lappend shapes [shape $layer {*}$side]
         }
         if {$urx - $llx > $ury - $lly} {
@@ -306,10 +307,10 @@ proc pantile::gen::switch_tap_ring {params row levels} {
             set cuts [list [expr {$llx + $inset}] [expr {$lly + $tap + $cut_space}] \
                 [expr {$urx - $inset}] [expr {$ury - $tap - $cut_space}]]
         }
-        lappend shapes [shape $contact {*}$cuts] [shape mcon {*}$cuts]
+        lappend shapes [shape [dict get $layers tap_contact] {*}$cuts] [shape mcon {*}$cuts]
     }
-    if {$diffusion eq "nsd"} {
-        lappend shapes [shape nwell -$nwell_margin -$nwell_margin \
+    if {[dict get $layers well] ne {}} {
+        lappend shapes [shape [dict get $layers well] -$nwell_margin -$nwell_margin \
             [expr {$width + $nwell_margin}] [expr {$height + $nwell_margin}]]
     }
     return $shapes
@@ -323,7 +324,8 @@ proc pantile::gen::switch_pins {params row bars} {
         dict set pins $name [dict get $bars $name]
     }
     dict set pins B [shape metal1 0 0 [dict get $row width] $tap]
-    set body [expr {[dict get $params device] eq "nfet_01v8" ? "ground" : "power"}]
+    variable device_layers
+    set body [dict get $device_layers [dict get $params device] body]
     set uses [dict create D signal S signal G signal GD signal B $body]
     return [dict create pins $pins uses $uses]
 }

@@ -61,6 +61,10 @@ test draw-snap-9 {an infinite value fails} -body {
     pantile::gen::snap -Inf
 } -returnCodes error -result {snap: '-Inf' is not a coordinate in um}
 
+test draw-snap-10 {the largest coordinate passes and one just past it fails} -body {
+    list [pantile::gen::snap 1e6] [catch {pantile::gen::snap 1000000.005} message] $message
+} -result {1000000.000 1 {snap: '1000000.005' is not a coordinate in um}}
+
 test draw-rect-1 {a rectangle snaps each corner} -body {
     pantile::gen::rect 0.0024 -0.0026 1.0126 2
 } -result {0.000 -0.005 1.015 2.000}

@@ -243,9 +243,7 @@ test mimarray-check-2 {the check alone refuses an unknown parameter} -body {
 
 # the plan that the draw step paints
 proc plan {params} {
-    set params [pantile::gen::merge mimarray [pantile::gen::mimarray_defaults] $params]
-    pantile::gen::mimarray_check $params
-    return [pantile::gen::mimarray_plan $params]
+    return [pantile::gen::mimarray_plan [pantile::gen::mimarray_params $params]]
 }
 
 proc layer_boxes {plan layer} {

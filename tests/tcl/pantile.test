@@ -87,8 +87,8 @@ test pantile-params-6 {a folder is no parameter file} -body {
 test pantile-params-7 {the demo parameter files pass their generators' checks} -body {
     set switch [pantile::gen::read_params switch [file join $root layout switch_demo.params]]
     set mimarray [pantile::gen::read_params mimarray [file join $root layout mimarray_demo.params]]
-    pantile::gen::switch_check [pantile::gen::merge switch [pantile::gen::switch_defaults] $switch]
-    pantile::gen::mimarray_check [pantile::gen::merge mimarray [pantile::gen::mimarray_defaults] $mimarray]
+    pantile::gen::switch_params $switch
+    pantile::gen::mimarray_params $mimarray
     list [dict get $switch w] [dict get $mimarray w] [llength [dict get $mimarray map]]
 } -result {0.84 2.1 4}
 

@@ -232,6 +232,14 @@ test switch-input-3 {a cell name that is no identifier stops} -body {
         [llength $::switch_draws] $message
 } -result {1 0 {switch: cell name 'bad cell' is not a plain identifier}}
 
+test switch-params-1 {the parameter step alone lets dummy_w follow w} -body {
+    dict get [pantile::gen::switch_params {w 1.0}] dummy_w
+} -result 0.500
+
+test switch-params-2 {the parameter step alone stops a bad value} -body {
+    list [catch {pantile::gen::switch_params {w 0.41 dummy_w 0.42}} message] $message
+} -result {1 {switch: w = 0.41 um is below the model minimum 0.42 um}}
+
 test switch-check-1 {the check alone wants every parameter} -body {
     list [catch {pantile::gen::switch_check {device nfet_01v8 w 0.84}} message] $message
 } -result {1 {switch: parameter l is missing}}
