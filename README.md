@@ -40,7 +40,7 @@ Every generator takes a dictionary of parameters, merges it with its defaults, c
     source gen/pantile.tcl
     lassign [pantile::gen::switch sw1 {device nfet_01v8 w 0.84 l 0.15 nf 1}] cell pins
 
-The generators run inside Magic, loaded with the kit's magicrc. Each generator is split as Magic's own sky130 device generators are, into `NAME_defaults`, `NAME_check` and `NAME_draw`, and `NAME_defaults` lists every accepted parameter. `NAME_draw` refuses a cell that exists already. gen/pantile.tcl loads gen/common.tcl, gen/draw.tcl and one file for each generator, and stops with the path of any file that is missing.
+The generators run inside Magic, loaded with the kit's magicrc. Each generator is split as Magic's own sky130 device generators are, into `NAME_defaults`, `NAME_check` and `NAME_draw`, and `NAME_defaults` lists every accepted parameter. `NAME_params` merges the caller's values over the defaults and checks them, as the generator does before it draws, so a parameter file can be checked without Magic. `NAME_draw` refuses a cell that exists already. gen/pantile.tcl loads gen/common.tcl, gen/draw.tcl and one file for each generator, and stops with the path of any file that is missing.
 
 A generator plans its raw-layer shapes in um before anything is painted, so the checks and the geometry are tested in tclsh without Magic. A plan is a dictionary with the keys `shapes` (a list of `layer llx lly urx ury`), `pins` (name to `layer llx lly urx ury`) and `uses` (name to the port use). Every coordinate is rounded to the 0.005 um grid where the shape is made. Only the procedures of gen/draw.tcl below touch Magic.
 
