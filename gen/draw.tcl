@@ -10,6 +10,11 @@ namespace eval pantile::gen {
 
     # licon as the kit's generator draws it, in um
     variable contact_size 0.17
+
+    # features that the layout check looks for, by cell, and the cell that
+    # open_cell made last
+    variable features [dict create]
+    variable drawing ""
 }
 
 proc pantile::gen::snap {value} {
@@ -47,6 +52,9 @@ proc pantile::gen::open_cell {generator cell} {
     units microns
     cellname create $cell
     load $cell
+    variable drawing $cell
+    variable features
+    dict set features $cell {}
     box values 0 0 0 0
     return $saved
 }
@@ -78,6 +86,14 @@ proc pantile::gen::paint_plan {plan {order {}}} {
                     paint_box {*}$shape
                 }
             }
+        }
+    }
+
+    if {[dict exists $plan features]} {
+        variable drawing
+        variable features
+        foreach feature [dict get $plan features] {
+            dict lappend features $drawing $feature
         }
     }
 
@@ -181,4 +197,62 @@ proc pantile::gen::kit_device {instance device w l nf} {
 
     return [dict create instance $instance x $cx y $cy columns $columns \
         top [lindex $gates 0] bottom [lindex $gates 1] half [expr {($durx - $dllx) / 2.0}]]
+}
+
+# features of a plan, in um in the cell's own frame: a closed tap ring (p or
+# n) given by its outer box and width, the channel of a dummy finger, and the
+# box of a MIM unit with the shield layer under it and the shield's net
+proc pantile::gen::ring_feature {type llx lly urx ury width} {
+    if {$type ni {p n}} {
+        error "ring_feature: type '$type' is not p or n"
+    }
+    set box [rect $llx $lly $urx $ury]
+    set width [snap $width]
+    lassign $box llx lly urx ury
+    if {$width <= 0 || 2 * $width >= min($urx - $llx, $ury - $lly)} {
+        error "ring_feature: width $width um does not fit a ring of [expr {$urx - $llx}] x [expr {$ury - $lly}] um"
+    }
+    list ring $type {*}$box $width
+}
+
+proc pantile::gen::dummy_feature {kind llx lly urx ury} {
+    if {$kind ni {centroid switch}} {
+        error "dummy_feature: kind '$kind' is not centroid or switch"
+    }
+    set box [rect $llx $lly $urx $ury]
+    lassign $box llx lly urx ury
+    if {$urx <= $llx || $ury <= $lly} {
+        error "dummy_feature: box [join $box { }] is empty"
+    }
+    list dummy $kind {*}$box
+}
+
+proc pantile::gen::shield_feature {layer net llx lly urx ury} {
+    if {$layer ni {metal1 metal2}} {
+        error "shield_feature: layer '$layer' is not metal1 or metal2"
+    }
+    if {![is_identifier $net]} {
+        error "shield_feature: net '$net' is not a plain identifier"
+    }
+    set box [rect $llx $lly $urx $ury]
+    lassign $box llx lly urx ury
+    if {$urx <= $llx || $ury <= $lly} {
+        error "shield_feature: box [join $box { }] is empty"
+    }
+    list shield $layer $net {*}$box
+}
+
+# one feature a line, for the layout check beside the cell's GDS
+proc pantile::gen::write_features {cell path} {
+    variable features
+    if {![dict exists $features $cell]} {
+        error "write_features: no cell $cell was drawn in this session"
+    }
+    set channel [open $path w]
+    puts $channel "# features of $cell, written by gen/draw.tcl for the layout check"
+    foreach feature [dict get $features $cell] {
+        puts $channel $feature
+    }
+    close $channel
+    return [llength [dict get $features $cell]]
 }

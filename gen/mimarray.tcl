@@ -228,7 +228,8 @@ proc pantile::gen::mimarray_frame {params} {
 
 # plates and contacts of every unit, top row first, with a stub from each
 # active unit to its net's track and a via3 drop from each dummy to the sheet;
-# returns the shapes and the track span of each net and row
+# returns the shapes, the track span of each net and row, and a shield
+# feature for each unit
 proc pantile::gen::mimarray_units {params frame} {
     variable mimarray_rules
     dict with mimarray_rules {}
@@ -239,6 +240,7 @@ proc pantile::gen::mimarray_units {params frame} {
     set columns [dict get $params columns]
 
     set shapes {}
+    set features {}
     set tracks [dict create]
     for {set i 0} {$i < $unit_rows} {incr i} {
         for {set j 0} {$j < $unit_columns} {incr j} {
@@ -246,6 +248,7 @@ proc pantile::gen::mimarray_units {params frame} {
             set lly [expr {$y0 + ($unit_rows - 1 - $i) * $pitch_y}]
             set unit [list $llx $lly [expr {$llx + [dict get $params w]}] [expr {$lly + [dict get $params l]}]]
             lappend shapes {*}[mimarray_unit $unit]
+            lappend features [shield_feature [dict get $params shield] [dict get $params ground] {*}$unit]
 
             set row [expr {$i - $ring}]
             set column [expr {$j - $ring}]
@@ -259,7 +262,7 @@ proc pantile::gen::mimarray_units {params frame} {
             }
         }
     }
-    return [dict create shapes $shapes tracks $tracks]
+    return [dict create shapes $shapes tracks $tracks features $features]
 }
 
 proc pantile::gen::mimarray_unit {unit} {
@@ -427,6 +430,7 @@ proc pantile::gen::mimarray_plan {params} {
 
     return [dict create \
         shapes [concat [dict get $units shapes] [dict get $routing shapes] $shield] \
+        features [dict get $units features] \
         pins $pins \
         uses $uses \
         outline [rect {*}$outline]]

@@ -316,6 +316,26 @@ proc pantile::gen::switch_tap_ring {params row levels} {
     return $shapes
 }
 
+# the tap ring and the channel of every dummy finger, for the layout check
+proc pantile::gen::switch_features {params row levels} {
+    variable device_layers
+    set type [expr {[dict get $device_layers [dict get $params device] body] eq "ground" ? "p" : "n"}]
+    set features [list [ring_feature $type 0 0 [dict get $row width] [dict get $levels height] \
+        [dict get $params tap_width]]]
+    set half_l [expr {[dict get $params l] / 2.0}]
+    set half_w [expr {[dict get $params dummy_w] / 2.0}]
+    set y [dict get $levels y]
+    foreach name {dummy_d dummy_s} {
+        set columns [dict get $row $name columns]
+        for {set k 1} {$k < [llength $columns]} {incr k} {
+            set x [expr {([lindex $columns $k-1] + [lindex $columns $k]) / 2.0}]
+            lappend features [dummy_feature switch [expr {$x - $half_l}] [expr {$y - $half_w}] \
+                [expr {$x + $half_l}] [expr {$y + $half_w}]]
+        }
+    }
+    return $features
+}
+
 # ports in the order of the schematic
 proc pantile::gen::switch_pins {params row bars} {
     set tap [dict get $params tap_width]
@@ -355,6 +375,7 @@ proc pantile::gen::switch_plan {params devices} {
         [dict remove $dummy_gates shapes]]
     set plan [switch_pins $params $row $bars]
     dict set plan shapes $shapes
+    dict set plan features [switch_features $params $row $levels]
     dict set plan moves $moves
     dict set plan outline [rect 0 0 [dict get $row width] [dict get $levels height]]
     return $plan

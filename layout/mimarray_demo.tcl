@@ -4,6 +4,7 @@ if {[catch {
     pantile::gen::mimarray mimarray_demo $params
     file mkdir build/gds
     gds write build/gds/mimarray_demo.gds
+    pantile::gen::write_features mimarray_demo build/gds/mimarray_demo.features
 } message]} {
     puts stderr "mimarray_demo: $message"
     exit 1
