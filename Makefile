@@ -5,7 +5,7 @@ XSCHEM_HOME = $(CURDIR)/build/xschem-home
 DEMOS = switch_demo mimarray_demo
 GENERATORS = $(wildcard gen/*.tcl)
 
-.PHONY: all layout netlist signoff unit test mimcap clean
+.PHONY: all layout netlist check signoff unit test mimcap clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -24,6 +24,10 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --tcl 'set undo_type memory; set lvs_netlist 1' \
 	    --rcfile xschem/xschemrc -o build/netlist -N $*.spice $<; \
 	    test -s $@
+
+# rings, dummies and shields against the feature list beside each GDS
+check: layout
+	tclsh check/layout.tcl $(DEMOS:%=build/gds/%.gds)
 
 signoff: layout netlist
 	signoff run signoff/sampler.toml
