@@ -71,14 +71,7 @@ proc layout_check::uncovered {box rectangles} {
 
 proc layout_check::on_layer {shapes name} {
     variable layers
-    set wanted [dict get $layers $name]
-    set found {}
-    foreach shape $shapes {
-        if {[lrange $shape 0 1] eq $wanted} {
-            lappend found [lrange $shape 2 end]
-        }
-    }
-    return $found
+    on_layer_pair $shapes [dict get $layers $name]
 }
 
 proc layout_check::um {value unit} {
