@@ -14,7 +14,7 @@ Run the tests:
 
     make test
 
-`tools/setup` installs the Debian packages that the project uses and stops with a message when a tool below is missing. `make test` runs the tcltest cases, builds every layout and netlist from source, runs `signoff run signoff/sampler.toml` whole, runs the checks on the extracted views, and ends with a line of the form `N passed, N failed`. CI runs `.ci/run`, which runs `tools/setup` and then `make test`.
+`tools/setup` installs the Debian packages that the project uses and stops with a message when a tool below is missing. `make test` runs the tcltest cases, builds every layout and netlist from source, runs the layout check, runs `signoff run signoff/sampler.toml` whole, runs the checks on the extracted views, and ends with a line of the form `N passed, N failed`. CI runs `.ci/run`, which runs `tools/setup` and then `make test`.
 
 ## Tools
 
@@ -121,6 +121,22 @@ The table below is the output of `make mimcap` in a run of `make test`, after `s
 
 Of the 25.4 fF of wiring on each output, 9.05 fF lies between OUTP and OUTN, mostly where their metal4 tracks run 0.4 um apart between rows. Each side of a differential hold therefore sees about 115 fF and not 81 fF, which the offset study must count.
 
+## Layout check
+
+`make check` runs check/layout.tcl on every built layout. RC extraction cannot see the features that it checks, because a dummy with shorted terminals and a tap ring with a gap leave the netlist unchanged. Each generator lists these features in its plan, and the layout script writes the list beside the GDS as build/gds/CELL.features, one feature a line in the cell's um. The check reads the GDS itself, flattens every subcell, and compares the geometry with the list.
+
+| feature | written by | the check finds a fault when |
+| --- | --- | --- |
+| `ring TYPE llx lly urx ury width` | every closed tap ring (switch, guardring and the rings that other generators draw through it) | tap, the ring's implant (psdm for p, nsdm for n) or, for an n ring, the n-well leaves any part of the ring's four sides uncovered, down to one 0.005 um grid step |
+| `dummy KIND llx lly urx ury` | every dummy finger of a centroid pair or a switch, as its channel box | poly or diffusion does not cover the whole channel box |
+| `shield LAYER NET llx lly urx ury` | every MIM unit of mimarray | the shield layer does not cover the whole unit, or the shield under it is not connected, through metal and vias, to a label of NET |
+
+Every MIM plate (capm) in the layout must also be a listed unit. In the connectivity of the shield, a via3 that lands on a MIM plate joins the plate and metal4, not metal3.
+
+The check prints one line per finding with the cell and the place in um, then a count for each cell. It exits with 1 on any finding, and with 2 when a layout or its feature list is missing, empty, unreadable or garbled, or when the GDS holds an element that the reader does not take (a path, a box record, a non-Manhattan polygon or a placement at other than 90 degree steps).
+
+The check sees only the rings and dummies that a generator lists, so a generator that forgets to list one goes unchecked. The tests in tests/tcl/layout_check.test and tests/tcl/layout_magic.test draw each feature removed, a ring and an implant with a gap of one grid step, a shield one grid step short, a shield that floats or sits on another net, and missing, empty, cut and garbled files.
+
 ## Layout
 
 | path | contents |
@@ -129,6 +145,7 @@ Of the 25.4 fF of wiring on each output, 9.05 fF lies between OUTP and OUTN, mos
 | layout/ | Magic scripts that draw the demo cells into build/gds/, and their parameter files |
 | xschem/ | schematics, netlisted into build/netlist/ |
 | bench/ | checks on extracted views |
+| check/ | the layout check and the GDS reader that it uses |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
 | study/probes/ | small ngspice decks behind the second review of the plan, described in doc/design_review.rst |
 | tests/ | tcltest cases, their inputs in tests/cases/, the list of kept misses, and the test runner |
