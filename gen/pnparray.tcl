@@ -135,7 +135,7 @@ proc pantile::gen::pnparray_device {params frame x y} {
     }]
     lappend shapes {*}[pnparray_emitter $params $x $y]
     return [dict create shapes $shapes features [dict get $plan features] \
-        contacts [dict get $plan contacts] well [dict get $plan outline]]
+        well [dict get $plan outline]]
 }
 
 # metal1 bars between neighbouring base rings, along every row and column
@@ -172,14 +172,11 @@ proc pantile::gen::pnparray_routing {params frame} {
     dict with pnparray_rules {}
     set half [expr {$wire / 2.0}]
     set centres [dict get $frame centres]
-    foreach index {0 2 3 4 5 6 8} name {x0y0 x2y0 x0y1 x1y1 x2y1 x0y2 x2y2} {
-        lassign [lindex $centres $index] x y
-        set $name [list $x $y]
-    }
-    lassign $x0y0 left top
-    lassign $x2y0 right
-    lassign $x1y1 middle centre
-    lassign $x0y2 _ bottom
+    lassign [lindex $centres 0] left top
+    lassign [lindex $centres 2] right
+    lassign [lindex $centres 4] middle centre
+    lassign [lindex $centres 6] _ bottom
+
     # centres snapped first, so that a half grid step cannot round the two
     # edges of a via or a wire apart
     set channel [snap [expr {$centre - [dict get $frame pitch] / 2.0}]]
@@ -202,7 +199,6 @@ proc pantile::gen::pnparray_routing {params frame} {
             [expr {$strip + $via / 2.0}] [expr {$centre + $via / 2.0}]] \
         [shape metal2 0.0 [expr {$centre - $half}] [expr {$strip + $half}] [expr {$centre + $half}]]]
 
-    set lead [dict get $pnparray_rules lead]
     set pins [dict create \
         E1 [shape metal2 $edge [expr {$channel - $half}] $end [expr {$channel + $half}]] \
         E8 [shape metal2 $edge [expr {$top - $half}] $end [expr {$top + $half}]] \
@@ -210,8 +206,9 @@ proc pantile::gen::pnparray_routing {params frame} {
     return [dict create shapes [concat $e8 $e1 $b] pins $pins]
 }
 
-# every shape, pin and ring of the array in um; the collector ring's lower
-# edge is at y = 0 and the B lead starts at x = 0
+# every shape, pin and ring of the array in um, and the base well of each
+# device; the collector ring's lower edge is at y = 0 and the B lead starts at
+# x = 0
 proc pantile::gen::pnparray_plan {params} {
     set frame [pnparray_frame $params]
 
@@ -247,7 +244,7 @@ proc pantile::gen::pnparray_plan {params} {
         outline [rect 0.0 0.0 [dict get $frame width] $ury]]
 }
 
-# wells first, so that the base layer is not painted over by a later n-well
+# contacts last, because a layer painted over a contact would replace it
 proc pantile::gen::pnparray_draw {cell params} {
     set plan [pnparray_plan $params]
     set saved [open_cell pnparray $cell]
