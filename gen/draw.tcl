@@ -200,7 +200,7 @@ proc pantile::gen::kit_device {instance device w l nf} {
 }
 
 # features of a plan, in um in the cell's own frame: a closed tap ring (p or
-# n) given by its outer box and width, the channel of a dummy finger, and the
+# n) given by its outer box and width, the channel of a dummy finger or the body of a dummy resistor, and the
 # box of a MIM unit with the shield layer under it and the shield's net
 proc pantile::gen::ring_feature {type llx lly urx ury width} {
     if {$type ni {p n}} {
@@ -216,8 +216,8 @@ proc pantile::gen::ring_feature {type llx lly urx ury width} {
 }
 
 proc pantile::gen::dummy_feature {kind llx lly urx ury} {
-    if {$kind ni {centroid switch}} {
-        error "dummy_feature: kind '$kind' is not centroid or switch"
+    if {$kind ni {centroid switch resistor}} {
+        error "dummy_feature: kind '$kind' is not centroid, switch or resistor"
     }
     set box [rect $llx $lly $urx $ury]
     lassign $box llx lly urx ury
