@@ -11,7 +11,7 @@ source [file join [file dirname [file normalize [info script]]] gds.tcl]
 namespace eval layout_check {
     # sky130 GDS layers
     variable layers [dict create \
-        nwell {64 20} diff {65 20} tap {65 44} poly {66 20} nsdm {93 44} psdm {94 20} \
+        nwell {64 20} diff {65 20} tap {65 44} poly {66 20} polyres {66 13} nsdm {93 44} psdm {94 20} \
         li {67 20} metal1 {68 20} metal2 {69 20} metal3 {70 20} metal4 {71 20} \
         metal5 {72 20} capm {89 44}]
 
@@ -129,8 +129,8 @@ proc layout_check::features {path unit} {
             }
             dummy {
                 set of [lindex $line 1]
-                if {$of ni {centroid switch}} {
-                    error "$path:$number: a dummy of '$of', not of a centroid pair or a switch"
+                if {$of ni {centroid switch resistor}} {
+                    error "$path:$number: a dummy of '$of', not of a centroid pair, a switch or a resistor string"
                 }
                 lappend features [dict create kind dummy of $of box $box]
             }
@@ -294,11 +294,15 @@ proc layout_check::check_dummy {cell feature shapes unit} {
     set box [dict get $feature box]
     lassign $box x0 y0 x1 y1
     set where "([um [expr {($x0 + $x1) / 2.0}] $unit], [um [expr {($y0 + $y1) / 2.0}] $unit])"
-    set of [expr {[dict get $feature of] eq "centroid" ? "centroid pair" : "switch"}]
-    foreach layer {poly diff} {
+    switch -- [dict get $feature of] {
+        centroid {set what "dummy finger of a centroid pair"; set needs {poly diff}}
+        switch {set what "dummy finger of a switch"; set needs {poly diff}}
+        resistor {set what "dummy resistor"; set needs {poly polyres}}
+    }
+    foreach layer $needs {
         set missing [uncovered $box [on_layer $shapes $layer]]
         if {[llength $missing]} {
-            lappend findings "$cell: dummy finger of a $of at $where: no $layer over [place [lindex $missing 0] $unit]"
+            lappend findings "$cell: $what at $where: no $layer over [place [lindex $missing 0] $unit]"
         }
     }
     return $findings
@@ -387,7 +391,7 @@ proc layout_check::check {path} {
             }
         }
     }
-    set summary [format "%s: %d rings, %d dummy fingers, %d MIM units" $cell \
+    set summary [format "%s: %d rings, %d dummies, %d MIM units" $cell \
         [dict get $counts ring] [dict get $counts dummy] [dict get $counts shield]]
     return [list $findings $summary]
 }

@@ -159,7 +159,7 @@ proc layout_without {elements dropped} {
 
 test layout-1 {a clean layout passes with its three features counted} -body {
     layout_run [layout_case clean [layout_clean]]
-} -result {0 {clean: 1 rings, 1 dummy fingers, 1 MIM units, 0 findings
+} -result {0 {clean: 1 rings, 1 dummies, 1 MIM units, 0 findings
 layout check: 0 findings in 1 layouts}}
 
 test layout-2 {a ring without its top side is open} -body {
@@ -209,6 +209,17 @@ test layout-8 {a switch dummy without its diffusion is missing} -body {
     lassign [layout_run [layout_case no_diff $elements $features]] code output
     list $code [layout_findings $output]
 } -result {1 {{no_diff: dummy finger of a switch at (1.975, 1.250): no diff over (1.900, 1.000)-(2.050, 1.500)}}}
+
+test layout-8b {a dummy resistor needs poly with the resistor marker over its body} -body {
+    set elements [layout_clean]
+    lappend elements {box 66 20 2500 700 2850 2300} {box 66 13 2500 900 2850 2100}
+    set features [lreplace $layout_features_clean 1 1 "dummy resistor 2.5 0.9 2.85 2.1"]
+    set clean [lindex [layout_run [layout_case resistor $elements $features]] 0]
+    set elements [layout_without $elements {box 66 13 2500 900 2850 2100}]
+    lappend elements {box 66 13 2500 900 2850 2095}
+    lassign [layout_run [layout_case no_marker $elements $features]] code output
+    list $clean $code [layout_findings $output]
+} -result {0 1 {{no_marker: dummy resistor at (2.675, 1.500): no polyres over (2.500, 2.095)-(2.850, 2.100)}}}
 
 test layout-9 {a poly finger one grid step narrower than the dummy fails} -body {
     set elements [layout_without [layout_clean] {box 66 20 1900 800 2050 1700}]
@@ -309,7 +320,7 @@ test layout-23 {garbled feature lines are refused, each with its line number} -b
         "ring q 0 0 4 3 0.29"
         "ring p 0 0 4 3 2.0"
         "dummy centroid 1.9 1.0 NaN 1.5"
-        "dummy resistor 1.9 1.0 2.05 1.5"
+        "dummy capacitor 1.9 1.0 2.05 1.5"
         "shield metal3 VSS 6 1 8 3"
         "shield metal2 VSS 6 3 8 1"
         "guard p 0 0 4 3 0.29"

@@ -128,7 +128,7 @@ Of the 25.4 fF of wiring on each output, 9.05 fF lies between OUTP and OUTN, mos
 | feature | written by | the check finds a fault when |
 | --- | --- | --- |
 | `ring TYPE llx lly urx ury width` | every closed tap ring (switch, guardring and the rings that other generators draw through it) | tap, the ring's implant (psdm for p, nsdm for n) or, for an n ring, the n-well leaves any part of the ring's four sides uncovered, down to one 0.005 um grid step |
-| `dummy KIND llx lly urx ury` | every dummy finger of a centroid pair or a switch, as its channel box | poly or diffusion does not cover the whole channel box |
+| `dummy KIND llx lly urx ury` | every dummy finger of a centroid pair or a switch, as its channel box, and every dummy segment of a resistor string, as its body | poly or diffusion does not cover the whole channel box, or poly and the poly-resistor marker (66/13) do not cover the whole body |
 | `shield LAYER NET llx lly urx ury` | every MIM unit of mimarray | the shield layer does not cover the whole unit, or the shield under it is not connected, through metal and vias, to a label of NET |
 
 Every MIM plate (capm) in the layout must also be a listed unit. In the connectivity of the shield, a via3 that lands on a MIM plate joins the plate and metal4, not metal3.
