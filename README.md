@@ -99,16 +99,67 @@ The top plates are routed on metal4 only, which limits the map to two nets. A ma
 | one for each net of the map | metal4 | top plates |
 | ground (VSS) | metal3 | bottom plates, dummies and shield |
 
+### resstring
+
+A string of equal res_high_po segments with a tap at every node and a dummy segment at each end of the row, inside a p tap ring. The segments stand side by side and are joined end to end on metal1, alternately at the bottom and at the top, so the string runs as a serpentine. Each node has a via1 and a metal2 pad, which is its pin, so that a tap can be reached over the ring's metal1. The dummies have the width and length of the segments, and both ends of each dummy are tied on metal1 to the ring, so they sit on B and carry no current. The ring is drawn by guardring with a contact pitch of 0.5 um, 0.48 um from the end contacts (poly.9).
+
+| parameter | default | range |
+| --- | --- | --- |
+| width | 0.35 um | 0.35, 0.69, 1.41, 2.85 or 5.73 um, the widths that the kit models |
+| length | 4.06 um | 0.51 to 50 um, on the 0.005 um grid |
+| segments | 4 | 1 to 64 |
+| spacing | 0.48 um | 0.21 to 10 um between bodies, on the grid |
+| tap_width | 0.29 um | 0.29 to 5 um, on the grid |
+
+length is the l of the kit's model. Magic extracts l as the drawn body plus 0.16 um, so the body between the two 2.16 um end contacts is drawn 0.16 um shorter than length. The shortest segment, 0.51 um, gives a body as long as the narrowest width (P+ poly.1a). The smallest spacing is the poly spacing of poly.2, and the default is the spacing that the kit's own device generator uses.
+
+| pin | layer | net |
+| --- | --- | --- |
+| T0 | metal2 | start of the string, at the bottom of the first segment |
+| T1 to TN-1 | metal2 | node between segment k and segment k + 1, at the top for odd k |
+| TN | metal2 | end of the string, at the top when N is odd |
+| B | metal1 | tap ring, both dummies and the substrate under the string |
+
+The layout's features are the ring and the body of each dummy (`dummy resistor`). signoff's lvs drops a resistor whose ends are shorted, in the layout and in the schematic alike, so a missing dummy passes lvs and only the layout check can find it. A merged tap or a dummy on another net fails lvs.
+
+The segment resistance of resstring_demo was measured with ngspice (tt, 27 C, one thread) on the netlist that `signoff extract signoff/sampler.toml resstring_demo` writes, with 10 uA through the string, which puts about 50 mV across each segment. Each segment measures 5.00 kOhm. The hand value from the kit's tt sheet resistance of 325 Ohm/sq is 3.77 kOhm for 4.06 / 0.35 = 11.6 squares. The model adds the two contact heads, about 0.72 kOhm together, and takes the body as 0.247 um longer and 0.023 um narrower than drawn, which gives the measured value.
+
+### pnparray
+
+A 3 x 3 array of pnp_05v5 devices drawn from raw layers, for a bandgap or a temperature sensor with a 1:8 emitter ratio. The centre device (Q1) has its emitter on E1, and the eight devices around it (Q8) are in parallel on E8. Each device is a square p+ emitter in its own n-well base, inside an n+ base tap ring, and the nine bases are joined on metal1 to B. The collector is the substrate, tapped by one p+ ring around the whole array (C). B is kept apart from C, so that the cell above can tie the bases to the collector, as a bandgap does, or bias them.
+
+Both kinds of ring are drawn by guardring. The n-well of each base ring is drawn as Magic's pnp layer, which Magic writes as NWELL under PNPID and extracts as the device. Magic names the model by the emitter area, sky130_fd_pr__pnp_05v5_W0p68L0p68 for 0.4624 um2 and sky130_fd_pr__pnp_05v5_W3p40L3p40 for 11.56 um2, so no other emitter is accepted. The emitter lies 0.345 um inside its base tap and the well reaches 0.18 um outside it, as in the kit's own pnp_05v5 cells, to which the models were fitted. The collector tap keeps 0.13 um from every well.
+
+| parameter | default | range |
+| --- | --- | --- |
+| emitter | 0.68 um | 0.68 or 3.40 um |
+| spacing | 1.27 um | 1.27 to 10 um between neighbouring n-wells, on the 0.005 um grid |
+| ring_width | 0.36 um | 0.29 to 2 um, for the base rings and the collector ring alike |
+| pitch | 0.5 um | 0.36 to 10 um, contact pitch along every ring |
+
+The emitter is contacted over its whole area and does not follow pitch. At the default pitch each base ring of a 0.68 um device has 12 contacts, as the kit's cell has.
+
+E8 runs on metal2 along the top and bottom rows and the left column, and down the right column to its middle device. This leaves the gap between the middle and bottom rows open on the right, where E1 leaves the centre device without crossing E8.
+
+| pin | layer | net |
+| --- | --- | --- |
+| E1 | metal2 | emitter of the centre device, a lead on the right |
+| E8 | metal2 | emitters of the eight outer devices, a lead on the right |
+| B | metal2 | the nine bases, a lead on the left |
+| C | metal1 | collector, on the lower strip of the p+ ring |
+
 ## Demo cells
 
-Each demo cell is drawn by a script in layout/ from the parameter file beside it (layout/switch_demo.params, layout/mimarray_demo.params). It has a schematic in xschem/ drawn apart from the layout and is listed in signoff/sampler.toml.
+Each demo cell is drawn by a script in layout/ from the parameter file beside it (layout/CELL.params). It has a schematic in xschem/ drawn apart from the layout and is listed in signoff/sampler.toml.
 
 | cell | contents | size | wiring |
 | --- | --- | --- | --- |
 | switch_demo | nfet_01v8 switch, W = 0.84 um, L = 0.15 um, two 0.42 um dummies | 4.97 x 3.79 um, 18.84 um2 | 5.1 fF |
 | mimarray_demo | 4 x 4 units of 2.1 x 2.1 um, OUTP and OUTN in common centroid, 20 dummy units | 19.65 x 24.10 um, 473.6 um2 | 57.2 fF |
+| resstring_demo | four res_high_po_0p35 segments of L = 4.06 um, 5.00 kOhm each at tt, two dummies on B | 6.29 x 10.01 um, 62.96 um2 | 3.9 fF |
+| pnparray_demo | 3 x 3 pnp_05v5 with 0.68 um emitters, Q1 in the centre and Q8 around it | 11.87 x 11.12 um, 131.99 um2 | 14.6 fF |
 
-The sizes and wiring capacitances are the figures of `signoff run signoff/sampler.toml` (the figures line and the pex check), in which both cells pass drc, lvs and pex. A size is the bounding box of every GDS layer, implants included, so the switch's tap ring itself is 4.72 x 3.54 um.
+The sizes and wiring capacitances are the figures of `signoff run signoff/sampler.toml` (the figures line and the pex check), in which every demo cell passes drc, lvs and pex. A size is the bounding box of every GDS layer, implants included, so the switch's tap ring itself is 4.72 x 3.54 um.
 
 `make mimcap` compares the capacitance of each net of the extracted mimarray_demo with a hand value. It reads the unit size and the unit count of each net from layout/mimarray_demo.params, the file that the demo is drawn from, runs ngspice on the netlist that `signoff extract` writes, and passes when the measured capacitance less the extracted wiring lies within 10% of the hand value. The hand value takes the kit's tt model of cap_mim_m3_1 as 2.0 fF/um2 over the drawn plate grown by 0.15 um in width and length, which is 10.125 fF for a 2.1 um unit.
 
