@@ -2,7 +2,7 @@ namespace eval pantile::gen {
     variable guardring_limits [dict create \
         width {0.29 5.0} \
         pitch {0.36 10.0} \
-        opening {0.5 ""}]
+        opening {0.5 1000.0}]
 
     # licon and mcon as single cuts, and the n-well margin around an n tap, in um
     variable guardring_rules [dict create \
@@ -38,9 +38,8 @@ proc pantile::gen::guardring_check {params} {
         ongrid $name box.$key $value
     }
     lassign $box llx lly urx ury
-    lassign [dict get $guardring_limits opening] opening_min
-    range $name "box width" [um [expr {$urx - $llx}]] $opening_min "" um
-    range $name "box height" [um [expr {$ury - $lly}]] $opening_min "" um
+    range $name "box width" [um [expr {$urx - $llx}]] {*}[dict get $guardring_limits opening] um
+    range $name "box height" [um [expr {$ury - $lly}]] {*}[dict get $guardring_limits opening] um
 
     foreach key {width pitch} {
         set value [dict get $params $key]
@@ -63,22 +62,37 @@ proc pantile::gen::guardring_params {params} {
     guardring_check [merge guardring [guardring_defaults] $params]
 }
 
-# cut centres along a strip, centred, at most one pitch apart, none closer
-# than a cut space to either end
+# cut centres along a strip, centred, one pitch apart, none closer than a cut
+# space to either end
 proc pantile::gen::guardring_cuts {from to pitch} {
     variable guardring_rules
+    variable grid
     dict with guardring_rules {}
-    set span [expr {$to - $from - 2 * $cut_space - $cut}]
-    if {$span < -1e-9} {
+
+    # counted in grid steps, so that every centre is on the grid and neighbours
+    # are exactly one pitch apart. Snapping each centre alone can pull two
+    # neighbours a step closer, 0.355 um apart on the smallest pitch.
+    set from [expr {round($from / $grid)}]
+    set to [expr {round($to / $grid)}]
+    set pitch [expr {round($pitch / $grid)}]
+    set margin [expr {round(($cut_space + $cut / 2.0) / $grid)}]
+    set span [expr {$to - $from - 2 * $margin}]
+    if {$span < 0} {
         return {}
     }
-    set count [expr {int(floor($span / $pitch + 1e-9)) + 1}]
-    set first [expr {($from + $to - ($count - 1) * $pitch) / 2.0}]
+    set count [expr {$span / $pitch + 1}]
+    set first [expr {$from + $margin + ($span - ($count - 1) * $pitch) / 2}]
     set centres {}
     for {set k 0} {$k < $count} {incr k} {
-        lappend centres [expr {$first + $k * $pitch}]
+        lappend centres [um [expr {($first + $k * $pitch) * $grid}]]
     }
     return $centres
+}
+
+# centre line of a strip, rounded down to the grid
+proc pantile::gen::guardring_middle {from to} {
+    variable grid
+    um [expr {(round($from / $grid) + round($to / $grid)) / 2 * $grid}]
 }
 
 # a ring of tap, li and metal1 outside the box, with a licon and an mcon at
@@ -87,6 +101,9 @@ proc pantile::gen::guardring_plan {params} {
     variable guardring_rules
     variable device_layers
     dict with guardring_rules {}
+
+    # other generators plan their rings here, so the values are checked again
+    set params [guardring_check $params]
     set device [expr {[dict get $params type] eq "p" ? "nfet_01v8" : "pfet_01v8"}]
     set layers [dict get $device_layers $device]
     set tap [dict get $layers tap]
@@ -109,10 +126,10 @@ proc pantile::gen::guardring_plan {params} {
     }
 
     set cuts {}
-    set xm [expr {($x0 + $llx) / 2.0}]
-    set xn [expr {($urx + $x1) / 2.0}]
-    set ym [expr {($y0 + $lly) / 2.0}]
-    set yn [expr {($ury + $y1) / 2.0}]
+    set xm [guardring_middle $x0 $llx]
+    set xn [guardring_middle $urx $x1]
+    set ym [guardring_middle $y0 $lly]
+    set yn [guardring_middle $ury $y1]
     foreach x [guardring_cuts $x0 $x1 $pitch] {
         lappend cuts [list $x $ym] [list $x $yn]
     }
@@ -121,8 +138,6 @@ proc pantile::gen::guardring_plan {params} {
     }
     foreach centre $cuts {
         lassign $centre x y
-        set x [snap $x]
-        set y [snap $y]
         foreach layer [list $contact mcon] {
             lappend shapes [shape $layer [expr {$x - $half}] [expr {$y - $half}] \
                 [expr {$x + $half}] [expr {$y + $half}]]
