@@ -99,6 +99,28 @@ The top plates are routed on metal4 only, which limits the map to two nets. A ma
 | one for each net of the map | metal4 | top plates |
 | ground (VSS) | metal3 | bottom plates, dummies and shield |
 
+### guardring
+
+A closed tap ring around a given box, the opening. A p ring is p+ tap in the substrate, for nfets. An n ring is n+ tap, and an n-well 0.18 um larger than the ring covers both the ring and the opening, for pfets. Tap, li and metal1 run as one strip all the way around, and every contact is a single licon with an mcon on it, so that the metal1 of the ring carries the body net everywhere. The contacts are centred on each strip at the given pitch, none closer than 0.19 um to the end of a strip, and the two side strips leave the corners to the top and bottom ones. A side shorter than 0.55 um has no contact of its own and is tied through the corners.
+
+The other generators (ccpair, resstring, pnparray) plan their rings with `guardring_plan`, which checks its parameters again, so a ring planned inside another generator stops on the same bounds.
+
+| parameter | default | range |
+| --- | --- | --- |
+| type | p | p (substrate tap), n (n-well tap) |
+| box | 0 0 2 2 | llx lly urx ury of the opening in um, on the 0.005 um grid, each within ±100000 um, 0.5 to 1000 um wide and high |
+| width | 0.29 um | 0.29 to 5 um, on the 0.005 um grid |
+| pitch | 0.5 um | 0.36 to 10 um, on the 0.005 um grid |
+| net | VSS | a net name |
+
+The 0.36 um pitch is one cut and the 0.19 um mcon spacing. Contact centres are placed in whole grid steps, so the spacing between neighbours is exactly the pitch, and a strip whose centre falls between two grid steps has its contacts 0.0025 um off centre. A ring of any width has one row of contacts along its middle.
+
+| pin | layer | net |
+| --- | --- | --- |
+| the net (VSS) | metal1 | the whole bottom strip, use ground for a p ring and power for an n ring |
+
+The plan also returns `outline`, the outer box of the tap for a p ring and of the n-well for an n ring (the p+ implant reaches 0.125 um past the tap in the GDS), `contacts`, the number of licon cuts, and one ring feature with the outer box of the tap and the width.
+
 ### resstring
 
 A string of equal res_high_po segments with a tap at every node and a dummy segment at each end of the row, inside a p tap ring. The segments stand side by side and are joined end to end on metal1, alternately at the bottom and at the top, so the string runs as a serpentine. Each node has a via1 and a metal2 pad, which is its pin, so that a tap can be reached over the ring's metal1. The dummies have the width and length of the segments, and both ends of each dummy are tied on metal1 to the ring, so they sit on B and carry no current. The ring is drawn by guardring with a contact pitch of 0.5 um, 0.48 um from the end contacts (poly.9).
@@ -156,6 +178,7 @@ Each demo cell is drawn by a script in layout/ from the parameter file beside it
 | --- | --- | --- | --- |
 | switch_demo | nfet_01v8 switch, W = 0.84 um, L = 0.15 um, two 0.42 um dummies | 4.97 x 3.79 um, 18.84 um2 | 5.1 fF |
 | mimarray_demo | 4 x 4 units of 2.1 x 2.1 um, OUTP and OUTN in common centroid, 20 dummy units | 19.65 x 24.10 um, 473.6 um2 | 57.2 fF |
+| guardring_demo | nfet_01v8 in a p ring on VSS beside a pfet_01v8 in an n ring on VDD, both devices W = 0.84 um, L = 0.15 um, rings 0.29 um wide at a 0.36 um pitch around 1.4 x 2.4 um openings | 4.79 x 3.34 um, 15.98 um2 | 3.6 fF |
 | resstring_demo | four res_high_po_0p35 segments of L = 4.06 um, 5.00 kOhm each at tt, two dummies on B | 6.29 x 10.01 um, 62.96 um2 | 3.9 fF |
 | pnparray_demo | 3 x 3 pnp_05v5 with 0.68 um emitters, Q1 in the centre and Q8 around it | 11.87 x 11.12 um, 131.99 um2 | 14.6 fF |
 
