@@ -1,5 +1,5 @@
 namespace eval pantile::gen {
-    namespace export switch mimarray pnparray
+    namespace export switch mimarray guardring ccpair resstring pnparray
 
     # smallest finger width that the kit's models bin, in um
     variable model_wmin [dict create nfet_01v8 0.42 pfet_01v8 0.42]
