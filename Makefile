@@ -2,7 +2,7 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 XSCHEM_HOME = $(CURDIR)/build/xschem-home
 
-DEMOS = switch_demo mimarray_demo
+DEMOS = switch_demo mimarray_demo ccpair_demo
 GENERATORS = $(wildcard gen/*.tcl)
 
 .PHONY: all layout netlist check signoff unit test mimcap clean

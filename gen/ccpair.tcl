@@ -1,0 +1,511 @@
+namespace eval pantile::gen {
+    variable ccpair_limits [dict create \
+        w         {"" 10.0} \
+        l         {0.15 4.0} \
+        fingers   {2 64} \
+        rows      {1 8} \
+        dummies   {1 4} \
+        tap_width {0.29 1.0}]
+
+    # contacts, metals and poly around the rows, in um
+    variable ccpair_rules [dict create \
+        cut 0.17 \
+        gate_space 0.055 \
+        diff_end 0.06 \
+        li_extend 0.08 \
+        li_space 0.17 \
+        mcon_end 0.06 \
+        m1_side 0.03 \
+        m1_space 0.14 \
+        m2_space 0.14 \
+        via 0.26 \
+        via_extend 0.03 \
+        endcap 0.13 \
+        poly_side 0.05 \
+        poly_end 0.08 \
+        pc_space 0.235 \
+        level_pitch 0.37 \
+        bar 0.3 \
+        spine 0.32 \
+        latchup 15.0]
+
+    # painted in this order, contacts last so that no metal covers a cut
+    variable ccpair_layers {ndiff pdiff poly locali metal1 metal2 ndc pdc pc mcon via1}
+}
+
+proc pantile::gen::ccpair_defaults {} {
+    return [dict create \
+        device nfet_01v8 \
+        w 1.0 \
+        l 0.5 \
+        fingers 4 \
+        rows 2 \
+        dummies 1 \
+        tap_width 0.29]
+}
+
+proc pantile::gen::ccpair_length {name value min max {what ""}} {
+    number ccpair $name $value
+    range ccpair $name $value $min $max um $what
+    ongrid ccpair $name $value
+    return $value
+}
+
+proc pantile::gen::ccpair_count {name value min max} {
+    integer ccpair $name $value
+    range ccpair $name $value $min $max
+    return [expr {$value}]
+}
+
+# each drain is shared by two fingers of one device, so a device has whole
+# finger pairs; rows alternate with their mirror image (A and B swapped),
+# and a row must balance alone when the row count is odd
+proc pantile::gen::ccpair_pattern_check {fingers rows} {
+    if {$fingers % 2} {
+        error "ccpair: fingers = $fingers is odd, but the fingers of each device come in pairs around a shared drain"
+    }
+    set pairs [expr {$fingers / 2}]
+    if {$pairs % $rows} {
+        error "ccpair: fingers = $fingers makes $pairs finger pairs of each device, which do not split evenly over rows = $rows"
+    }
+    set per_row [expr {$pairs / $rows}]
+    if {$rows % 2 && $per_row % 2} {
+        error "ccpair: fingers = $fingers over rows = $rows puts $per_row finger pair(s) of each device in a row; with an odd row count every row must be common-centroid alone, which needs an even number of pairs a row"
+    }
+}
+
+proc pantile::gen::ccpair_check {params} {
+    variable ccpair_limits
+    require ccpair [ccpair_defaults] $params
+
+    set device [choice ccpair device [dict get $params device] {nfet_01v8 pfet_01v8}]
+
+    set w [dict get $params w]
+    number ccpair w $w
+    device_width ccpair w $device $w
+    ccpair_length w $w {*}[dict get $ccpair_limits w]
+
+    set l [ccpair_length l [dict get $params l] {*}[dict get $ccpair_limits l] "kit"]
+
+    set fingers [ccpair_count fingers [dict get $params fingers] {*}[dict get $ccpair_limits fingers]]
+    set rows [ccpair_count rows [dict get $params rows] {*}[dict get $ccpair_limits rows]]
+    set dummies [ccpair_count dummies [dict get $params dummies] {*}[dict get $ccpair_limits dummies]]
+
+    set tap_width [ccpair_length tap_width [dict get $params tap_width] \
+        {*}[dict get $ccpair_limits tap_width]]
+
+    ccpair_pattern_check $fingers $rows
+
+    set checked [dict create device $device w [um $w] l [um $l] fingers $fingers \
+        rows $rows dummies $dummies tap_width [um $tap_width]]
+    ccpair_latchup $checked
+    return $checked
+}
+
+# the caller's values over the defaults, checked
+proc pantile::gen::ccpair_params {params} {
+    ccpair_check [merge ccpair [ccpair_defaults] $params]
+}
+
+# finger labels of every row, bottom row first: A, B, or D for a dummy
+proc pantile::gen::ccpair_pattern {params} {
+    set rows [dict get $params rows]
+    set per_row [expr {[dict get $params fingers] / 2 / $rows}]
+    set base {}
+    if {$per_row % 2 == 0} {
+        for {set k 0} {$k < $per_row / 2} {incr k} {
+            lappend base A B B A
+        }
+    } else {
+        for {set k 0} {$k < $per_row} {incr k} {
+            lappend base A B
+        }
+    }
+    set ends [lrepeat [dict get $params dummies] D]
+    set pattern {}
+    for {set row 0} {$row < $rows} {incr row} {
+        set fingers {}
+        foreach device $base {
+            if {$row % 2} {
+                set device [string map {A B B A} $device]
+            }
+            lappend fingers $device $device
+        }
+        lappend pattern [concat $ends $fingers $ends]
+    }
+    return $pattern
+}
+
+# centroid of each device as {x y}: finger index times pitch, row index
+# times the row pitch
+proc pantile::gen::ccpair_centroids {pattern {pitch 1.0} {row_pitch 1.0}} {
+    set sums [dict create]
+    set row 0
+    foreach fingers $pattern {
+        set index 0
+        foreach device $fingers {
+            if {$device ne "D"} {
+                if {![dict exists $sums $device]} {
+                    dict set sums $device {0 0 0}
+                }
+                lassign [dict get $sums $device] count xsum ysum
+                dict set sums $device [list [incr count] [expr {$xsum + $index}] [expr {$ysum + $row}]]
+            }
+            incr index
+        }
+        incr row
+    }
+    set centroids [dict create]
+    foreach device [lsort [dict keys $sums]] {
+        lassign [dict get $sums $device] count xsum ysum
+        dict set centroids $device [list \
+            [expr {double($xsum) / $count * $pitch}] [expr {double($ysum) / $count * $row_pitch}]]
+    }
+    return $centroids
+}
+
+# columns, rows and spines in um, origin at the lower left of the ring's
+# opening; column j sits between gates j-1 and j
+proc pantile::gen::ccpair_frame {params} {
+    variable ccpair_rules
+    dict with ccpair_rules {}
+    set w [dict get $params w]
+    set l [dict get $params l]
+    set gates [expr {[dict get $params fingers] * 2 / [dict get $params rows] + 2 * [dict get $params dummies]}]
+    set pitch [expr {$l + $cut + 2 * $gate_space}]
+    set strip [expr {$cut / 2.0 + $m1_side}]
+
+    # left of the rows: DA spine on metal2, GA and S spines on metal1, then
+    # the pad where each GA bar drops to its metal2 jumper
+    set da_spine [list $m2_space [expr {$m2_space + $spine}]]
+    set ga_spine [list [expr {[lindex $da_spine 1] + $m2_space}] [expr {[lindex $da_spine 1] + $m2_space + $spine}]]
+    set s_spine [list [expr {[lindex $ga_spine 1] + $m1_space}] [expr {[lindex $ga_spine 1] + $m1_space + $spine}]]
+    set pad_left [expr {[lindex $s_spine 1] + $m1_space}]
+    set first [expr {$pad_left + $strip}]
+
+    set columns {}
+    for {set j 0} {$j <= $gates} {incr j} {
+        lappend columns [expr {$first + $j * $pitch}]
+    }
+    set gate_left [lmap column [lrange $columns 0 end-1] {expr {$column + $cut / 2.0 + $gate_space}}]
+
+    # right of the rows: GB spine on metal1, DB spine on metal2
+    set gb_left [expr {[lindex $columns end] + $strip + $m1_space}]
+    set gb_spine [list $gb_left [expr {$gb_left + $spine}]]
+    set db_spine [list [expr {[lindex $gb_spine 1] + $m2_space}] [expr {[lindex $gb_spine 1] + $m2_space + $spine}]]
+    set width [expr {[lindex $db_spine 1] + $m2_space}]
+
+    # row levels above the diffusion's bottom edge
+    set level1 [expr {$w + $pc_space + $cut / 2.0}]
+    set level2 [expr {$level1 + $level_pitch}]
+    set da_bar [expr {$level2 + $via / 2.0 + $m2_space}]
+    set s_bar [expr {-$m1_space - $bar}]
+    set db_bar [expr {$s_bar - $bar}]
+    set row_pitch [expr {$da_bar + $bar + $m2_space - $db_bar}]
+    set bottom [expr {$m2_space - $db_bar}]
+    set rows [dict get $params rows]
+    set height [expr {$bottom + ($rows - 1) * $row_pitch + $da_bar + $bar + $m2_space}]
+
+    return [dict create \
+        gates $gates pitch $pitch columns $columns gate_left $gate_left \
+        diff_left [expr {$first - $cut / 2.0 - $gate_space}] \
+        diff_right [expr {[lindex $columns end] + $cut / 2.0 + $gate_space}] \
+        da_spine $da_spine ga_spine $ga_spine s_spine $s_spine pad_left $pad_left \
+        gb_spine $gb_spine db_spine $db_spine \
+        level1 $level1 level2 $level2 da_bar $da_bar s_bar $s_bar db_bar $db_bar \
+        row_pitch $row_pitch bottom $bottom width $width height $height]
+}
+
+# every diffusion must lie within 15 um of a ring contact (LU.2, LU.3); the
+# contacts sit in the middle of the strips, so no row may reach into the
+# opening shrunk by 15 um less half the tap width
+proc pantile::gen::ccpair_latchup {params} {
+    variable ccpair_rules
+    set frame [ccpair_frame $params]
+    set latchup [dict get $ccpair_rules latchup]
+    set reach [expr {$latchup - [dict get $params tap_width] / 2.0}]
+    set w [dict get $params w]
+    set rule [expr {[dict get $params device] eq "nfet_01v8" ? "LU.2" : "LU.3"}]
+    set left [expr {max($reach, [dict get $frame diff_left])}]
+    set right [expr {min([dict get $frame width] - $reach, [dict get $frame diff_right])}]
+    for {set row 0} {$row < [dict get $params rows]} {incr row} {
+        set y [expr {[dict get $frame bottom] + $row * [dict get $frame row_pitch]}]
+        set low [expr {max($reach, $y)}]
+        set high [expr {min([dict get $frame height] - $reach, $y + $w)}]
+        if {$right > $left + 1e-9 && $high > $low + 1e-9} {
+            error [format "ccpair: row %d would have diffusion more than %s um from the tap ring's contacts (%s) in a %s x %s um opening; use fewer fingers a row or fewer rows" \
+                [expr {$row + 1}] $latchup $rule [um [dict get $frame width]] [um [dict get $frame height]]]
+        }
+    }
+}
+
+# a poly head with its contact across a group of gates, at a height; the
+# contact keeps the poly enclosure on every side
+proc pantile::gen::ccpair_head {left right centre} {
+    variable ccpair_rules
+    dict with ccpair_rules {}
+    set half [expr {$cut / 2.0}]
+    if {$right - $left - 2 * $poly_side >= $cut} {
+        set pc [list [expr {$left + $poly_side}] [expr {$right - $poly_side}]]
+    } else {
+        set middle [expr {($left + $right) / 2.0}]
+        set pc [list [expr {$middle - $half}] [expr {$middle + $half}]]
+    }
+    lassign $pc pc_left pc_right
+    set head [list [expr {min($left, $pc_left - $poly_side)}] [expr {$centre - $half - $poly_end}] \
+        [expr {max($right, $pc_right + $poly_side)}] [expr {$centre + $half + $poly_end}]]
+    return [dict create pc [list $pc_left [expr {$centre - $half}] $pc_right [expr {$centre + $half}]] head $head]
+}
+
+# one row at height y: diffusion, gates, contact columns, the bars of its
+# six nets and the jumper of GA; returns shapes and the bar boxes
+proc pantile::gen::ccpair_row {params frame fingers row y} {
+    variable ccpair_rules
+    variable device_layers
+    dict with ccpair_rules {}
+    dict with frame {}
+    set w [dict get $params w]
+    set l [dict get $params l]
+    set dummies [dict get $params dummies]
+    set layers [dict get $device_layers [dict get $params device]]
+    set diffusion [dict get $layers diffusion]
+    set contact [dict get $layers contact]
+    set half [expr {$cut / 2.0}]
+    set strip [expr {$half + $m1_side}]
+    set half_via [expr {$via / 2.0}]
+    set middle [expr {$y + [snap [expr {$w / 2.0}]]}]
+    set active [expr {[llength $fingers] - 2 * $dummies}]
+
+    # the alternate rows swap the contact levels of A and B
+    if {$row % 2} {
+        set levels [dict create A $level2 B $level1]
+    } else {
+        set levels [dict create A $level1 B $level2]
+    }
+
+    set shapes [list [shape $diffusion $diff_left $y $diff_right [expr {$y + $w}]]]
+    set cuts {}
+    set s_bar_box [list [lindex $s_spine 0] [expr {$y + $s_bar}] [expr {[lindex $columns end] + $strip}] [expr {$y + $s_bar + $bar}]]
+    lappend shapes [shape metal1 {*}$s_bar_box]
+
+    # contact columns: source or the drain of the pair around it
+    set drains [dict create A {} B {}]
+    set j 0
+    foreach x $columns {
+        set a [expr {$j - $dummies}]
+        lappend shapes [shape locali [expr {$x - $half}] [expr {$y + $diff_end - $li_extend}] \
+            [expr {$x + $half}] [expr {$y + $w - $diff_end + $li_extend}]]
+        set cut_box [list [expr {$x - $half}] [expr {$y + $diff_end}] [expr {$x + $half}] [expr {$y + $w - $diff_end}]]
+        lappend cuts [shape $contact {*}$cut_box] [shape mcon {*}$cut_box]
+        if {$a % 2 && $a > 0 && $a < $active} {
+            dict lappend drains [lindex $fingers $j] $x
+            lappend shapes [shape metal1 [expr {$x - $strip}] $y [expr {$x + $strip}] [expr {$y + $w}]] \
+                [shape metal1 [expr {$x - $half_via}] [expr {$middle - $half_via - $via_extend}] \
+                    [expr {$x + $half_via}] [expr {$middle + $half_via + $via_extend}]]
+            lappend cuts [shape via1 [expr {$x - $half_via}] [expr {$middle - $half_via}] \
+                [expr {$x + $half_via}] [expr {$middle + $half_via}]]
+        } else {
+            lappend shapes [shape metal1 [expr {$x - $strip}] [expr {$y + $s_bar}] [expr {$x + $strip}] [expr {$y + $w}]]
+        }
+        incr j
+    }
+
+    # drains: DA straps up to the DA bar, DB straps down to the DB bar
+    set da_box [list [lindex $da_spine 0] [expr {$y + $da_bar}] \
+        [expr {[lindex [dict get $drains A] end] + $half_via}] [expr {$y + $da_bar + $bar}]]
+    set db_box [list [expr {[lindex [dict get $drains B] 0] - $half_via}] [expr {$y + $db_bar}] \
+        [lindex $db_spine 1] [expr {$y + $db_bar + $bar}]]
+    lappend shapes [shape metal2 {*}$da_box] [shape metal2 {*}$db_box]
+    foreach x [dict get $drains A] {
+        lappend shapes [shape metal2 [expr {$x - $half_via}] [expr {$middle - $half_via - $via_extend}] \
+            [expr {$x + $half_via}] [lindex $da_box 3]]
+    }
+    foreach x [dict get $drains B] {
+        lappend shapes [shape metal2 [expr {$x - $half_via}] [lindex $db_box 1] \
+            [expr {$x + $half_via}] [expr {$middle + $half_via + $via_extend}]]
+    }
+
+    # gates: each active pair has one head at its device's level; the dummy
+    # groups at both ends have theirs under the row
+    set groups {}
+    lappend groups [list D 0 [expr {$dummies - 1}]]
+    for {set k $dummies} {$k < $dummies + $active} {incr k 2} {
+        lappend groups [list [lindex $fingers $k] $k [expr {$k + 1}]]
+    }
+    lappend groups [list D [expr {$dummies + $active}] [expr {[llength $fingers] - 1}]]
+
+    set heads [dict create A {} B {} D {}]
+    foreach group $groups {
+        lassign $group device from to
+        set left [lindex $gate_left $from]
+        set right [expr {[lindex $gate_left $to] + $l}]
+        if {$device eq "D"} {
+            set centre [expr {$y - $pc_space - $half}]
+        } else {
+            set centre [expr {$y + [dict get $levels $device]}]
+        }
+        set drawn [ccpair_head $left $right $centre]
+        set head [dict get $drawn head]
+        dict lappend heads $device [dict get $drawn pc]
+        lappend shapes [shape poly {*}$head]
+        lappend cuts [shape pc {*}[dict get $drawn pc]]
+        for {set k $from} {$k <= $to} {incr k} {
+            set x [lindex $gate_left $k]
+            if {$device eq "D"} {
+                set span [list [lindex $head 1] [expr {$y + $w + $endcap}]]
+            } else {
+                set span [list [expr {$y - $endcap}] [lindex $head 3]]
+            }
+            lappend shapes [shape poly $x [lindex $span 0] [expr {$x + $l}] [lindex $span 1]]
+        }
+    }
+
+    # dummy gates: li from each group's contact out to the ring
+    lassign [dict get $heads D] left_pc right_pc
+    lappend shapes \
+        [shape locali 0 [lindex $left_pc 1] [expr {[lindex $left_pc 2] + $li_extend}] [lindex $left_pc 3]] \
+        [shape locali [expr {[lindex $right_pc 0] - $li_extend}] [lindex $right_pc 1] $width [lindex $right_pc 3]]
+
+    # gate bars: li and metal1 over each device's contacts, GB out to its
+    # spine on the right, GA to a pad and a metal2 jumper over the S spine
+    set bars [dict create S $s_bar_box DA $da_box DB $db_box]
+    foreach device {A B} {
+        set pcs [dict get $heads $device]
+        set low [lindex $pcs 0 1]
+        set high [lindex $pcs 0 3]
+        set centre [expr {($low + $high) / 2.0}]
+        set left [expr {[lindex $pcs 0 0] - $li_extend}]
+        set right [expr {[lindex $pcs end 2] + $li_extend}]
+        lappend shapes [shape locali $left $low $right $high]
+        foreach pc $pcs {
+            lappend cuts [shape mcon {*}$pc]
+        }
+        set m1_low [expr {$low - $m1_side}]
+        set m1_high [expr {$high + $m1_side}]
+        if {$device eq "A"} {
+            set pad [list $pad_left [expr {$centre - $half_via}] [expr {$pad_left + $spine}] [expr {$centre + $half_via}]]
+            set spine_pad [list [lindex $ga_spine 0] [lindex $pad 1] [lindex $ga_spine 1] [lindex $pad 3]]
+            set gate_bar [list $pad_left $m1_low $right $m1_high]
+            lappend shapes [shape metal1 {*}$gate_bar] [shape metal1 {*}$pad] \
+                [shape metal2 [lindex $spine_pad 0] [lindex $pad 1] [lindex $pad 2] [lindex $pad 3]]
+            foreach box [list $pad $spine_pad] {
+                lassign $box llx lly urx ury
+                lappend cuts [shape via1 [expr {$llx + $via_extend}] $lly [expr {$urx - $via_extend}] $ury]
+            }
+            dict set bars GA $spine_pad
+        } else {
+            set gate_bar [list $left $m1_low [lindex $gb_spine 1] $m1_high]
+            lappend shapes [shape metal1 {*}$gate_bar]
+            dict set bars GB $gate_bar
+        }
+    }
+
+    set channels {}
+    foreach k [lsearch -all $fingers D] {
+        set x [lindex $gate_left $k]
+        lappend channels [list $x $y [expr {$x + $l}] [expr {$y + $w}]]
+    }
+    return [dict create shapes $shapes cuts $cuts bars $bars channels $channels]
+}
+
+# every shape and pin of the pair in um, with the ring's lower left corner
+# at the origin
+proc pantile::gen::ccpair_plan {params} {
+    variable ccpair_rules
+    variable ccpair_layers
+    variable device_layers
+    dict with ccpair_rules {}
+    set frame [ccpair_frame $params]
+    set pattern [ccpair_pattern $params]
+    set tap [dict get $params tap_width]
+
+    set shapes {}
+    set cuts {}
+    set channels {}
+    set spans [dict create]
+    set row 0
+    foreach fingers $pattern {
+        set y [expr {[dict get $frame bottom] + $row * [dict get $frame row_pitch]}]
+        set drawn [ccpair_row $params $frame $fingers $row $y]
+        lappend shapes {*}[dict get $drawn shapes]
+        lappend cuts {*}[dict get $drawn cuts]
+        lappend channels {*}[dict get $drawn channels]
+        dict for {net box} [dict get $drawn bars] {
+            dict lappend spans $net [lindex $box 1] [lindex $box 3]
+        }
+        incr row
+    }
+
+    # spines join the rows, and are the pins
+    set pins [dict create]
+    foreach {net layer} {DA metal2 DB metal2 GA metal1 GB metal1 S metal1} {
+        set span [lsort -real [dict get $spans $net]]
+        lassign [dict get $frame [string tolower $net]_spine] left right
+        set pin [shape $layer $left [lindex $span 0] $right [lindex $span end]]
+        lappend shapes $pin
+        dict set pins $net $pin
+    }
+
+    set ordered {}
+    foreach layer $ccpair_layers {
+        foreach box [concat $shapes $cuts] {
+            if {[lindex $box 0] eq $layer} {
+                lappend ordered $box
+            }
+        }
+    }
+
+    set type [expr {[dict get $device_layers [dict get $params device] body] eq "ground" ? "p" : "n"}]
+    set ring [guardring_plan [guardring_params [dict create type $type \
+        box [rect 0 0 [dict get $frame width] [dict get $frame height]] \
+        width $tap pitch [lindex [dict get $::pantile::gen::guardring_limits pitch] 0] net B]]]
+
+    # shift so that the ring's outer corner is the origin
+    set plan [dict create shapes {} pins {} uses {} features {}]
+    foreach box [concat $ordered [dict get $ring shapes]] {
+        dict lappend plan shapes [ccpair_shift $box $tap]
+    }
+    dict for {net pin} [dict merge $pins [dict get $ring pins]] {
+        dict set plan pins $net [ccpair_shift $pin $tap]
+    }
+    dict set plan uses [dict merge [dict create DA signal DB signal GA signal GB signal S signal] \
+        [dict get $ring uses]]
+    foreach feature [dict get $ring features] {
+        lassign $feature kind type llx lly urx ury width
+        dict lappend plan features [ring_feature $type {*}[lrange [ccpair_shift [list ring $llx $lly $urx $ury] $tap] 1 end] $width]
+    }
+    foreach channel $channels {
+        dict lappend plan features [dummy_feature centroid {*}[lrange [ccpair_shift [list channel {*}$channel] $tap] 1 end]]
+    }
+    dict set plan outline [lrange [ccpair_shift [list outline {*}[dict get $ring outline]] $tap] 1 end]
+
+    # centroids in um, from the gate centres
+    set origin_x [expr {$tap + [lindex [dict get $frame gate_left] 0] + [dict get $params l] / 2.0}]
+    set origin_y [expr {$tap + [dict get $frame bottom] + [dict get $params w] / 2.0}]
+    set centroids [dict create]
+    dict for {device centre} [ccpair_centroids $pattern [dict get $frame pitch] [dict get $frame row_pitch]] {
+        lassign $centre x y
+        dict set centroids $device [list [um [expr {$origin_x + $x}]] [um [expr {$origin_y + $y}]]]
+    }
+    dict set plan centroids $centroids
+    dict set plan pattern $pattern
+    return $plan
+}
+
+proc pantile::gen::ccpair_shift {box offset} {
+    lassign $box layer llx lly urx ury
+    shape $layer [expr {$llx + $offset}] [expr {$lly + $offset}] [expr {$urx + $offset}] [expr {$ury + $offset}]
+}
+
+proc pantile::gen::ccpair_draw {cell params} {
+    set plan [ccpair_plan $params]
+    set saved [open_cell ccpair $cell]
+    paint_plan $plan
+    finish_cell $saved
+    return [list $cell [dict get $plan pins]]
+}
+
+proc pantile::gen::ccpair {cell params} {
+    cell_name ccpair $cell
+    return [ccpair_draw $cell [ccpair_params $params]]
+}
