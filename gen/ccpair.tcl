@@ -13,7 +13,6 @@ namespace eval pantile::gen {
         gate_space 0.055 \
         diff_end 0.06 \
         li_extend 0.08 \
-        li_space 0.17 \
         mcon_end 0.06 \
         m1_side 0.03 \
         m1_space 0.14 \
@@ -24,7 +23,6 @@ namespace eval pantile::gen {
         poly_side 0.05 \
         poly_end 0.08 \
         pc_space 0.235 \
-        level_pitch 0.37 \
         bar 0.3 \
         spine 0.32 \
         latchup 15.0]
@@ -136,12 +134,13 @@ proc pantile::gen::ccpair_pattern {params} {
     return $pattern
 }
 
-# centroid of each device as {x y}: finger index times pitch, row index
-# times the row pitch
-proc pantile::gen::ccpair_centroids {pattern {pitch 1.0} {row_pitch 1.0}} {
+# centroid of each device as {x y}: finger index times the pitch, and the
+# row index or the given height of each row
+proc pantile::gen::ccpair_centroids {pattern {pitch 1.0} {heights {}}} {
     set sums [dict create]
     set row 0
     foreach fingers $pattern {
+        set y [expr {[llength $heights] ? [lindex $heights $row] : $row}]
         set index 0
         foreach device $fingers {
             if {$device ne "D"} {
@@ -149,7 +148,7 @@ proc pantile::gen::ccpair_centroids {pattern {pitch 1.0} {row_pitch 1.0}} {
                     dict set sums $device {0 0 0}
                 }
                 lassign [dict get $sums $device] count xsum ysum
-                dict set sums $device [list [incr count] [expr {$xsum + $index}] [expr {$ysum + $row}]]
+                dict set sums $device [list [incr count] [expr {$xsum + $index}] [expr {$ysum + $y}]]
             }
             incr index
         }
@@ -159,7 +158,7 @@ proc pantile::gen::ccpair_centroids {pattern {pitch 1.0} {row_pitch 1.0}} {
     foreach device [lsort [dict keys $sums]] {
         lassign [dict get $sums $device] count xsum ysum
         dict set centroids $device [list \
-            [expr {double($xsum) / $count * $pitch}] [expr {double($ysum) / $count * $row_pitch}]]
+            [expr {double($xsum) / $count * $pitch}] [expr {double($ysum) / $count}]]
     }
     return $centroids
 }
@@ -176,12 +175,13 @@ proc pantile::gen::ccpair_frame {params} {
     set strip [expr {$cut / 2.0 + $m1_side}]
 
     # left of the rows: DA spine on metal2, GA and S spines on metal1, then
-    # the pad where each GA bar drops to its metal2 jumper
+    # the pad where each GA bar climbs to its metal2 jumper; the right side
+    # is the mirror image for DB and GB, so both devices see the same wiring
     set da_spine [list $m2_space [expr {$m2_space + $spine}]]
     set ga_spine [list [expr {[lindex $da_spine 1] + $m2_space}] [expr {[lindex $da_spine 1] + $m2_space + $spine}]]
     set s_spine [list [expr {[lindex $ga_spine 1] + $m1_space}] [expr {[lindex $ga_spine 1] + $m1_space + $spine}]]
-    set pad_left [expr {[lindex $s_spine 1] + $m1_space}]
-    set first [expr {$pad_left + $strip}]
+    set ga_pad [list [expr {[lindex $s_spine 1] + $m1_space}] [expr {[lindex $s_spine 1] + $m1_space + $spine}]]
+    set first [expr {[lindex $ga_pad 0] + $strip}]
 
     set columns {}
     for {set j 0} {$j <= $gates} {incr j} {
@@ -189,30 +189,31 @@ proc pantile::gen::ccpair_frame {params} {
     }
     set gate_left [lmap column [lrange $columns 0 end-1] {expr {$column + $cut / 2.0 + $gate_space}}]
 
-    # right of the rows: GB spine on metal1, DB spine on metal2
-    set gb_left [expr {[lindex $columns end] + $strip + $m1_space}]
-    set gb_spine [list $gb_left [expr {$gb_left + $spine}]]
+    set last [expr {[lindex $columns end] + $strip}]
+    set gb_pad [list [expr {$last - $spine}] $last]
+    set right_spine [list [expr {$last + $m1_space}] [expr {$last + $m1_space + $spine}]]
+    set gb_spine [list [expr {[lindex $right_spine 1] + $m1_space}] [expr {[lindex $right_spine 1] + $m1_space + $spine}]]
     set db_spine [list [expr {[lindex $gb_spine 1] + $m2_space}] [expr {[lindex $gb_spine 1] + $m2_space + $spine}]]
     set width [expr {[lindex $db_spine 1] + $m2_space}]
 
     # row levels above the diffusion's bottom edge
     set level1 [expr {$w + $pc_space + $cut / 2.0}]
-    set level2 [expr {$level1 + $level_pitch}]
-    set da_bar [expr {$level2 + $via / 2.0 + $m2_space}]
+    set level2 [expr {$level1 + $cut + 2 * $m1_side + $m1_space}]
+    set upper_bar [expr {$level2 + $via / 2.0 + $m2_space}]
     set s_bar [expr {-$m1_space - $bar}]
-    set db_bar [expr {$s_bar - $bar}]
-    set row_pitch [expr {$da_bar + $bar + $m2_space - $db_bar}]
-    set bottom [expr {$m2_space - $db_bar}]
+    set lower_bar [expr {$s_bar - $bar}]
+    set row_pitch [expr {$upper_bar + $bar + $m2_space - $lower_bar}]
+    set bottom [expr {$m2_space - $lower_bar}]
     set rows [dict get $params rows]
-    set height [expr {$bottom + ($rows - 1) * $row_pitch + $da_bar + $bar + $m2_space}]
+    set height [expr {$bottom + ($rows - 1) * $row_pitch + $upper_bar + $bar + $m2_space}]
 
     return [dict create \
         gates $gates pitch $pitch columns $columns gate_left $gate_left \
         diff_left [expr {$first - $cut / 2.0 - $gate_space}] \
         diff_right [expr {[lindex $columns end] + $cut / 2.0 + $gate_space}] \
-        da_spine $da_spine ga_spine $ga_spine s_spine $s_spine pad_left $pad_left \
-        gb_spine $gb_spine db_spine $db_spine \
-        level1 $level1 level2 $level2 da_bar $da_bar s_bar $s_bar db_bar $db_bar \
+        da_spine $da_spine ga_spine $ga_spine s_spine $s_spine ga_pad $ga_pad \
+        gb_pad $gb_pad right_spine $right_spine gb_spine $gb_spine db_spine $db_spine \
+        level1 $level1 level2 $level2 upper_bar $upper_bar s_bar $s_bar lower_bar $lower_bar bar $bar \
         row_pitch $row_pitch bottom $bottom width $width height $height]
 }
 
@@ -229,9 +230,9 @@ proc pantile::gen::ccpair_latchup {params} {
     set left [expr {max($reach, [dict get $frame diff_left])}]
     set right [expr {min([dict get $frame width] - $reach, [dict get $frame diff_right])}]
     for {set row 0} {$row < [dict get $params rows]} {incr row} {
-        set y [expr {[dict get $frame bottom] + $row * [dict get $frame row_pitch]}]
+        lassign [ccpair_place $frame $row [list diffusion 0 0 0 $w]] _ _ y _ top
         set low [expr {max($reach, $y)}]
-        set high [expr {min([dict get $frame height] - $reach, $y + $w)}]
+        set high [expr {min([dict get $frame height] - $reach, $top)}]
         if {$right > $left + 1e-9 && $high > $low + 1e-9} {
             error [format "ccpair: row %d would have diffusion more than %s um from the tap ring's contacts (%s) in a %s x %s um opening; use fewer fingers a row or fewer rows" \
                 [expr {$row + 1}] $latchup $rule [um [dict get $frame width]] [um [dict get $frame height]]]
@@ -257,9 +258,10 @@ proc pantile::gen::ccpair_head {left right centre} {
     return [dict create pc [list $pc_left [expr {$centre - $half}] $pc_right [expr {$centre + $half}]] head $head]
 }
 
-# one row at height y: diffusion, gates, contact columns, the bars of its
-# six nets and the jumper of GA; returns shapes and the bar boxes
-proc pantile::gen::ccpair_row {params frame fingers row y} {
+# one row with its diffusion's bottom edge at zero: diffusion, gates,
+# contact columns, the bars of its nets and the gate jumpers; returns the
+# shapes and the bar of each net
+proc pantile::gen::ccpair_row {params frame fingers row} {
     variable ccpair_rules
     variable device_layers
     dict with ccpair_rules {}
@@ -273,19 +275,23 @@ proc pantile::gen::ccpair_row {params frame fingers row y} {
     set half [expr {$cut / 2.0}]
     set strip [expr {$half + $m1_side}]
     set half_via [expr {$via / 2.0}]
-    set middle [expr {$y + [snap [expr {$w / 2.0}]]}]
+    set y 0.0
+    set middle [snap [expr {$w / 2.0}]]
     set active [expr {[llength $fingers] - 2 * $dummies}]
 
-    # the alternate rows swap the contact levels of A and B
+    # the alternate rows swap the contact levels of A and B, and which drain
+    # crosses the gate bars
     if {$row % 2} {
         set levels [dict create A $level2 B $level1]
+        set upper B
     } else {
         set levels [dict create A $level1 B $level2]
+        set upper A
     }
 
     set shapes [list [shape $diffusion $diff_left $y $diff_right [expr {$y + $w}]]]
     set cuts {}
-    set s_bar_box [list [lindex $s_spine 0] [expr {$y + $s_bar}] [expr {[lindex $columns end] + $strip}] [expr {$y + $s_bar + $bar}]]
+    set s_bar_box [list [lindex $s_spine 0] [expr {$y + $s_bar}] [lindex $right_spine 1] [expr {$y + $s_bar + $bar}]]
     lappend shapes [shape metal1 {*}$s_bar_box]
 
     # contact columns: source or the drain of the pair around it
@@ -299,30 +305,41 @@ proc pantile::gen::ccpair_row {params frame fingers row y} {
         lappend cuts [shape $contact {*}$cut_box] [shape mcon {*}$cut_box]
         if {$a % 2 && $a > 0 && $a < $active} {
             dict lappend drains [lindex $fingers $j] $x
-            lappend shapes [shape metal1 [expr {$x - $strip}] $y [expr {$x + $strip}] [expr {$y + $w}]] \
+            lappend shapes [shape metal1 [expr {$x - $strip}] [expr {$y + $diff_end - $mcon_end}] \
+                    [expr {$x + $strip}] [expr {$y + $w - $diff_end + $mcon_end}]] \
                 [shape metal1 [expr {$x - $half_via}] [expr {$middle - $half_via - $via_extend}] \
                     [expr {$x + $half_via}] [expr {$middle + $half_via + $via_extend}]]
             lappend cuts [shape via1 [expr {$x - $half_via}] [expr {$middle - $half_via}] \
                 [expr {$x + $half_via}] [expr {$middle + $half_via}]]
         } else {
-            lappend shapes [shape metal1 [expr {$x - $strip}] [expr {$y + $s_bar}] [expr {$x + $strip}] [expr {$y + $w}]]
+            lappend shapes [shape metal1 [expr {$x - $strip}] [expr {$y + $s_bar}] \
+                [expr {$x + $strip}] [expr {$y + $w - $diff_end + $mcon_end}]]
         }
         incr j
     }
 
-    # drains: DA straps up to the DA bar, DB straps down to the DB bar
-    set da_box [list [lindex $da_spine 0] [expr {$y + $da_bar}] \
-        [expr {[lindex [dict get $drains A] end] + $half_via}] [expr {$y + $da_bar + $bar}]]
-    set db_box [list [expr {[lindex [dict get $drains B] 0] - $half_via}] [expr {$y + $db_bar}] \
-        [lindex $db_spine 1] [expr {$y + $db_bar + $bar}]]
-    lappend shapes [shape metal2 {*}$da_box] [shape metal2 {*}$db_box]
-    foreach x [dict get $drains A] {
-        lappend shapes [shape metal2 [expr {$x - $half_via}] [expr {$middle - $half_via - $via_extend}] \
-            [expr {$x + $half_via}] [lindex $da_box 3]]
-    }
-    foreach x [dict get $drains B] {
-        lappend shapes [shape metal2 [expr {$x - $half_via}] [lindex $db_box 1] \
-            [expr {$x + $half_via}] [expr {$middle + $half_via + $via_extend}]]
+    # drains: straps up to the upper bar or down to the lower one, each bar
+    # out to its own side's spine
+    set bars [dict create S $s_bar_box]
+    foreach device {A B} net {DA DB} {
+        set xs [dict get $drains $device]
+        if {$device eq "A"} {
+            set span [list [lindex $da_spine 0] [expr {[lindex $xs end] + $half_via}]]
+        } else {
+            set span [list [expr {[lindex $xs 0] - $half_via}] [lindex $db_spine 1]]
+        }
+        if {$device eq $upper} {
+            set box [list [lindex $span 0] [expr {$y + $upper_bar}] [lindex $span 1] [expr {$y + $upper_bar + $bar}]]
+            set reach [list [expr {$middle - $half_via - $via_extend}] [lindex $box 3]]
+        } else {
+            set box [list [lindex $span 0] [expr {$y + $lower_bar}] [lindex $span 1] [expr {$y + $lower_bar + $bar}]]
+            set reach [list [lindex $box 1] [expr {$middle + $half_via + $via_extend}]]
+        }
+        lappend shapes [shape metal2 {*}$box]
+        foreach x $xs {
+            lappend shapes [shape metal2 [expr {$x - $half_via}] [lindex $reach 0] [expr {$x + $half_via}] [lindex $reach 1]]
+        }
+        dict set bars $net $box
     }
 
     # gates: each active pair has one head at its device's level; the dummy
@@ -366,10 +383,10 @@ proc pantile::gen::ccpair_row {params frame fingers row y} {
         [shape locali 0 [lindex $left_pc 1] [expr {[lindex $left_pc 2] + $li_extend}] [lindex $left_pc 3]] \
         [shape locali [expr {[lindex $right_pc 0] - $li_extend}] [lindex $right_pc 1] $width [lindex $right_pc 3]]
 
-    # gate bars: li and metal1 over each device's contacts, GB out to its
-    # spine on the right, GA to a pad and a metal2 jumper over the S spine
-    set bars [dict create S $s_bar_box DA $da_box DB $db_box]
-    foreach device {A B} {
+    # gate bars: li and metal1 over each device's contacts, out to a pad at
+    # the row's end, where a metal2 jumper crosses the S spine to the gate's
+    # own spine
+    foreach device {A B} net {GA GB} {
         set pcs [dict get $heads $device]
         set low [lindex $pcs 0 1]
         set high [lindex $pcs 0 3]
@@ -380,32 +397,47 @@ proc pantile::gen::ccpair_row {params frame fingers row y} {
         foreach pc $pcs {
             lappend cuts [shape mcon {*}$pc]
         }
-        set m1_low [expr {$low - $m1_side}]
-        set m1_high [expr {$high + $m1_side}]
         if {$device eq "A"} {
-            set pad [list $pad_left [expr {$centre - $half_via}] [expr {$pad_left + $spine}] [expr {$centre + $half_via}]]
-            set spine_pad [list [lindex $ga_spine 0] [lindex $pad 1] [lindex $ga_spine 1] [lindex $pad 3]]
-            set gate_bar [list $pad_left $m1_low $right $m1_high]
-            lappend shapes [shape metal1 {*}$gate_bar] [shape metal1 {*}$pad] \
-                [shape metal2 [lindex $spine_pad 0] [lindex $pad 1] [lindex $pad 2] [lindex $pad 3]]
-            foreach box [list $pad $spine_pad] {
-                lassign $box llx lly urx ury
-                lappend cuts [shape via1 [expr {$llx + $via_extend}] $lly [expr {$urx - $via_extend}] $ury]
-            }
-            dict set bars GA $spine_pad
+            lassign $ga_pad pad_left pad_right
+            lassign $ga_spine spine_left spine_right
+            set gate_bar [list $pad_left [expr {$low - $m1_side}] $right [expr {$high + $m1_side}]]
+            set jumper [list $spine_left $pad_right]
         } else {
-            set gate_bar [list $left $m1_low [lindex $gb_spine 1] $m1_high]
-            lappend shapes [shape metal1 {*}$gate_bar]
-            dict set bars GB $gate_bar
+            lassign $gb_pad pad_left pad_right
+            lassign $gb_spine spine_left spine_right
+            set gate_bar [list $left [expr {$low - $m1_side}] $pad_right [expr {$high + $m1_side}]]
+            set jumper [list $pad_left $spine_right]
         }
+        set pad_low [expr {$centre - $half_via}]
+        set pad_high [expr {$centre + $half_via}]
+        lappend shapes [shape metal1 {*}$gate_bar] \
+            [shape metal1 $pad_left $pad_low $pad_right $pad_high] \
+            [shape metal2 [lindex $jumper 0] $pad_low [lindex $jumper 1] $pad_high]
+        foreach {from to} [list $pad_left $pad_right $spine_left $spine_right] {
+            lappend cuts [shape via1 [expr {$from + $via_extend}] $pad_low [expr {$to - $via_extend}] $pad_high]
+        }
+        dict set bars $net [list $spine_left $pad_low $spine_right $pad_high]
     }
 
     set channels {}
     foreach k [lsearch -all $fingers D] {
         set x [lindex $gate_left $k]
-        lappend channels [list $x $y [expr {$x + $l}] [expr {$y + $w}]]
+        lappend channels [list channel $x $y [expr {$x + $l}] [expr {$y + $w}]]
     }
     return [dict create shapes $shapes cuts $cuts bars $bars channels $channels]
+}
+
+# a row's shape in the opening; the odd rows are turned upside down, so
+# that the two rows of a pair face each other with their gate sides or
+# their source sides and the outermost drain bars belong to A and B
+proc pantile::gen::ccpair_place {frame row box} {
+    lassign $box layer llx lly urx ury
+    set slot [expr {[dict get $frame bottom] + $row * [dict get $frame row_pitch]}]
+    if {$row % 2 == 0} {
+        return [shape $layer $llx [expr {$slot + $lly}] $urx [expr {$slot + $ury}]]
+    }
+    set axis [expr {$slot + [dict get $frame lower_bar] + [dict get $frame upper_bar] + [dict get $frame bar]}]
+    return [shape $layer $llx [expr {$axis - $ury}] $urx [expr {$axis - $lly}]]
 }
 
 # every shape and pin of the pair in um, with the ring's lower left corner
@@ -423,24 +455,36 @@ proc pantile::gen::ccpair_plan {params} {
     set cuts {}
     set channels {}
     set spans [dict create]
+    set heights {}
     set row 0
     foreach fingers $pattern {
-        set y [expr {[dict get $frame bottom] + $row * [dict get $frame row_pitch]}]
-        set drawn [ccpair_row $params $frame $fingers $row $y]
-        lappend shapes {*}[dict get $drawn shapes]
-        lappend cuts {*}[dict get $drawn cuts]
-        lappend channels {*}[dict get $drawn channels]
-        dict for {net box} [dict get $drawn bars] {
-            dict lappend spans $net [lindex $box 1] [lindex $box 3]
+        set drawn [ccpair_row $params $frame $fingers $row]
+        foreach key {shapes cuts channels} {
+            foreach box [dict get $drawn $key] {
+                lappend $key [ccpair_place $frame $row $box]
+            }
         }
+        dict for {net box} [dict get $drawn bars] {
+            lassign [ccpair_place $frame $row [list bar {*}$box]] _ _ low _ high
+            dict lappend spans $net $low $high
+        }
+        lassign [ccpair_place $frame $row [list diffusion 0 0 0 [dict get $params w]]] _ _ low _ high
+        lappend heights [expr {$tap + ($low + $high) / 2.0}]
         incr row
     }
 
-    # spines join the rows, and are the pins
+    # spines join the rows, and are the pins; the spines of a pair of nets
+    # run the same length, to load A and B alike
     set pins [dict create]
-    foreach {net layer} {DA metal2 DB metal2 GA metal1 GB metal1 S metal1} {
-        set span [lsort -real [dict get $spans $net]]
-        lassign [dict get $frame [string tolower $net]_spine] left right
+    foreach {net layer spine} {DA metal2 da DB metal2 db GA metal1 ga GB metal1 gb S metal1 right S metal1 s} {
+        set span [dict get $spans $net]
+        foreach {one other} {DA DB DB DA GA GB GB GA} {
+            if {$net eq $one} {
+                lappend span {*}[dict get $spans $other]
+            }
+        }
+        set span [lsort -real $span]
+        lassign [dict get $frame ${spine}_spine] left right
         set pin [shape $layer $left [lindex $span 0] $right [lindex $span end]]
         lappend shapes $pin
         dict set pins $net $pin
@@ -475,17 +519,16 @@ proc pantile::gen::ccpair_plan {params} {
         dict lappend plan features [ring_feature $type {*}[lrange [ccpair_shift [list ring $llx $lly $urx $ury] $tap] 1 end] $width]
     }
     foreach channel $channels {
-        dict lappend plan features [dummy_feature centroid {*}[lrange [ccpair_shift [list channel {*}$channel] $tap] 1 end]]
+        dict lappend plan features [dummy_feature centroid {*}[lrange [ccpair_shift $channel $tap] 1 end]]
     }
     dict set plan outline [lrange [ccpair_shift [list outline {*}[dict get $ring outline]] $tap] 1 end]
 
     # centroids in um, from the gate centres
-    set origin_x [expr {$tap + [lindex [dict get $frame gate_left] 0] + [dict get $params l] / 2.0}]
-    set origin_y [expr {$tap + [dict get $frame bottom] + [dict get $params w] / 2.0}]
+    set origin [expr {$tap + [lindex [dict get $frame gate_left] 0] + [dict get $params l] / 2.0}]
     set centroids [dict create]
-    dict for {device centre} [ccpair_centroids $pattern [dict get $frame pitch] [dict get $frame row_pitch]] {
+    dict for {device centre} [ccpair_centroids $pattern [dict get $frame pitch] $heights] {
         lassign $centre x y
-        dict set centroids $device [list [um [expr {$origin_x + $x}]] [um [expr {$origin_y + $y}]]]
+        dict set centroids $device [list [um [expr {$origin + $x}]] [um $y]]
     }
     dict set plan centroids $centroids
     dict set plan pattern $pattern

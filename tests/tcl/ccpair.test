@@ -353,20 +353,20 @@ test ccpair-centroid-8 {the check alone names the reason} -body {
 
 # latch-up: a w 10 um, four-row pair grows past the ring's reach with l
 test ccpair-latchup-1 {rows just within 15 um of the ring's contacts pass} -body {
-    ccpair_pass {w 10 l 2.41 fingers 16 rows 4}
+    ccpair_pass {w 10 l 2.36 fingers 16 rows 4}
 } -result {drawn 1}
 
 test ccpair-latchup-2 {rows one grid step longer stop} -body {
-    ccpair_stop {w 10 l 2.415 fingers 16 rows 4} {ccpair: row 2 would have diffusion more than 15.0 um from the tap ring's contacts (LU.2) in a 29.760 x 48.700 um opening*}
+    ccpair_stop {w 10 l 2.365 fingers 16 rows 4} {ccpair: row 2 would have diffusion more than 15.0 um from the tap ring's contacts (LU.2) in a 29.720 x 48.700 um opening*}
 } -result stopped
 
 test ccpair-latchup-3 {a wider tap puts its contacts further out} -body {
-    list [ccpair_pass {w 10 l 2.335 fingers 16 rows 4 tap_width 1.0}] \
-        [ccpair_stop {w 10 l 2.34 fingers 16 rows 4 tap_width 1.0} {*row 2 would have diffusion*}]
+    list [ccpair_pass {w 10 l 2.29 fingers 16 rows 4 tap_width 1.0}] \
+        [ccpair_stop {w 10 l 2.295 fingers 16 rows 4 tap_width 1.0} {*row 2 would have diffusion*}]
 } -result {{drawn 1} stopped}
 
 test ccpair-latchup-4 {a pfet names the n-tap rule} -body {
-    ccpair_stop {device pfet_01v8 w 10 l 2.415 fingers 16 rows 4} {*tap ring's contacts (LU.3)*}
+    ccpair_stop {device pfet_01v8 w 10 l 2.365 fingers 16 rows 4} {*tap ring's contacts (LU.3)*}
 } -result stopped
 
 test ccpair-latchup-5 {one long row keeps within reach across its height} -body {
@@ -425,8 +425,8 @@ test ccpair-centroids-1 {centroids of an unbalanced row differ} -body {
     pantile::gen::ccpair_centroids {{A A B B}}
 } -result {A {0.5 0.0} B {2.5 0.0}}
 
-test ccpair-centroids-2 {dummies do not count, and pitches scale} -body {
-    pantile::gen::ccpair_centroids {{D A A B B D} {D B B A A D}} 0.5 2.0
+test ccpair-centroids-2 {dummies do not count, the pitch scales and rows sit at their heights} -body {
+    pantile::gen::ccpair_centroids {{D A A B B D} {D B B A A D}} 0.5 {0.0 2.0}
 } -result {A {1.25 1.0} B {1.25 1.0}}
 
 test ccpair-centroids-3 {a row of A over a row of B differs in y alone} -body {
@@ -494,7 +494,7 @@ test ccpair-centroids-7 {the demo's centroids in um coincide at the middle of it
     set middle [list [pantile::gen::um [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]] \
         [pantile::gen::um [expr {[tcl::mathop::+ {*}$ys] / [llength $ys]}]]]
     list [dict get $plan centroids] $middle
-} -result {{A {4.265 3.240} B {4.265 3.240}} {4.265 3.240}}
+} -result {{A {4.265 3.500} B {4.265 3.500}} {4.265 3.500}}
 
 test ccpair-centroids-8 {the centroids in um coincide for three rows of a pfet} -body {
     set centroids [dict get [ccpair_plan_of {device pfet_01v8 fingers 12 rows 3 l 0.25 dummies 3}] centroids]
@@ -517,7 +517,7 @@ test ccpair-grid-1 {every shape and pin is on the grid} -body {
 
 test ccpair-pins-1 {the demo pins, on the spines and the ring} -body {
     dict get [ccpair_plan_of {fingers 4 rows 2}] pins
-} -result {DA {metal2 0.430 3.130 0.750 6.570} DB {metal2 7.320 0.430 7.640 3.870} GA {metal1 0.890 2.360 1.210 6.130} GB {metal1 6.860 2.745 7.180 5.745} S {metal1 1.350 0.730 1.670 4.170} B {metal1 0.000 0.000 8.070 0.290}}
+} -result {DA {metal2 0.430 0.430 0.750 6.570} DB {metal2 7.780 0.430 8.100 6.570} GA {metal1 0.890 2.360 1.210 4.640} GB {metal1 7.320 2.360 7.640 4.640} S {metal1 1.350 0.730 1.670 6.270} B {metal1 0.000 0.000 8.530 0.290}}
 
 test ccpair-pins-2 {the body of an nfet is ground and of a pfet power} -body {
     list [dict get [ccpair_plan_of {}] uses] [dict get [ccpair_plan_of {device pfet_01v8}] uses B]
@@ -526,7 +526,7 @@ test ccpair-pins-2 {the body of an nfet is ground and of a pfet power} -body {
 test ccpair-outline-1 {the demo outline is the ring} -body {
     set plan [ccpair_plan_of {fingers 4 rows 2}]
     list [dict get $plan outline] [lindex [dict get $plan features] 0]
-} -result {{0.000 0.000 8.070 7.000} {ring p 0.000 0.000 8.070 7.000 0.290}}
+} -result {{0.000 0.000 8.530 7.000} {ring p 0.000 0.000 8.530 7.000 0.290}}
 
 test ccpair-outline-2 {a pfet's ring is n tap in an n-well over everything} -body {
     set plan [ccpair_plan_of {device pfet_01v8}]
@@ -596,11 +596,11 @@ test ccpair-features-3 {the dummies sit at both ends of every row} -body {
     set places
 } -result {{0 left} 2 {0 right} 2 {1 left} 2 {1 right} 2}
 
-test ccpair-via-1 {one via1 on every drain and two on each row's GA jumper} -body {
+test ccpair-via-1 {one via1 on every drain and two on each gate jumper, two jumpers a row} -body {
     lmap {name params} $ccpair_sets {
         set checked [pantile::gen::ccpair_params $params]
         set plan [pantile::gen::ccpair_plan $checked]
-        expr {[llength [ccpair_boxes $plan via1]] == [dict get $checked fingers] + 2 * [dict get $checked rows]}
+        expr {[llength [ccpair_boxes $plan via1]] == [dict get $checked fingers] + 4 * [dict get $checked rows]}
     }
 } -result {1 1 1 1}
 
@@ -645,21 +645,52 @@ test ccpair-apart-3 {each drain reaches its spine: three bars and six straps} -b
 } -result {10 10}
 
 test ccpair-levels-1 {the rows swap the contact levels of A and B} -body {
-    set plan [ccpair_plan_of {fingers 4 rows 2}]
-    set diffs [lsort -real -index 1 [ccpair_boxes $plan ndiff]]
-    set heights {}
-    foreach box [ccpair_boxes $plan locali] {
-        lassign $box llx lly urx ury
-        if {$urx - $llx < 1.0} continue
-        foreach diff $diffs {
-            set above [pantile::gen::um [expr {$lly - [lindex $diff 3]}]]
-            if {$above > 0 && $above < 1.0} {
-                lappend heights $above
-            }
+    set params [pantile::gen::ccpair_params {fingers 4 rows 2}]
+    set frame [pantile::gen::ccpair_frame $params]
+    set pattern [pantile::gen::ccpair_pattern $params]
+    lmap row {0 1} {
+        set bars [dict get [pantile::gen::ccpair_row $params $frame [lindex $pattern $row] $row] bars]
+        lmap net {GA GB} {
+            lassign [dict get $bars $net] _ low _ high
+            expr {abs(($low + $high) / 2.0 - [dict get $frame level1]) < 1e-9 ? "near" : "far"}
         }
     }
-    lsort $heights
-} -result {0.235 0.235 0.605 0.605}
+} -result {{near far} {far near}}
+
+test ccpair-levels-2 {the two rows of the demo face each other with their gate contacts} -body {
+    set plan [ccpair_plan_of {fingers 4 rows 2}]
+    lassign [lsort -real -index 1 [ccpair_boxes $plan ndiff]] low high
+    set between 0
+    set outside 0
+    foreach pc [ccpair_boxes $plan pc] {
+        if {[lindex $pc 1] > [lindex $low 3] && [lindex $pc 3] < [lindex $high 1]} {
+            incr between
+        } else {
+            incr outside
+        }
+    }
+    list $between $outside
+} -result {4 4}
+
+test ccpair-levels-3 {the outermost drain bars belong to A at one end and B at the other} -body {
+    set plan [ccpair_plan_of {fingers 4 rows 2}]
+    set bars [lsort -real -index 1 [lmap box [ccpair_boxes $plan metal2] {
+        lassign $box llx lly urx ury
+        if {$urx - $llx < 2.0} continue
+        set box
+    }]]
+    set ends {}
+    foreach bar [list [lindex $bars 0] [lindex $bars end]] {
+        set net {}
+        foreach pin {DA DB} {
+            if {[lindex $bar 0] <= [lindex [dict get $plan pins $pin] 3] && [lindex [dict get $plan pins $pin] 1] <= [lindex $bar 2]} {
+                lappend net $pin
+            }
+        }
+        lappend ends $net
+    }
+    set ends
+} -result {DB DA}
 
 rename pantile::gen::ccpair_draw {}
 rename pantile::gen::ccpair_draw_magic pantile::gen::ccpair_draw
