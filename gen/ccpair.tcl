@@ -218,13 +218,15 @@ proc pantile::gen::ccpair_frame {params} {
 }
 
 # every diffusion must lie within 15 um of a ring contact (LU.2, LU.3); the
-# contacts sit in the middle of the strips, so no row may reach into the
-# opening shrunk by 15 um less half the tap width
+# contacts sit in the middle of the strips, a grid step off where the tap
+# width is an odd number of steps, so no row may reach into the opening
+# shrunk by 15 um less half the tap width rounded up to the grid
 proc pantile::gen::ccpair_latchup {params} {
     variable ccpair_rules
+    variable grid
     set frame [ccpair_frame $params]
     set latchup [dict get $ccpair_rules latchup]
-    set reach [expr {$latchup - [dict get $params tap_width] / 2.0}]
+    set reach [expr {$latchup - ceil([dict get $params tap_width] / 2.0 / $grid - 1e-6) * $grid}]
     set w [dict get $params w]
     set rule [expr {[dict get $params device] eq "nfet_01v8" ? "LU.2" : "LU.3"}]
     set left [expr {max($reach, [dict get $frame diff_left])}]
