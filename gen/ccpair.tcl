@@ -262,7 +262,7 @@ proc pantile::gen::ccpair_head {left right centre} {
 
 # one row with its diffusion's bottom edge at zero: diffusion, gates,
 # contact columns, the bars of its nets and the gate jumpers; returns the
-# shapes and the bar of each net
+# shapes, the cuts, the bar of each net and the dummy channels
 proc pantile::gen::ccpair_row {params frame fingers row} {
     variable ccpair_rules
     variable device_layers
@@ -445,10 +445,9 @@ proc pantile::gen::ccpair_place {frame row box} {
 # every shape and pin of the pair in um, with the ring's lower left corner
 # at the origin
 proc pantile::gen::ccpair_plan {params} {
-    variable ccpair_rules
     variable ccpair_layers
     variable device_layers
-    dict with ccpair_rules {}
+    variable guardring_limits
     set frame [ccpair_frame $params]
     set pattern [ccpair_pattern $params]
     set tap [dict get $params tap_width]
@@ -504,7 +503,7 @@ proc pantile::gen::ccpair_plan {params} {
     set type [expr {[dict get $device_layers [dict get $params device] body] eq "ground" ? "p" : "n"}]
     set ring [guardring_plan [guardring_params [dict create type $type \
         box [rect 0 0 [dict get $frame width] [dict get $frame height]] \
-        width $tap pitch [lindex [dict get $::pantile::gen::guardring_limits pitch] 0] net B]]]
+        width $tap pitch [lindex [dict get $guardring_limits pitch] 0] net B]]]
 
     # shift so that the ring's outer corner is the origin
     set plan [dict create shapes {} pins {} uses {} features {}]
