@@ -2,7 +2,7 @@
 
 pantile-sampler is the sampling front of one slice of a 1-bit, 32-way interleaved receiver ADC on SKY130 at 1.8 V. Each slice samples at 60 MS/s, so the bank reaches 1.92 GS/s, with a tracking bandwidth of 1 GHz. The design follows *A Baseband, Impulse Ultra-Wideband Transceiver Front-end for Low Power Applications*, section 3.4.
 
-The project has two products. The first is a Tcl library of Magic layout generators for the primitives of a slice, in the namespace `pantile::gen`. The second is a differential bootstrapped track-and-hold, `sampler`, built from those generators. The track-and-hold is not drawn yet. This release carries the `switch` and `mimarray` generators and their demo cells through sign-off.
+The project has two products. The first is a Tcl library of Magic layout generators for the primitives of a slice, in the namespace `pantile::gen`. The second is a differential bootstrapped track-and-hold, `sampler`, built from those generators. The track-and-hold is not drawn yet. This release carries the six generators (`switch`, `mimarray`, `guardring`, `ccpair`, `resstring` and `pnparray`), their demo cells and the layout check through sign-off.
 
 ## Commands
 
@@ -121,6 +121,37 @@ The 0.36 um pitch is one cut and the 0.19 um mcon spacing. Contact centres are p
 
 The plan also returns `outline`, the outer box of the tap for a p ring and of the n-well for an n ring (the p+ implant reaches 0.125 um past the tap in the GDS), `contacts`, the number of licon cuts, and one ring feature with the outer box of the tap and the width.
 
+### ccpair
+
+Two matched nfet_01v8 or pfet_01v8 devices, A and B, interleaved in common centroid over one or more rows, for a differential pair or a current mirror. Each row is one strip of diffusion drawn from raw layers, with every finger of A and B in it and `dummies` dummy fingers at both ends, inside a body tap ring drawn by guardring at its smallest contact pitch (0.36 um). Magic paints a transistor where poly crosses the diffusion, and the implants are generated when the GDS is written.
+
+Every drain is shared by two fingers of one device, so the fingers of a device come in pairs. A row holds the same number of pairs of A and of B. The pairs are ordered ABBA (repeated) when that number is even and ABAB otherwise, and every second row swaps A and B, so the centroids of A and B coincide in x and in y. The pattern is refused, with the reason, when the fingers are odd, when the pairs do not split evenly over the rows, or when an odd number of rows each holds an odd number of pairs, because no order can balance those. `ccpair_centroids` computes both centroids from the pattern, and every plan carries them in um under the key `centroids`.
+
+The dummy fingers lie in the same diffusion as the devices, so they are w wide and the model minimum on w holds for them. Each dummy has both diffusion terminals on S and its gate on B, which holds an nfet in the substrate or a pfet in its n-well off.
+
+The wiring of A is the mirror image of that of B. DA and GA leave each row to spines on the left, DB and GB to spines on the right, and each gate bar crosses an S spine on a metal2 jumper. Every second row is turned upside down, so the rows face each other with their gate contacts or with their sources, and each device's drain crosses the gate bars in half of the rows. Each pair of spines runs the same length. In the netlist that `signoff extract signoff/sampler.toml ccpair_demo` writes, the wiring is 3.04 fF on DA against 3.00 fF on DB, and 3.47 fF on GA against 3.46 fF on GB.
+
+| parameter | default | range |
+| --- | --- | --- |
+| device | nfet_01v8 | nfet_01v8, pfet_01v8 |
+| w | 1.0 um | 0.42 to 10 um a finger, on the 0.005 um grid |
+| l | 0.5 um | 0.15 to 4 um, on the grid |
+| fingers | 4 | 2 to 64 fingers of each device, in pairs that can be common-centroid over the rows |
+| rows | 2 | 1 to 8 |
+| dummies | 1 | 1 to 4 dummy fingers at each end of every row |
+| tap_width | 0.29 um | 0.29 to 1 um, on the grid |
+
+Every diffusion must lie within 15 um of a contact of the ring (LU.2 for an nfet, LU.3 for a pfet). The contacts run along the middle of the ring, so a pair whose rows would reach further into the opening is refused before anything is drawn, with the advice to use fewer fingers a row or fewer rows.
+
+| pin | layer | net |
+| --- | --- | --- |
+| DA, DB | metal2 | drains of A and B, spines on the left and on the right |
+| GA, GB | metal1 | gates of A and B, spines on the left and on the right |
+| S | metal1 | shared source and both terminals of every dummy, spine on the left (a second S spine on the right joins the same bars) |
+| B | metal1 | body and every dummy gate, on the ring's lower strip |
+
+The layout's features are the ring and the channel of every dummy finger (`dummy centroid`). signoff's lvs does not drop a dummy whose drain and source are on S and whose gate is on B, so the schematic of ccpair_demo carries the four dummies as one device (MD) beside MA and MB.
+
 ### resstring
 
 A string of equal res_high_po segments with a tap at every node and a dummy segment at each end of the row, inside a p tap ring. The segments stand side by side and are joined end to end on metal1, alternately at the bottom and at the top, so the string runs as a serpentine. Each node has a via1 and a metal2 pad, which is its pin, so that a tap can be reached over the ring's metal1. The dummies have the width and length of the segments, and both ends of each dummy are tied on metal1 to the ring, so they sit on B and carry no current. The ring is drawn by guardring with a contact pitch of 0.5 um, 0.48 um from the end contacts (poly.9).
@@ -179,6 +210,7 @@ Each demo cell is drawn by a script in layout/ from the parameter file beside it
 | switch_demo | nfet_01v8 switch, W = 0.84 um, L = 0.15 um, two 0.42 um dummies | 4.97 x 3.79 um, 18.84 um2 | 5.1 fF |
 | mimarray_demo | 4 x 4 units of 2.1 x 2.1 um, OUTP and OUTN in common centroid, 20 dummy units | 19.65 x 24.10 um, 473.6 um2 | 57.2 fF |
 | guardring_demo | nfet_01v8 in a p ring on VSS beside a pfet_01v8 in an n ring on VDD, both devices W = 0.84 um, L = 0.15 um, rings 0.29 um wide at a 0.36 um pitch around 1.4 x 2.4 um openings | 4.79 x 3.34 um, 15.98 um2 | 3.6 fF |
+| ccpair_demo | nfet_01v8 pair, W = 1.0 um, L = 0.5 um, 4 fingers each over 2 rows (AB over BA in finger pairs), 4 dummies | 8.78 x 7.25 um, 63.66 um2 | 12.9 fF |
 | resstring_demo | four res_high_po_0p35 segments of L = 4.06 um, 5.00 kOhm each at tt, two dummies on B | 6.29 x 10.01 um, 62.96 um2 | 3.9 fF |
 | pnparray_demo | 3 x 3 pnp_05v5 with 0.68 um emitters, Q1 in the centre and Q8 around it | 11.87 x 11.12 um, 131.99 um2 | 14.6 fF |
 
