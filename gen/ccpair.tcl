@@ -137,30 +137,13 @@ proc pantile::gen::ccpair_pattern {params} {
 # centroid of each device as {x y}: finger index times the pitch, and the
 # row index or the given height of each row
 proc pantile::gen::ccpair_centroids {pattern {pitch 1.0} {heights {}}} {
-    set sums [dict create]
-    set row 0
-    foreach fingers $pattern {
-        set y [expr {[llength $heights] ? [lindex $heights $row] : $row}]
-        set index 0
-        foreach device $fingers {
-            if {$device ne "D"} {
-                if {![dict exists $sums $device]} {
-                    dict set sums $device {0 0 0}
-                }
-                lassign [dict get $sums $device] count xsum ysum
-                dict set sums $device [list [incr count] [expr {$xsum + $index}] [expr {$ysum + $y}]]
-            }
-            incr index
-        }
-        incr row
+    set found [centroids $pattern D $heights]
+    set result [dict create]
+    foreach device [lsort [dict keys $found]] {
+        lassign [dict get $found $device] y x
+        dict set result $device [list [expr {$x * $pitch}] $y]
     }
-    set centroids [dict create]
-    foreach device [lsort [dict keys $sums]] {
-        lassign [dict get $sums $device] count xsum ysum
-        dict set centroids $device [list \
-            [expr {double($xsum) / $count * $pitch}] [expr {double($ysum) / $count}]]
-    }
-    return $centroids
+    return $result
 }
 
 # columns, rows and spines in um, origin at the lower left of the ring's

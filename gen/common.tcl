@@ -121,3 +121,32 @@ proc pantile::gen::read_params {generator path} {
     }
     return $params
 }
+
+# mean row and mean column of every name in a grid given as a list of rows,
+# in the order that the names first appear; names in skip do not count, and
+# heights, when given, stand for the row indices
+proc pantile::gen::centroids {grid {skip {}} {heights {}}} {
+    set sums [dict create]
+    set row 0
+    foreach entries $grid {
+        set y [expr {[llength $heights] ? [lindex $heights $row] : $row}]
+        set column 0
+        foreach name $entries {
+            if {$name ni $skip} {
+                if {![dict exists $sums $name]} {
+                    dict set sums $name {0 0 0}
+                }
+                lassign [dict get $sums $name] count ysum xsum
+                dict set sums $name [list [incr count] [expr {$ysum + $y}] [expr {$xsum + $column}]]
+            }
+            incr column
+        }
+        incr row
+    }
+    set found [dict create]
+    dict for {name sum} $sums {
+        lassign $sum count ysum xsum
+        dict set found $name [list [expr {double($ysum) / $count}] [expr {double($xsum) / $count}]]
+    }
+    return $found
+}

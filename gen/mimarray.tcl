@@ -153,26 +153,7 @@ proc pantile::gen::mimarray_nets {map} {
 
 # centroid of each net as {row column}, counted from the top left unit
 proc pantile::gen::mimarray_centroids {map} {
-    set sums [dict create]
-    set row 0
-    foreach entries $map {
-        set column 0
-        foreach net $entries {
-            if {![dict exists $sums $net]} {
-                dict set sums $net {0 0 0}
-            }
-            lassign [dict get $sums $net] count rowsum columnsum
-            dict set sums $net [list [incr count] [expr {$rowsum + $row}] [expr {$columnsum + $column}]]
-            incr column
-        }
-        incr row
-    }
-    set centroids [dict create]
-    dict for {net sum} $sums {
-        lassign $sum count rowsum columnsum
-        dict set centroids $net [list [expr {double($rowsum) / $count}] [expr {double($columnsum) / $count}]]
-    }
-    return $centroids
+    centroids $map
 }
 
 # the nets whose centroid is not that of the first net, as a warning text each
