@@ -5,7 +5,7 @@ XSCHEM_HOME = $(CURDIR)/build/xschem-home
 DEMOS = switch_demo mimarray_demo resstring_demo pnparray_demo
 GENERATORS = $(wildcard gen/*.tcl)
 
-.PHONY: all layout netlist check signoff unit test mimcap clean
+.PHONY: all layout netlist check signoff unit test mimcap resistance clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -35,6 +35,10 @@ signoff: layout netlist
 # hand value against the extracted demo array, from the parameters that drew it
 mimcap:
 	tclsh bench/mimarray_cap.tcl -params layout/mimarray_demo.params build/extracted/mimarray_demo.spice
+
+# each segment of the extracted demo string against the kit's card at the drawn size
+resistance:
+	tclsh bench/resstring_res.tcl -params layout/resstring_demo.params build/extracted/resstring_demo.spice
 
 unit:
 	tclsh tests/tcl/all.tcl

@@ -1,0 +1,5 @@
+* a MIM capacitor where a segment should be
+.subckt string T0 T1 T2 T3 T4 B
+X0 T3 T2 B sky130_fd_pr__res_high_po_0p35 l=4.06
+X1 T1 T0 sky130_fd_pr__cap_mim_m3_1 l=2 w=2
+.ends string

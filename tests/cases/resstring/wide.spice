@@ -1,0 +1,7 @@
+* segments of the 0p69 width, which the test models do not hold
+.subckt string T0 T1 T2 T3 T4 B
+X0 T3 T2 B sky130_fd_pr__res_high_po_0p69 l=4.06
+X1 T1 T0 B sky130_fd_pr__res_high_po_0p69 l=4.06
+X2 T3 T4 B sky130_fd_pr__res_high_po_0p69 l=4.06
+X3 T1 T2 B sky130_fd_pr__res_high_po_0p69 l=4.06
+.ends string
