@@ -647,14 +647,14 @@ proc resbench::main {arguments} {
                 incr found
             }
         }
-        puts [format "%-8s %7d %10.2f %12.2f %+7.2f%%  %s" $taps $found $expected $value [expr {100 * $error}] $verdict]
+        puts [format "%-8s %7d %10.2f %12.2f %+7.2f%%  %s" $taps $found $expected $value [expr {round(10000 * $error) / 100.0}] $verdict]
         if {$verdict ne "pass"} {
             set status 1
         }
     }
     lassign [worst $rows] taps expected value error
     puts [format "worst %s: %+.2f%% off the hand value, tolerance %g%%: %s" \
-        $taps [expr {100 * $error}] [expr {100 * [dict get $options -tolerance]}] [expr {$status ? "MISS" : "PASS"}]]
+        $taps [expr {round(10000 * $error) / 100.0}] [expr {100 * [dict get $options -tolerance]}] [expr {$status ? "MISS" : "PASS"}]]
     return $status
 }
 

@@ -182,13 +182,13 @@ test resbench-main-8 {ngspice stops on a width that the models lack} -body {
 } -result 2 -match glob -errorOutput "resstring_res: ngspice failed on *resstring_res.cir (*), see *resstring_res.log\n"
 test resbench-main-9 {every segment on the hand value} -body {
     resbench_run -width 0.35 -length 4.06 -segments 4 -lib [resbench_case models.lib.spice] [resbench_case four.spice]
-} -result 0 -match regexp -output {\nT0-T1 +1 +6156\.48 +6156\.48 +[-+]0\.00%  pass\n(.*\n)*T3-T4 +1 +6156\.48 +6156\.48 +[-+]0\.00%  pass\nworst .*: PASS\n$}
+} -result 0 -match regexp -output {\nT0-T1 +1 +6156\.48 +6156\.48 +\+0\.00%  pass\n(.*\n)*T3-T4 +1 +6156\.48 +6156\.48 +\+0\.00%  pass\nworst .*: PASS\n$}
 test resbench-main-10 {the first segment 10.5% long} -body {
     resbench_run -width 0.35 -length 4.06 -segments 4 -lib [resbench_case models.lib.spice] [resbench_case long_first.spice]
 } -result 1 -match regexp -output {\nT0-T1 +1 +6156\.48 +6802\.54 +\+10\.49%  miss\n.*\nworst T0-T1: \+10\.49% .* MISS\n$}
 test resbench-main-11 {the kit's models, the one run that loads them} -body {
     resbench_run -width 0.35 -length 4.06 -segments 4 [resbench_case four.spice]
-} -result 0 -match regexp -output {\nT2-T3 +1 +5002\.78 +5002\.78 +[-+]0\.00%  pass\n}
+} -result 0 -match regexp -output {\nT2-T3 +1 +5002\.78 +5002\.78 +\+0\.00%  pass\n}
 
 test resbench-main-12 {a tolerance at which half the hand value would pass} -body {
     resbench_run -width 0.35 -length 4.06 -segments 4 -tolerance 0.5 [resbench_case four.spice]
@@ -215,6 +215,6 @@ test resbench-params-5 {a length beside a parameter file} -body {
 } -result 2 -errorOutput "resstring_res: -params gives the width, the length and the segments, so -length must not be given with it\n"
 test resbench-params-6 {every segment on the hand value, from a parameter file} -body {
     resbench_run -params [resbench_case four.params] -lib [resbench_case models.lib.spice] [resbench_case four.spice]
-} -result 0 -match regexp -output {\nT1-T2 +1 +6156\.48 +6156\.48 +[-+]0\.00%  pass\n}
+} -result 0 -match regexp -output {\nT1-T2 +1 +6156\.48 +6156\.48 +\+0\.00%  pass\n}
 
 cleanupTests
