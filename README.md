@@ -175,7 +175,27 @@ length is the l of the kit's model. Magic extracts l as the drawn body plus 0.16
 
 The layout's features are the ring and the body of each dummy (`dummy resistor`). signoff's lvs drops a resistor whose ends are shorted, in the layout and in the schematic alike, so a missing dummy passes lvs and only the layout check can find it. A merged tap or a dummy on another net fails lvs.
 
-The segment resistance of resstring_demo was measured with ngspice (tt, 27 C, one thread) on the netlist that `signoff extract signoff/sampler.toml resstring_demo` writes, with 10 uA through the string, which puts about 50 mV across each segment. Each segment measures 5.00 kOhm. The hand value from the kit's tt sheet resistance of 325 Ohm/sq is 3.77 kOhm for 4.06 / 0.35 = 11.6 squares. The model adds the two contact heads, about 0.72 kOhm together, and takes the body as 0.247 um longer and 0.023 um narrower than drawn, which gives the measured value.
+`make resistance` compares each segment of the extracted resstring_demo with a hand value. It reads the width, the length and the segment count from layout/resstring_demo.params, the file that the demo is drawn from, and runs ngspice on the netlist that `signoff extract` writes, with the kit's tt models at 27 C. T0 and B are held at ground and 10 uA is driven into the last tap, so every segment is measured between its two taps in one run. The check passes when every segment lies within 10% of the hand value. It refuses a tolerance of 0.5 or more, at which half the hand value would pass.
+
+The hand value is read from the kit's own card for res_high_po (the tt section of the combined library and the files it includes), not typed in. Each resistor of the card is taken as its sheet resistance times length over width, with the model's temperature terms, and the resistors must run in series from one terminal to the other. At the drawn 0.35 um width this gives a body of 325 Ohm/sq, 0.247 um longer and 0.024 um narrower than drawn, and a head of 345.8 Ohm/sq over one square of the effective width plus 0.156 um. The sheet resistance alone would give 3.77 kOhm, which lies 25% below the hand value and therefore fails.
+
+The table below is the output of `make resistance` in a run of `make test`, after `signoff extract signoff/sampler.toml mimarray_demo resstring_demo`.
+
+| element | sheet | length | width | temperature factor | resistance |
+| --- | --- | --- | --- | --- | --- |
+| rhead | 345.831 Ohm/sq | 1.0000 um | 0.4820 um | 1.000000 | 717.56 Ohm |
+| rbody | 325.000 Ohm/sq | 4.3070 um | 0.3262 um | 0.998469 | 4285.22 Ohm |
+
+| taps | devices | hand value | measured | error |
+| --- | --- | --- | --- | --- |
+| T0-T1 | 1 | 5002.78 Ohm | 5002.78 Ohm | +0.00% |
+| T1-T2 | 1 | 5002.78 Ohm | 5002.78 Ohm | +0.00% |
+| T2-T3 | 1 | 5002.78 Ohm | 5002.78 Ohm | +0.00% |
+| T3-T4 | 1 | 5002.78 Ohm | 5002.78 Ohm | +0.00% |
+
+The hand value and the simulation use the same model, so they agree to the digits that ngspice prints. The check therefore finds faults in the extraction and the wiring (a wrong length or width model, a segment shorted, doubled or joined to the wrong tap), not in the model. The extracted netlist holds no wiring resistance, so the measured value is the devices alone.
+
+The bench stops with exit code 2 and a message when the netlist or the parameter file is missing or garbled, when a tap that the segment count implies is not a port, when the models cannot be read or hold a card term that the hand value does not take, when ngspice fails, or when a segment's value is missing from its log. The tests in tests/tcl/resstring_res.test work the hand value out for a card with round numbers and for the kit's card, and run the bench on small netlists in tests/cases/resstring/.
 
 ### pnparray
 
@@ -211,7 +231,7 @@ Each demo cell is drawn by a script in layout/ from the parameter file beside it
 | mimarray_demo | 4 x 4 units of 2.1 x 2.1 um, OUTP and OUTN in common centroid, 20 dummy units | 19.65 x 24.10 um, 473.6 um2 | 57.2 fF |
 | guardring_demo | nfet_01v8 in a p ring on VSS beside a pfet_01v8 in an n ring on VDD, both devices W = 0.84 um, L = 0.15 um, rings 0.29 um wide at a 0.36 um pitch around 1.4 x 2.4 um openings | 4.79 x 3.34 um, 15.98 um2 | 3.6 fF |
 | ccpair_demo | nfet_01v8 pair, W = 1.0 um, L = 0.5 um, 4 fingers each over 2 rows (AB over BA in finger pairs), 4 dummies | 8.78 x 7.25 um, 63.66 um2 | 12.9 fF |
-| resstring_demo | four res_high_po_0p35 segments of L = 4.06 um, 5.00 kOhm each at tt, two dummies on B | 6.29 x 10.01 um, 62.96 um2 | 3.9 fF |
+| resstring_demo | four res_high_po_0p35 segments of L = 4.06 um, 5.00 kOhm each at tt (`make resistance`), two dummies on B | 6.29 x 10.01 um, 62.96 um2 | 3.9 fF |
 | pnparray_demo | 3 x 3 pnp_05v5 with 0.68 um emitters, Q1 in the centre and Q8 around it | 11.87 x 11.12 um, 131.99 um2 | 14.6 fF |
 
 The sizes and wiring capacitances are the figures of `signoff run signoff/sampler.toml` (the figures line and the pex check), in which every demo cell passes drc, lvs and pex. A size is the bounding box of every GDS layer, implants included, so the switch's tap ring itself is 4.72 x 3.54 um.
