@@ -33,6 +33,15 @@ Run the tests:
 
 `make signoff` runs `signoff run signoff/sampler.toml`. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending, which gives each open item with its reason. signoff/sampler.limits.toml is the specification and is an exact copy of the locked file, so it is never edited here.
 
+`signoff run` also plants the project's faults, each a patch under tests/faults/ that is applied to a copy of the project, and requires that each one fails.
+
+| fault | patch | must fail |
+| --- | --- | --- |
+| guard_ring_cut | the right-hand side of the p ring of guardring_demo is erased after the ring is drawn | `make check`, with the open side named |
+| centroid_dummy_deleted | the poly of the lower-left dummy finger of ccpair_demo is erased after the pair is drawn | `make check`, with the missing dummy named |
+
+Both faults will be planted again on the track-and-hold when its layout exists.
+
 ## Generators
 
 Every generator takes a dictionary of parameters, merges it with its defaults, checks each value against its range, the kit's drawing rules and the smallest width that the kit's models accept, and only then draws. A bad value stops the generator with a message that names the parameter, the value and the bound, and nothing is drawn. Each generator returns the cell name and a dictionary of its pins.
