@@ -45,16 +45,19 @@ proc pantile::gen::cell_name {generator cell} {
     return $cell
 }
 
-# NaN passes string is double, and compares false with every bound
+# decimal or infinite, which the bounds then refuse; string is double would
+# also take 0x10 as 16 and NaN, which compares false with every bound
 proc pantile::gen::number {generator name value} {
-    if {![string is double -strict $value] || $value != $value} {
+    if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $value]
+            && ![regexp -nocase {^[+-]?inf(inity)?$} $value]} {
         error "$generator: $name = '$value' is not a number"
     }
     return $value
 }
 
+# a leading zero would make expr read the value as octal
 proc pantile::gen::integer {generator name value} {
-    if {![string is entier -strict $value]} {
+    if {![regexp {^[+-]?(0|[1-9][0-9]*)$} $value]} {
         error "$generator: $name = '$value' is not a whole number"
     }
     return $value

@@ -95,4 +95,20 @@ test pantile-params-7 {the demo parameter files pass their generators' checks} -
 rename load_library {}
 rename broken_copy {}
 rename write_case {}
+test pantile-number-1 {numbers are decimal, with or without a fraction and an exponent, or infinite} -body {
+    lmap value {0.84 -1 +2. .5 1e-3 2.5E+2 Inf -infinity} {pantile::gen::number test x $value}
+} -result {0.84 -1 +2. .5 1e-3 2.5E+2 Inf -infinity}
+
+test pantile-number-2 {hex, NaN, padding and words are not numbers} -body {
+    lmap value {0x10 NaN { 1.0} 1.0. 1,5 abc {}} {
+        catch {pantile::gen::number test x $value} message
+        set message
+    }
+} -result {{test: x = '0x10' is not a number} {test: x = 'NaN' is not a number} {test: x = ' 1.0' is not a number} {test: x = '1.0.' is not a number} {test: x = '1,5' is not a number} {test: x = 'abc' is not a number} {test: x = '' is not a number}}
+
+test pantile-integer-1 {whole numbers are decimal, and a leading zero is refused} -body {
+    list [lmap value {0 7 -3 64} {pantile::gen::integer test n $value}] \
+        [lmap value {08 0x10 2.0 1e2 {}} {catch {pantile::gen::integer test n $value}}]
+} -result {{0 7 -3 64} {1 1 1 1 1}}
+
 cleanupTests
