@@ -184,6 +184,29 @@ proc gds::rectangles {points path} {
     return $boxes
 }
 
+# the transform of each placement of a subcell by an SREF or an AREF
+proc gds::placements {structures parent element path} {
+    set child [dict get $element SNAME]
+    if {![dict exists $structures $child]} {
+        error "$path: $parent places $child, which the stream does not hold"
+    }
+    if {[dict get $element kind] eq "SREF"} {
+        lassign [dict get $element XY] x y
+        return [list [placement $element $x $y $path]]
+    }
+    lassign [dict get $element COLROW] columns rows
+    lassign [dict get $element XY] x0 y0 xc yc xr yr
+    set found {}
+    for {set i 0} {$i < $columns} {incr i} {
+        for {set j 0} {$j < $rows} {incr j} {
+            set x [expr {$x0 + $i * ($xc - $x0) / double($columns) + $j * ($xr - $x0) / double($rows)}]
+            set y [expr {$y0 + $i * ($yc - $y0) / double($columns) + $j * ($yr - $y0) / double($rows)}]
+            lappend found [placement $element $x $y $path]
+        }
+    }
+    return $found
+}
+
 # every shape of a structure and its subcells in database units: shapes is a
 # list of {layer datatype llx lly urx ury}, labels of {layer texttype x y text}
 proc gds::flatten {library top path} {
@@ -217,29 +240,10 @@ proc gds::flatten {library top path} {
                     lappend labels [list [dict get $element LAYER] [dict get $element TEXTTYPE] \
                         [expr {round($x)}] [expr {round($y)}] [dict get $element STRING]]
                 }
-                SREF {
-                    set child [dict get $element SNAME]
-                    if {![dict exists $structures $child]} {
-                        error "$path: $name places $child, which the stream does not hold"
-                    }
-                    lassign [dict get $element XY] x y
-                    set placed [compose $transform [placement $element $x $y $path]]
-                    lappend stack [list $child $placed [expr {$depth + 1}]]
-                }
-                AREF {
-                    set child [dict get $element SNAME]
-                    if {![dict exists $structures $child]} {
-                        error "$path: $name places $child, which the stream does not hold"
-                    }
-                    lassign [dict get $element COLROW] columns rows
-                    lassign [dict get $element XY] x0 y0 xc yc xr yr
-                    for {set i 0} {$i < $columns} {incr i} {
-                        for {set j 0} {$j < $rows} {incr j} {
-                            set x [expr {$x0 + $i * ($xc - $x0) / double($columns) + $j * ($xr - $x0) / double($rows)}]
-                            set y [expr {$y0 + $i * ($yc - $y0) / double($columns) + $j * ($yr - $y0) / double($rows)}]
-                            set placed [compose $transform [placement $element $x $y $path]]
-                            lappend stack [list $child $placed [expr {$depth + 1}]]
-                        }
+                SREF - AREF {
+                    foreach placed [placements $structures $name $element $path] {
+                        lappend stack [list [dict get $element SNAME] [compose $transform $placed] \
+                            [expr {$depth + 1}]]
                     }
                 }
                 default {

@@ -146,24 +146,35 @@ proc layout_check::features {path unit} {
     return $features
 }
 
-# connected pieces of metal, joined by cuts; returns a dict of conductor
-# index to component, and the labels that each component carries
+# connected pieces of metal, joined by cuts; returns the conductors as
+# {layer box}, the component of each by index, and the labels that each
+# component carries
 proc layout_check::nets {shapes labels} {
-    variable layers
-    variable cuts
-    variable label_layers
+    variable parent
     set conductors {}
     foreach name {li metal1 metal2 metal3 metal4 metal5 capm} {
         foreach box [on_layer $shapes $name] {
             lappend conductors [list $name $box]
         }
     }
-    set count [llength $conductors]
-    for {set k 0} {$k < $count} {incr k} {
+    array unset parent
+    for {set k 0} {$k < [llength $conductors]} {incr k} {
         set parent($k) $k
     }
+    join_wires $conductors
+    join_cuts $shapes $conductors
 
-    # same layer, by a sweep in x
+    set component [dict create]
+    for {set k 0} {$k < [llength $conductors]} {incr k} {
+        dict set component $k [find $k]
+    }
+    return [dict create conductors $conductors component $component \
+        names [net_names $labels $conductors $component]]
+}
+
+# touching wires of one layer, by a sweep in x
+proc layout_check::join_wires {conductors} {
+    set count [llength $conductors]
     set order {}
     for {set k 0} {$k < $count} {incr k} {
         lappend order [list $k [lindex $conductors $k 1 0]]
@@ -178,41 +189,45 @@ proc layout_check::nets {shapes labels} {
                 break
             }
             if {[lindex $conductors $b 0] eq $layer && [touches $box [lindex $conductors $b 1]]} {
-                union parent $a $b
+                union $a $b
             }
         }
     }
+}
 
-    # cuts join the layers above and below them
+# each cut joins the layers above and below it
+proc layout_check::join_cuts {shapes conductors} {
+    variable cuts
     dict for {cut pair} $cuts {
         lassign $pair below above
         foreach box [on_layer_pair $shapes $cut] {
             set lower {}
             set upper {}
             set plate {}
-            for {set k 0} {$k < $count} {incr k} {
-                lassign [lindex $conductors $k] layer other
-                if {![overlaps $box $other]} {
-                    continue
+            set k 0
+            foreach conductor $conductors {
+                lassign $conductor layer other
+                if {[overlaps $box $other]} {
+                    if {$layer eq $below} {lappend lower $k}
+                    if {$layer eq $above} {lappend upper $k}
+                    if {$layer eq "capm"} {lappend plate $k}
                 }
-                if {$layer eq $below} {lappend lower $k}
-                if {$layer eq $above} {lappend upper $k}
-                if {$layer eq "capm"} {lappend plate $k}
+                incr k
             }
             if {$cut eq {70 44} && [llength $plate]} {
                 set lower $plate
             }
             set joined [concat $lower $upper]
             foreach k [lrange $joined 1 end] {
-                union parent [lindex $joined 0] $k
+                union [lindex $joined 0] $k
             }
         }
     }
+}
 
-    set component [dict create]
-    for {set k 0} {$k < $count} {incr k} {
-        dict set component $k [find parent $k]
-    }
+# label texts by component, from labels that sit on their own layer's metal
+proc layout_check::net_names {labels conductors component} {
+    variable label_layers
     set names [dict create]
     foreach label $labels {
         lassign $label layer purpose x y text
@@ -220,15 +235,17 @@ proc layout_check::nets {shapes labels} {
             continue
         }
         set wanted [dict get $label_layers $layer]
-        for {set k 0} {$k < $count} {incr k} {
-            lassign [lindex $conductors $k] name box
+        set k 0
+        foreach conductor $conductors {
+            lassign $conductor name box
             lassign $box x0 y0 x1 y1
             if {$name eq $wanted && $x >= $x0 && $x <= $x1 && $y >= $y0 && $y <= $y1} {
                 dict lappend names [dict get $component $k] $text
             }
+            incr k
         }
     }
-    return [dict create conductors $conductors component $component names $names]
+    return $names
 }
 
 proc layout_check::on_layer_pair {shapes pair} {
@@ -241,8 +258,8 @@ proc layout_check::on_layer_pair {shapes pair} {
     return $found
 }
 
-proc layout_check::find {parentName k} {
-    upvar 1 $parentName parent
+proc layout_check::find {k} {
+    variable parent
     while {$parent($k) != $k} {
         set parent($k) $parent($parent($k))
         set k $parent($k)
@@ -250,10 +267,10 @@ proc layout_check::find {parentName k} {
     return $k
 }
 
-proc layout_check::union {parentName a b} {
-    upvar 1 $parentName parent
-    set ra [find parent $a]
-    set rb [find parent $b]
+proc layout_check::union {a b} {
+    variable parent
+    set ra [find $a]
+    set rb [find $b]
     if {$ra != $rb} {
         set parent($rb) $ra
     }

@@ -71,6 +71,11 @@ proc layout_gds {path structures} {
                     append data [layout_record 26 1 [expr {$flip ? 0x8000 : 0}]][layout_record 28 5 $angle]
                     append data [layout_record 16 3 [list $x $y]]
                 }
+                path {
+                    set points [lassign $rest layer datatype width]
+                    append data [layout_record 9 0][layout_record 13 2 $layer][layout_record 14 2 $datatype]
+                    append data [layout_record 15 3 $width][layout_record 16 3 $points]
+                }
                 aref {
                     lassign $rest child columns rows x y dx dy
                     append data [layout_record 11 0][layout_record 18 6 $child]
@@ -378,6 +383,21 @@ test layout-30 {a ring drawn as one polygon with a slit passes} -body {
     set elements [concat [list $ring] [layout_ring 0 0 4000 3000 290 {94 20}]]
     lindex [layout_run [layout_case slit $elements {"ring p 0 0 4 3 0.29"}]] 0
 } -result 0
+
+test layout-31 {a placement of a structure that the stream does not hold is refused} -body {
+    set path [layout_gds [file join $layout_scratch orphan.gds] {orphan {{sref absent 0 0 0 0}}}]
+    gds::flatten [gds::read $path] orphan $path
+} -returnCodes error -match glob -result {*orphan.gds: orphan places absent, which the stream does not hold}
+
+test layout-32 {a placement at 45 degrees is refused} -body {
+    set path [layout_gds [file join $layout_scratch turned.gds] {unit {{box 66 20 0 0 100 50}} turned {{sref unit 0 0 45 0}}}]
+    gds::flatten [gds::read $path] turned $path
+} -returnCodes error -match glob -result {*turned.gds: unit is placed at 45.0 degrees}
+
+test layout-33 {a path element is refused, not skipped} -body {
+    set path [layout_gds [file join $layout_scratch wire.gds] {wire {{path 68 20 140 0 0 1000 0}}}]
+    lindex [layout_run $path] 0
+} -result 2
 
 file delete -force $layout_scratch
 cleanupTests
