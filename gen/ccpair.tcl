@@ -247,65 +247,97 @@ proc pantile::gen::ccpair_head {left right centre} {
 # contact columns, the bars of its nets and the gate jumpers; returns the
 # shapes, the cuts, the bar of each net and the dummy channels
 proc pantile::gen::ccpair_row {params frame fingers row} {
-    variable ccpair_rules
     variable device_layers
-    dict with ccpair_rules {}
-    dict with frame {}
-    set w [dict get $params w]
-    set l [dict get $params l]
-    set dummies [dict get $params dummies]
-    set layers [dict get $device_layers [dict get $params device]]
-    set diffusion [dict get $layers diffusion]
-    set contact [dict get $layers contact]
-    set half [expr {$cut / 2.0}]
-    set strip [expr {$half + $m1_side}]
-    set half_via [expr {$via / 2.0}]
-    set y 0.0
-    set middle [snap [expr {$w / 2.0}]]
-    set active [expr {[llength $fingers] - 2 * $dummies}]
+    set diffusion [dict get $device_layers [dict get $params device] diffusion]
+    set s_bar [dict get $frame s_bar]
+    set bar [dict get $frame bar]
 
     # the alternate rows swap the contact levels of A and B, and which drain
     # crosses the gate bars
     if {$row % 2} {
-        set levels [dict create A $level2 B $level1]
+        set levels [dict create A [dict get $frame level2] B [dict get $frame level1]]
         set upper B
     } else {
-        set levels [dict create A $level1 B $level2]
+        set levels [dict create A [dict get $frame level1] B [dict get $frame level2]]
         set upper A
     }
 
-    set shapes [list [shape $diffusion $diff_left $y $diff_right [expr {$y + $w}]]]
+    set s_bar_box [list [lindex [dict get $frame s_spine] 0] $s_bar \
+        [lindex [dict get $frame right_spine] 1] [expr {$s_bar + $bar}]]
+    set shapes [list \
+        [shape $diffusion [dict get $frame diff_left] 0.0 [dict get $frame diff_right] [dict get $params w]] \
+        [shape metal1 {*}$s_bar_box]]
     set cuts {}
-    set s_bar_box [list [lindex $s_spine 0] [expr {$y + $s_bar}] [lindex $right_spine 1] [expr {$y + $s_bar + $bar}]]
-    lappend shapes [shape metal1 {*}$s_bar_box]
 
-    # contact columns: source or the drain of the pair around it
+    set columns [ccpair_columns $params $frame $fingers]
+    set drains [ccpair_drain_bars $params $frame [dict get $columns drains] $upper]
+    set gates [ccpair_gates $params $frame $fingers $levels]
+    set gate_bars [ccpair_gate_bars $frame [dict get $gates heads]]
+    foreach step [list $columns $drains $gates $gate_bars] {
+        lappend shapes {*}[dict get $step shapes]
+        if {[dict exists $step cuts]} {
+            lappend cuts {*}[dict get $step cuts]
+        }
+    }
+
+    set bars [dict merge [dict create S $s_bar_box] [dict get $drains bars] [dict get $gate_bars bars]]
+    return [dict create shapes $shapes cuts $cuts bars $bars \
+        channels [ccpair_channels $params $frame $fingers]]
+}
+
+# contact columns: source, or the drain of the pair around it with a via1
+# at mid-height; returns the x of every drain by device
+proc pantile::gen::ccpair_columns {params frame fingers} {
+    variable ccpair_rules
+    variable device_layers
+    dict with ccpair_rules {}
+    set w [dict get $params w]
+    set dummies [dict get $params dummies]
+    set contact [dict get $device_layers [dict get $params device] contact]
+    set half [expr {$cut / 2.0}]
+    set strip [expr {$half + $m1_side}]
+    set half_via [expr {$via / 2.0}]
+    set middle [snap [expr {$w / 2.0}]]
+    set active [expr {[llength $fingers] - 2 * $dummies}]
+    set top [expr {$w - $diff_end + $mcon_end}]
+
+    set shapes {}
+    set cuts {}
     set drains [dict create A {} B {}]
     set j 0
-    foreach x $columns {
+    foreach x [dict get $frame columns] {
         set a [expr {$j - $dummies}]
-        lappend shapes [shape locali [expr {$x - $half}] [expr {$y + $diff_end - $li_extend}] \
-            [expr {$x + $half}] [expr {$y + $w - $diff_end + $li_extend}]]
-        set cut_box [list [expr {$x - $half}] [expr {$y + $diff_end}] [expr {$x + $half}] [expr {$y + $w - $diff_end}]]
+        lappend shapes [shape locali [expr {$x - $half}] [expr {$diff_end - $li_extend}] \
+            [expr {$x + $half}] [expr {$w - $diff_end + $li_extend}]]
+        set cut_box [list [expr {$x - $half}] $diff_end [expr {$x + $half}] [expr {$w - $diff_end}]]
         lappend cuts [shape $contact {*}$cut_box] [shape mcon {*}$cut_box]
         if {$a % 2 && $a > 0 && $a < $active} {
             dict lappend drains [lindex $fingers $j] $x
-            lappend shapes [shape metal1 [expr {$x - $strip}] [expr {$y + $diff_end - $mcon_end}] \
-                    [expr {$x + $strip}] [expr {$y + $w - $diff_end + $mcon_end}]] \
+            lappend shapes [shape metal1 [expr {$x - $strip}] [expr {$diff_end - $mcon_end}] \
+                    [expr {$x + $strip}] $top] \
                 [shape metal1 [expr {$x - $half_via}] [expr {$middle - $half_via - $via_extend}] \
                     [expr {$x + $half_via}] [expr {$middle + $half_via + $via_extend}]]
             lappend cuts [shape via1 [expr {$x - $half_via}] [expr {$middle - $half_via}] \
                 [expr {$x + $half_via}] [expr {$middle + $half_via}]]
         } else {
-            lappend shapes [shape metal1 [expr {$x - $strip}] [expr {$y + $s_bar}] \
-                [expr {$x + $strip}] [expr {$y + $w - $diff_end + $mcon_end}]]
+            lappend shapes [shape metal1 [expr {$x - $strip}] [dict get $frame s_bar] [expr {$x + $strip}] $top]
         }
         incr j
     }
+    return [dict create shapes $shapes cuts $cuts drains $drains]
+}
 
-    # drains: straps up to the upper bar or down to the lower one, each bar
-    # out to its own side's spine
-    set bars [dict create S $s_bar_box]
+# drains: straps up to the upper bar or down to the lower one, each bar out
+# to its own side's spine; upper names the device whose bar is above
+proc pantile::gen::ccpair_drain_bars {params frame drains upper} {
+    variable ccpair_rules
+    dict with ccpair_rules {}
+    dict with frame {}
+    set half_via [expr {$via / 2.0}]
+    set middle [snap [expr {[dict get $params w] / 2.0}]]
+
+    set shapes {}
+    set bars [dict create]
     foreach device {A B} net {DA DB} {
         set xs [dict get $drains $device]
         if {$device eq "A"} {
@@ -314,10 +346,10 @@ proc pantile::gen::ccpair_row {params frame fingers row} {
             set span [list [expr {[lindex $xs 0] - $half_via}] [lindex $db_spine 1]]
         }
         if {$device eq $upper} {
-            set box [list [lindex $span 0] [expr {$y + $upper_bar}] [lindex $span 1] [expr {$y + $upper_bar + $bar}]]
+            set box [list [lindex $span 0] $upper_bar [lindex $span 1] [expr {$upper_bar + $bar}]]
             set reach [list [expr {$middle - $half_via - $via_extend}] [lindex $box 3]]
         } else {
-            set box [list [lindex $span 0] [expr {$y + $lower_bar}] [lindex $span 1] [expr {$y + $lower_bar + $bar}]]
+            set box [list [lindex $span 0] $lower_bar [lindex $span 1] [expr {$lower_bar + $bar}]]
             set reach [list [lindex $box 1] [expr {$middle + $half_via + $via_extend}]]
         }
         lappend shapes [shape metal2 {*}$box]
@@ -326,55 +358,74 @@ proc pantile::gen::ccpair_row {params frame fingers row} {
         }
         dict set bars $net $box
     }
+    return [dict create shapes $shapes bars $bars]
+}
 
-    # gates: each active pair has one head at its device's level; the dummy
-    # groups at both ends have theirs under the row
-    set groups {}
-    lappend groups [list D 0 [expr {$dummies - 1}]]
+# gates: each active pair has one head at its device's level; the dummy
+# groups at both ends have theirs under the row, tied out to the ring on li;
+# returns the poly contacts of each device
+proc pantile::gen::ccpair_gates {params frame fingers levels} {
+    variable ccpair_rules
+    dict with ccpair_rules {}
+    set w [dict get $params w]
+    set l [dict get $params l]
+    set dummies [dict get $params dummies]
+    set active [expr {[llength $fingers] - 2 * $dummies}]
+    set gate_left [dict get $frame gate_left]
+
+    set groups [list [list D 0 [expr {$dummies - 1}]]]
     for {set k $dummies} {$k < $dummies + $active} {incr k 2} {
         lappend groups [list [lindex $fingers $k] $k [expr {$k + 1}]]
     }
     lappend groups [list D [expr {$dummies + $active}] [expr {[llength $fingers] - 1}]]
 
+    set shapes {}
+    set cuts {}
     set heads [dict create A {} B {} D {}]
     foreach group $groups {
         lassign $group device from to
-        set left [lindex $gate_left $from]
-        set right [expr {[lindex $gate_left $to] + $l}]
         if {$device eq "D"} {
-            set centre [expr {$y - $pc_space - $half}]
+            set centre [expr {-$pc_space - $cut / 2.0}]
         } else {
-            set centre [expr {$y + [dict get $levels $device]}]
+            set centre [dict get $levels $device]
         }
-        set drawn [ccpair_head $left $right $centre]
+        set drawn [ccpair_head [lindex $gate_left $from] [expr {[lindex $gate_left $to] + $l}] $centre]
         set head [dict get $drawn head]
         dict lappend heads $device [dict get $drawn pc]
         lappend shapes [shape poly {*}$head]
         lappend cuts [shape pc {*}[dict get $drawn pc]]
-        for {set k $from} {$k <= $to} {incr k} {
-            set x [lindex $gate_left $k]
-            if {$device eq "D"} {
-                set span [list [lindex $head 1] [expr {$y + $w + $endcap}]]
-            } else {
-                set span [list [expr {$y - $endcap}] [lindex $head 3]]
-            }
+        if {$device eq "D"} {
+            set span [list [lindex $head 1] [expr {$w + $endcap}]]
+        } else {
+            set span [list [expr {-$endcap}] [lindex $head 3]]
+        }
+        foreach x [lrange $gate_left $from $to] {
             lappend shapes [shape poly $x [lindex $span 0] [expr {$x + $l}] [lindex $span 1]]
         }
     }
 
-    # dummy gates: li from each group's contact out to the ring
     lassign [dict get $heads D] left_pc right_pc
     lappend shapes \
         [shape locali 0 [lindex $left_pc 1] [expr {[lindex $left_pc 2] + $li_extend}] [lindex $left_pc 3]] \
-        [shape locali [expr {[lindex $right_pc 0] - $li_extend}] [lindex $right_pc 1] $width [lindex $right_pc 3]]
+        [shape locali [expr {[lindex $right_pc 0] - $li_extend}] [lindex $right_pc 1] \
+            [dict get $frame width] [lindex $right_pc 3]]
+    return [dict create shapes $shapes cuts $cuts heads $heads]
+}
 
-    # gate bars: li and metal1 over each device's contacts, out to a pad at
-    # the row's end, where a metal2 jumper crosses the S spine to the gate's
-    # own spine
+# gate bars: li and metal1 over each device's contacts, out to a pad at the
+# row's end, where a metal2 jumper crosses the S spine to the gate's own
+# spine
+proc pantile::gen::ccpair_gate_bars {frame heads} {
+    variable ccpair_rules
+    dict with ccpair_rules {}
+    set half_via [expr {$via / 2.0}]
+
+    set shapes {}
+    set cuts {}
+    set bars [dict create]
     foreach device {A B} net {GA GB} {
         set pcs [dict get $heads $device]
-        set low [lindex $pcs 0 1]
-        set high [lindex $pcs 0 3]
+        lassign [lindex $pcs 0] _ low _ high
         set centre [expr {($low + $high) / 2.0}]
         set left [expr {[lindex $pcs 0 0] - $li_extend}]
         set right [expr {[lindex $pcs end 2] + $li_extend}]
@@ -383,13 +434,13 @@ proc pantile::gen::ccpair_row {params frame fingers row} {
             lappend cuts [shape mcon {*}$pc]
         }
         if {$device eq "A"} {
-            lassign $ga_pad pad_left pad_right
-            lassign $ga_spine spine_left spine_right
+            lassign [dict get $frame ga_pad] pad_left pad_right
+            lassign [dict get $frame ga_spine] spine_left spine_right
             set gate_bar [list $pad_left [expr {$low - $m1_side}] $right [expr {$high + $m1_side}]]
             set jumper [list $spine_left $pad_right]
         } else {
-            lassign $gb_pad pad_left pad_right
-            lassign $gb_spine spine_left spine_right
+            lassign [dict get $frame gb_pad] pad_left pad_right
+            lassign [dict get $frame gb_spine] spine_left spine_right
             set gate_bar [list $left [expr {$low - $m1_side}] $pad_right [expr {$high + $m1_side}]]
             set jumper [list $pad_left $spine_right]
         }
@@ -403,13 +454,18 @@ proc pantile::gen::ccpair_row {params frame fingers row} {
         }
         dict set bars $net [list $spine_left $pad_low $spine_right $pad_high]
     }
+    return [dict create shapes $shapes cuts $cuts bars $bars]
+}
 
+# the channel under every dummy gate, w high and l wide
+proc pantile::gen::ccpair_channels {params frame fingers} {
+    set l [dict get $params l]
     set channels {}
     foreach k [lsearch -all $fingers D] {
-        set x [lindex $gate_left $k]
-        lappend channels [list channel $x $y [expr {$x + $l}] [expr {$y + $w}]]
+        set x [lindex [dict get $frame gate_left] $k]
+        lappend channels [list channel $x 0.0 [expr {$x + $l}] [dict get $params w]]
     }
-    return [dict create shapes $shapes cuts $cuts bars $bars channels $channels]
+    return $channels
 }
 
 # a row's shape in the opening; the odd rows are turned upside down, so
@@ -425,16 +481,11 @@ proc pantile::gen::ccpair_place {frame row box} {
     return [shape $layer $llx [expr {$axis - $ury}] $urx [expr {$axis - $lly}]]
 }
 
-# every shape and pin of the pair in um, with the ring's lower left corner
-# at the origin
-proc pantile::gen::ccpair_plan {params} {
-    variable ccpair_layers
-    variable device_layers
-    variable guardring_limits
-    set frame [ccpair_frame $params]
-    set pattern [ccpair_pattern $params]
+# every row placed in the opening; returns the shapes, the cuts, the dummy
+# channels, the span of each net's bars in y and the height of every row's
+# middle above the ring's outer edge
+proc pantile::gen::ccpair_rows {params frame pattern} {
     set tap [dict get $params tap_width]
-
     set shapes {}
     set cuts {}
     set channels {}
@@ -456,9 +507,13 @@ proc pantile::gen::ccpair_plan {params} {
         lappend heights [expr {$tap + ($low + $high) / 2.0}]
         incr row
     }
+    return [dict create shapes $shapes cuts $cuts channels $channels spans $spans heights $heights]
+}
 
-    # spines join the rows, and are the pins; the spines of a pair of nets
-    # run the same length, to load A and B alike
+# spines join the rows, and are the pins; the spines of a pair of nets run
+# the same length, to load A and B alike
+proc pantile::gen::ccpair_spines {frame spans} {
+    set shapes {}
     set pins [dict create]
     foreach {net layer spine} {DA metal2 da DB metal2 db GA metal1 ga GB metal1 gb S metal1 right S metal1 s} {
         set span [dict get $spans $net]
@@ -473,50 +528,84 @@ proc pantile::gen::ccpair_plan {params} {
         lappend shapes $pin
         dict set pins $net $pin
     }
+    return [dict create shapes $shapes pins $pins]
+}
 
+# the pair's boxes by layer in the paint order
+proc pantile::gen::ccpair_order {boxes} {
+    variable ccpair_layers
     set ordered {}
     foreach layer $ccpair_layers {
-        foreach box [concat $shapes $cuts] {
+        foreach box $boxes {
             if {[lindex $box 0] eq $layer} {
                 lappend ordered $box
             }
         }
     }
+    return $ordered
+}
 
+# the body tap ring around the opening, drawn by the guard ring generator
+proc pantile::gen::ccpair_ring {params frame} {
+    variable device_layers
+    variable guardring_limits
     set type [expr {[dict get $device_layers [dict get $params device] body] eq "ground" ? "p" : "n"}]
-    set ring [guardring_plan [guardring_params [dict create type $type \
+    guardring_plan [guardring_params [dict create type $type \
         box [rect 0 0 [dict get $frame width] [dict get $frame height]] \
-        width $tap pitch [lindex [dict get $guardring_limits pitch] 0] net B]]]
+        width [dict get $params tap_width] pitch [lindex [dict get $guardring_limits pitch] 0] net B]]
+}
 
-    # shift so that the ring's outer corner is the origin
-    set plan [dict create shapes {} pins {} uses {} features {}]
-    foreach box [concat $ordered [dict get $ring shapes]] {
-        dict lappend plan shapes [ccpair_shift $box $tap]
-    }
-    dict for {net pin} [dict merge $pins [dict get $ring pins]] {
-        dict set plan pins $net [ccpair_shift $pin $tap]
-    }
-    dict set plan uses [dict merge [dict create DA signal DB signal GA signal GB signal S signal] \
-        [dict get $ring uses]]
+# the ring and every dummy channel for the layout check, shifted as the shapes
+proc pantile::gen::ccpair_features {ring channels tap} {
+    set features {}
     foreach feature [dict get $ring features] {
         lassign $feature kind type llx lly urx ury width
-        dict lappend plan features [ring_feature $type {*}[lrange [ccpair_shift [list ring $llx $lly $urx $ury] $tap] 1 end] $width]
+        lappend features [ring_feature $type {*}[lrange [ccpair_shift [list ring $llx $lly $urx $ury] $tap] 1 end] $width]
     }
     foreach channel $channels {
-        dict lappend plan features [dummy_feature centroid {*}[lrange [ccpair_shift $channel $tap] 1 end]]
+        lappend features [dummy_feature centroid {*}[lrange [ccpair_shift $channel $tap] 1 end]]
     }
-    dict set plan outline [lrange [ccpair_shift [list outline {*}[dict get $ring outline]] $tap] 1 end]
+    return $features
+}
 
-    # centroids in um, from the gate centres
-    set origin [expr {$tap + [lindex [dict get $frame gate_left] 0] + [dict get $params l] / 2.0}]
+# centroids in um, from the gate centres
+proc pantile::gen::ccpair_centroids_um {params frame pattern heights} {
+    set origin [expr {[dict get $params tap_width] + [lindex [dict get $frame gate_left] 0] + [dict get $params l] / 2.0}]
     set centroids [dict create]
     dict for {device centre} [ccpair_centroids $pattern [dict get $frame pitch] $heights] {
         lassign $centre x y
         dict set centroids $device [list [um [expr {$origin + $x}]] [um $y]]
     }
-    dict set plan centroids $centroids
-    dict set plan pattern $pattern
-    return $plan
+    return $centroids
+}
+
+# every shape and pin of the pair in um, with the ring's lower left corner
+# at the origin
+proc pantile::gen::ccpair_plan {params} {
+    set frame [ccpair_frame $params]
+    set pattern [ccpair_pattern $params]
+    set tap [dict get $params tap_width]
+    set rows [ccpair_rows $params $frame $pattern]
+    set spines [ccpair_spines $frame [dict get $rows spans]]
+    set pins [dict get $spines pins]
+    set ordered [ccpair_order [concat [dict get $rows shapes] [dict get $spines shapes] [dict get $rows cuts]]]
+    set ring [ccpair_ring $params $frame]
+
+    # shift so that the ring's outer corner is the origin
+    set shapes [lmap box [concat $ordered [dict get $ring shapes]] {ccpair_shift $box $tap}]
+    set shifted [dict create]
+    dict for {net pin} [dict merge $pins [dict get $ring pins]] {
+        dict set shifted $net [ccpair_shift $pin $tap]
+    }
+    set uses [dict merge [dict create DA signal DB signal GA signal GB signal S signal] [dict get $ring uses]]
+    return [dict create \
+        shapes $shapes \
+        pins $shifted \
+        uses $uses \
+        features [ccpair_features $ring [dict get $rows channels] $tap] \
+        outline [lrange [ccpair_shift [list outline {*}[dict get $ring outline]] $tap] 1 end] \
+        centroids [ccpair_centroids_um $params $frame $pattern [dict get $rows heights]] \
+        pattern $pattern]
 }
 
 proc pantile::gen::ccpair_shift {box offset} {

@@ -692,10 +692,178 @@ test ccpair-levels-3 {the outermost drain bars belong to A at one end and B at t
     set ends
 } -result {DB DA}
 
+# drawing steps, one row or one part of the plan at a time
+proc ccpair_inputs {values} {
+    set params [pantile::gen::ccpair_params $values]
+    list $params [pantile::gen::ccpair_frame $params] [pantile::gen::ccpair_pattern $params]
+}
+
+proc ccpair_layer_count {boxes layer} {
+    llength [lsearch -all -index 0 $boxes $layer]
+}
+
+test ccpair-columns-1 {each device has one drain column a finger pair, between the pair's own fingers} -body {
+    lassign [ccpair_inputs {fingers 12 rows 2 dummies 2}] params frame pattern
+    set columns [dict get $frame columns]
+    lmap fingers $pattern {
+        set drains [dict get [pantile::gen::ccpair_columns $params $frame $fingers] drains]
+        set wrong {}
+        foreach device {A B} {
+            foreach x [dict get $drains $device] {
+                set j [lsearch -exact $columns $x]
+                if {[lindex $fingers $j-1] ne $device || [lindex $fingers $j] ne $device} {
+                    lappend wrong $device $j
+                }
+            }
+        }
+        list [llength [dict get $drains A]] [llength [dict get $drains B]] $wrong
+    }
+} -result {{3 3 {}} {3 3 {}}}
+
+test ccpair-columns-2 {every column is contacted, and only the drains have a via1} -body {
+    lassign [ccpair_inputs {fingers 4 rows 2}] params frame pattern
+    set cuts [dict get [pantile::gen::ccpair_columns $params $frame [lindex $pattern 0]] cuts]
+    lmap layer {ndc mcon via1} {ccpair_layer_count $cuts $layer}
+} -result {7 7 2}
+
+test ccpair-drains-1 {the upper device's drain bar runs over the row and the other's under it, each out to its own spine} -body {
+    lassign [ccpair_inputs {fingers 4 rows 2}] params frame pattern
+    set drains [dict get [pantile::gen::ccpair_columns $params $frame [lindex $pattern 0]] drains]
+    lmap upper {A B} {
+        set bars [dict get [pantile::gen::ccpair_drain_bars $params $frame $drains $upper] bars]
+        lassign [dict get $bars DA] da_left da_low
+        lassign [dict get $bars DB] _ db_low db_right
+        list $upper [expr {$da_low > [dict get $params w] ? "over" : "under"}] \
+            [expr {$db_low > [dict get $params w] ? "over" : "under"}] \
+            [expr {$da_left == [lindex [dict get $frame da_spine] 0]}] \
+            [expr {$db_right == [lindex [dict get $frame db_spine] 1]}]
+    }
+} -result {{A over under 1 1} {B under over 1 1}}
+
+test ccpair-gates-1 {one poly contact a finger pair of each device and one a dummy group, and poly on every finger and head} -body {
+    lassign [ccpair_inputs {fingers 12 rows 2 dummies 3}] params frame pattern
+    set levels [dict create A [dict get $frame level1] B [dict get $frame level2]]
+    set gates [pantile::gen::ccpair_gates $params $frame [lindex $pattern 0] $levels]
+    set counts [dict map {device pcs} [dict get $gates heads] {llength $pcs}]
+    list $counts [ccpair_layer_count [dict get $gates cuts] pc] \
+        [ccpair_layer_count [dict get $gates shapes] poly]
+} -result {{A 3 B 3 D 2} 8 26}
+
+test ccpair-gates-2 {the dummy gates are contacted under the row and tied out to both sides of the opening on li} -body {
+    lassign [ccpair_inputs {fingers 4 rows 2 dummies 2}] params frame pattern
+    set levels [dict create A [dict get $frame level1] B [dict get $frame level2]]
+    set gates [pantile::gen::ccpair_gates $params $frame [lindex $pattern 0] $levels]
+    set under [lmap pc [dict get $gates heads D] {expr {[lindex $pc 3] < 0}}]
+    set ties [lmap box [dict get $gates shapes] {
+        if {[lindex $box 0] ne "locali"} continue
+        lassign $box _ llx lly urx ury
+        list [expr {$llx == 0 ? "left" : $urx == [pantile::gen::snap [dict get $frame width]] ? "right" : "inside"}] \
+            [expr {$ury < 0}]
+    }]
+    list $under $ties
+} -result {{1 1} {{left 1} {right 1}}}
+
+test ccpair-jumpers-1 {each row has two gate jumpers on metal2 with a via1 at both ends} -body {
+    lassign [ccpair_inputs {fingers 12 rows 3}] params frame pattern
+    set row 0
+    lmap fingers $pattern {
+        set levels [dict create A [dict get $frame level[expr {$row % 2 + 1}]] B [dict get $frame level[expr {2 - $row % 2}]]]
+        incr row
+        set heads [dict get [pantile::gen::ccpair_gates $params $frame $fingers $levels] heads]
+        set bars [pantile::gen::ccpair_gate_bars $frame $heads]
+        set jumpers [lmap box [dict get $bars shapes] {
+            if {[lindex $box 0] ne "metal2"} continue
+            lrange $box 1 end
+        }]
+        set bare 0
+        foreach via [dict get $bars cuts] {
+            if {[lindex $via 0] ne "via1"} continue
+            set covered 0
+            foreach jumper $jumpers {
+                if {[ccpair_encloses $jumper [lrange $via 1 end]]} {
+                    set covered 1
+                }
+            }
+            if {!$covered} {
+                incr bare
+            }
+        }
+        list [llength $jumpers] [ccpair_layer_count [dict get $bars cuts] via1] $bare
+    }
+} -result {{2 4 0} {2 4 0} {2 4 0}}
+
+test ccpair-jumpers-2 {the jumpers of GA and GB end on the left and right gate spines} -body {
+    lassign [ccpair_inputs {fingers 4 rows 2}] params frame pattern
+    set levels [dict create A [dict get $frame level1] B [dict get $frame level2]]
+    set heads [dict get [pantile::gen::ccpair_gates $params $frame [lindex $pattern 0] $levels] heads]
+    set bars [dict get [pantile::gen::ccpair_gate_bars $frame $heads] bars]
+    lmap {net spine} {GA ga_spine GB gb_spine} {
+        lassign [dict get $bars $net] llx _ urx
+        expr {[list $llx $urx] eq [dict get $frame $spine]}
+    }
+} -result {1 1}
+
+test ccpair-channels-1 {one row's dummy channels lie under its outermost gates, l wide and w high} -body {
+    lassign [ccpair_inputs {fingers 4 rows 1 dummies 2 w 0.42 l 0.15}] params frame pattern
+    lmap channel [pantile::gen::ccpair_channels $params $frame [lindex $pattern 0]] {
+        lassign $channel kind llx lly urx ury
+        list $kind [lsearch -exact [dict get $frame gate_left] $llx] \
+            [pantile::gen::um [expr {$urx - $llx}]] [pantile::gen::um $lly] [pantile::gen::um $ury]
+    }
+} -result {{channel 0 0.150 0.000 0.420} {channel 1 0.150 0.000 0.420} {channel 10 0.150 0.000 0.420} {channel 11 0.150 0.000 0.420}}
+
+test ccpair-rows-1 {every row adds a bar span to each net and a height} -body {
+    lassign [ccpair_inputs {fingers 12 rows 3}] params frame pattern
+    set rows [pantile::gen::ccpair_rows $params $frame $pattern]
+    list [dict map {net span} [dict get $rows spans] {llength $span}] [llength [dict get $rows heights]]
+} -result {{S 6 DA 6 DB 6 GA 6 GB 6} 3}
+
+test ccpair-spines-1 {the spines of each pair of nets run the same length, and S has two spines but one pin} -body {
+    lassign [ccpair_inputs {fingers 12 rows 3}] params frame pattern
+    set spines [pantile::gen::ccpair_spines $frame [dict get [pantile::gen::ccpair_rows $params $frame $pattern] spans]]
+    set pins [dict get $spines pins]
+    set lengths [dict map {net pin} $pins {
+        lassign $pin _ _ lly _ ury
+        pantile::gen::um [expr {$ury - $lly}]
+    }]
+    list [expr {[dict get $lengths DA] == [dict get $lengths DB]}] \
+        [expr {[dict get $lengths GA] == [dict get $lengths GB]}] \
+        [llength [dict get $spines shapes]] [dict keys $pins]
+} -result {1 1 6 {DA DB GA GB S}}
+
+test ccpair-order-1 {boxes come out by layer in the paint order, contacts last, and keep their order within a layer} -body {
+    pantile::gen::ccpair_order {{via1 0 0 1 1} {metal1 0 0 2 2} {ndiff 0 0 3 3} {metal1 1 1 2 2} {pc 0 0 1 1}}
+} -result {{ndiff 0 0 3 3} {metal1 0 0 2 2} {metal1 1 1 2 2} {pc 0 0 1 1} {via1 0 0 1 1}}
+
+test ccpair-ring-1 {the ring is a p tap around an nfet pair and an n tap around a pfet pair, tap_width outside the frame} -body {
+    lmap device {nfet_01v8 pfet_01v8} {
+        lassign [ccpair_inputs [dict create device $device fingers 4 rows 2 tap_width 0.5]] params frame pattern
+        set ring [pantile::gen::ccpair_ring $params $frame]
+        lassign [lindex [dict get $ring features] 0] _ type llx lly urx ury width
+        list $type [pantile::gen::um [expr {$urx - $llx - [dict get $frame width]}]] \
+            [pantile::gen::um [expr {$ury - $lly - [dict get $frame height]}]] $width
+    }
+} -result {{p 1.000 1.000 0.500} {n 1.000 1.000 0.500}}
+
+test ccpair-features-4 {the ring comes first, then one dummy a channel, moved by the tap width} -body {
+    lassign [ccpair_inputs {fingers 4 rows 2}] params frame pattern
+    set ring [pantile::gen::ccpair_ring $params $frame]
+    set features [pantile::gen::ccpair_features $ring {{channel 1.0 0.0 1.5 1.0}} 0.29]
+    list [llength $features] [lindex $features 0 0] [lindex $features 1]
+} -result {2 ring {dummy centroid 1.290 0.290 1.790 1.290}}
+
+test ccpair-centroids-9 {the centroid step gives the plan's centroids} -body {
+    lassign [ccpair_inputs {fingers 4 rows 2}] params frame pattern
+    set heights [dict get [pantile::gen::ccpair_rows $params $frame $pattern] heights]
+    list [pantile::gen::ccpair_centroids_um $params $frame $pattern $heights] \
+        [dict get [pantile::gen::ccpair_plan $params] centroids]
+} -result {{A {4.265 3.500} B {4.265 3.500}} {A {4.265 3.500} B {4.265 3.500}}}
+
 rename pantile::gen::ccpair_draw {}
 rename pantile::gen::ccpair_draw_magic pantile::gen::ccpair_draw
 foreach name {ccpair_try ccpair_stop ccpair_pass ccpair_plan_of ccpair_boxes ccpair_encloses
-        ccpair_off_grid ccpair_groups ccpair_shorts ccpair_combinations} {
+        ccpair_off_grid ccpair_groups ccpair_shorts ccpair_combinations ccpair_inputs
+        ccpair_layer_count} {
     rename $name {}
 }
 unset ccpair_sets
