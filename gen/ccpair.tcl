@@ -534,6 +534,11 @@ proc pantile::gen::ccpair_spines {frame spans} {
 # the pair's boxes by layer in the paint order
 proc pantile::gen::ccpair_order {boxes} {
     variable ccpair_layers
+    foreach box $boxes {
+        if {[lindex $box 0] ni $ccpair_layers} {
+            error "ccpair: layer [lindex $box 0] is not in the paint order ([join $ccpair_layers {, }])"
+        }
+    }
     set ordered {}
     foreach layer $ccpair_layers {
         foreach box $boxes {

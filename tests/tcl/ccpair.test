@@ -867,4 +867,8 @@ foreach name {ccpair_try ccpair_stop ccpair_pass ccpair_plan_of ccpair_boxes ccp
     rename $name {}
 }
 unset ccpair_sets
+test ccpair-order-2 {a box on a layer outside the paint order stops the plan} -body {
+    pantile::gen::ccpair_order {{poly 0 0 1 1} {nwell 0 0 2 2}}
+} -returnCodes error -result {ccpair: layer nwell is not in the paint order (ndiff, pdiff, poly, locali, metal1, metal2, ndc, pdc, pc, mcon, via1)}
+
 cleanupTests
