@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 
 source [file join [file dirname [file normalize [info script]]] .. gen pantile.tcl]
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
 
 namespace eval mimcap {
     # kit tt model of cap_mim_m3_1 in the continuous models: 2.0 fF/um2 over the drawn
@@ -30,94 +31,16 @@ proc mimcap::unit_ff {w l} {
     return $total
 }
 
-proc mimcap::number {text} {
-    set scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
-    if {[string is double -strict $text]} {
-        return [expr {double($text)}]
-    }
-    if {[regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(t|g|meg|k|m|u|n|p|f|a)$} $text -> mantissa suffix]
-            && [string is double -strict $mantissa]} {
-        return [expr {$mantissa * [dict get $scale [string tolower $suffix]]}]
-    }
-    error "'$text' is not a number"
-}
-
 # subcircuit name, ports, MIM units by top-plate net and wiring capacitance by net (fF)
 proc mimcap::parse {path} {
     variable model
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set file [open $path]
-    set text [read $file]
-    close $file
-
-    # join continuation lines, keeping the first line number of each card
-    set cards {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            if {$cards eq ""} {
-                error "$path:$number: continuation before any card"
-            }
-            lset cards end 1 "[lindex $cards end 1] [string range $line 1 end]"
-            continue
-        }
-        lappend cards [list $number $line]
-    }
-
-    set name ""
-    set ports {}
-    set ended 0
+    set circuit [spice::subcircuit $path]
     set units [dict create]
     set wiring [dict create]
-    foreach card $cards {
-        lassign $card number line
-        if {[catch {llength $line} count] || $count == 0} {
-            error "$path:$number: cannot read '$line'"
-        }
-        set words [regexp -all -inline {\S+} $line]
-        set head [string tolower [lindex $words 0]]
-        set where "$path:$number"
-        if {$head eq ".subckt"} {
-            if {$name ne ""} {
-                error "$where: a second .subckt"
-            }
-            set name [lindex $words 1]
-            set ports [lrange $words 2 end]
-            if {$name eq "" || $ports eq ""} {
-                error "$where: .subckt without a name or ports"
-            }
-            continue
-        }
-        if {$head eq ".ends"} {
-            set ended 1
-            continue
-        }
-        if {$head eq ".end"} {
-            continue
-        }
-        if {$name eq "" || $ended} {
-            error "$where: '$line' lies outside the subcircuit"
-        }
+    foreach element [dict get $circuit elements] {
+        dict with element {}
         switch -glob -- $head {
             x* {
-                set positional {}
-                set values [dict create]
-                foreach word [lrange $words 1 end] {
-                    if {[regexp {^([A-Za-z_]\w*)=(.+)$} $word -> key value]} {
-                        dict set values [string tolower $key] $value
-                    } elseif {[dict size $values] == 0} {
-                        lappend positional $word
-                    } else {
-                        error "$where: cannot read '$line'"
-                    }
-                }
                 if {[llength $positional] < 2} {
                     error "$where: cannot read '$line'"
                 }
@@ -134,9 +57,9 @@ proc mimcap::parse {path} {
                     }
                 }
                 if {[catch {
-                    set w [number [dict get $values w]]
-                    set l [number [dict get $values l]]
-                    set times [expr {[dict exists $values m] ? [number [dict get $values m]] : 1}]
+                    set w [spice::number [dict get $values w]]
+                    set l [spice::number [dict get $values l]]
+                    set times [expr {[dict exists $values m] ? [spice::number [dict get $values m]] : 1}]
                 } message]} {
                     error "$where: $message in '$line'"
                 }
@@ -148,7 +71,7 @@ proc mimcap::parse {path} {
                     error "$where: cannot read '$line'"
                 }
                 lassign $words element first second value
-                if {[catch {number $value} farad]} {
+                if {[catch {spice::number $value} farad]} {
                     error "$where: $farad in '$line'"
                 }
                 foreach net [list $first $second] {
@@ -156,7 +79,7 @@ proc mimcap::parse {path} {
                 }
             }
             r* {
-                if {[llength $words] != 4 || [catch {number [lindex $words 3]}]} {
+                if {[llength $words] != 4 || [catch {spice::number [lindex $words 3]}]} {
                     error "$where: cannot read '$line'"
                 }
             }
@@ -165,13 +88,7 @@ proc mimcap::parse {path} {
             }
         }
     }
-    if {$name eq ""} {
-        error "$path: no .subckt"
-    }
-    if {!$ended} {
-        error "$path: .subckt $name has no .ends"
-    }
-    return [dict create name $name ports $ports units $units wiring $wiring]
+    return [dict create name [dict get $circuit name] ports [dict get $circuit ports] units $units wiring $wiring]
 }
 
 # every net driven in turn with the other ports at ground, all in one deck

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 
 source [file join [file dirname [file normalize [info script]]] .. gen pantile.tcl]
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
 
 namespace eval resbench {
     # the tt corner of the specification, at its temperature in C
@@ -16,49 +17,6 @@ namespace eval resbench::tcl::mathfunc {
     proc nominal {args} {
         return [lindex $args 0]
     }
-}
-
-proc resbench::number {text} {
-    set scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
-    if {[string is double -strict $text] && $text == $text} {
-        return [expr {double($text)}]
-    }
-    if {[regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(t|g|meg|k|m|u|n|p|f|a)$} $text -> mantissa suffix]
-            && [string is double -strict $mantissa]} {
-        return [expr {$mantissa * [dict get $scale [string tolower $suffix]]}]
-    }
-    error "'$text' is not a number"
-}
-
-# cards of a SPICE file as {line text}: comments dropped, continuations joined
-proc resbench::cards {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "cannot read $path"
-    }
-    set file [open $path]
-    set text [read $file]
-    close $file
-
-    set cards {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        regsub {;.*$} $line "" line
-        regsub {\s\$.*$} $line "" line
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            if {$cards eq ""} {
-                error "$path:$number: continuation before any card"
-            }
-            lset cards end 1 "[lindex $cards end 1] [string range $line 1 end]"
-            continue
-        }
-        lappend cards [list $number $line]
-    }
-    return $cards
 }
 
 # name and value pairs of 'a = 1 b = {c+2}'; a value runs to the next name
@@ -122,7 +80,7 @@ proc resbench::load {path section variable} {
     set inside [expr {$section eq ""}]
     set found $inside
     set subckt ""
-    foreach card [cards $path] {
+    foreach card [spice::cards $path] {
         lassign $card number line
         set where "$path:$number"
         set words [regexp -all -inline {\S+} $line]
@@ -214,7 +172,7 @@ proc resbench::evaluate {text scopes {trail {}}} {
     set rest [string map {\{ " " \} " " ' " "} $text]
     while {[set rest [string trimleft $rest]] ne ""} {
         if {[regexp {^(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?[A-Za-z]*} $rest token]} {
-            if {[catch {number $token} value]} {
+            if {[catch {spice::number $token} value]} {
                 error "cannot read '[string trim $text]': $value"
             }
             append expression " ($value)"
@@ -367,51 +325,14 @@ proc resbench::hand {library width length} {
 
 # subcircuit name, ports and the res_high_po devices of the extracted netlist
 proc resbench::netlist {path} {
-    set name ""
-    set ports {}
-    set ended 0
+    set circuit [spice::subcircuit $path]
     set resistors {}
-    foreach card [cards $path] {
-        lassign $card number line
-        set where "$path:$number"
-        if {[catch {llength $line} count] || $count == 0} {
-            error "$where: cannot read '$line'"
-        }
-        set words [regexp -all -inline {\S+} $line]
-        set head [string tolower [lindex $words 0]]
-        if {$head eq ".subckt"} {
-            if {$name ne ""} {
-                error "$where: a second .subckt"
-            }
-            set name [lindex $words 1]
-            set ports [lrange $words 2 end]
-            if {$name eq "" || $ports eq ""} {
-                error "$where: .subckt without a name or ports"
-            }
-            continue
-        }
-        if {$head eq ".ends"} {
-            set ended 1
-            continue
-        }
-        if {$head eq ".end"} {
-            continue
-        }
-        if {$name eq "" || $ended} {
-            error "$where: '$line' lies outside the subcircuit"
-        }
+    foreach element [dict get $circuit elements] {
+        dict with element {}
         switch -glob -- $head {
             x* {
-                set positional {}
-                set values [dict create]
-                foreach word [lrange $words 1 end] {
-                    if {[regexp {^([A-Za-z_]\w*)=(.+)$} $word -> key value]} {
-                        dict set values [string tolower $key] $value
-                    } elseif {[dict size $values] == 0 && [string first = $word] < 0} {
-                        lappend positional $word
-                    } else {
-                        error "$where: cannot read '$line'"
-                    }
+                if {[llength $positional] < 2} {
+                    error "$where: cannot read '$line'"
                 }
                 set model [lindex $positional end]
                 if {![string match -nocase sky130_fd_pr__res_high_po_* $model]} {
@@ -423,14 +344,14 @@ proc resbench::netlist {path} {
                 if {![dict exists $values l]} {
                     error "$where: $model has no l in '$line'"
                 }
-                if {[catch {number [dict get $values l]} length]} {
+                if {[catch {spice::number [dict get $values l]} length]} {
                     error "$where: $length in '$line'"
                 }
                 lassign $positional first second body
                 lappend resistors [dict create nodes [list $first $second] body $body model $model l $length]
             }
             c* - r* {
-                if {[llength $words] != 4 || [catch {number [lindex $words 3]}]} {
+                if {[llength $words] != 4 || [catch {spice::number [lindex $words 3]}]} {
                     error "$where: cannot read '$line'"
                 }
             }
@@ -439,13 +360,7 @@ proc resbench::netlist {path} {
             }
         }
     }
-    if {$name eq ""} {
-        error "$path: no .subckt"
-    }
-    if {!$ended} {
-        error "$path: .subckt $name has no .ends"
-    }
-    return [dict create name $name ports $ports resistors $resistors]
+    return [dict create name [dict get $circuit name] ports [dict get $circuit ports] resistors $resistors]
 }
 
 # T0 held at ground and the current driven into the last tap, all in one run

@@ -1,0 +1,112 @@
+# reading the flat netlists that signoff extract writes
+
+namespace eval spice {}
+
+proc spice::number {text} {
+    set scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    if {[string is double -strict $text] && $text == $text} {
+        return [expr {double($text)}]
+    }
+    if {[regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(t|g|meg|k|m|u|n|p|f|a)$} $text -> mantissa suffix]
+            && [string is double -strict $mantissa]} {
+        return [expr {$mantissa * [dict get $scale [string tolower $suffix]]}]
+    }
+    error "'$text' is not a number"
+}
+
+# cards of a SPICE file as {line text}: comments dropped, continuations joined
+proc spice::cards {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "cannot read $path"
+    }
+    set file [open $path]
+    set text [read $file]
+    close $file
+
+    set cards {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        regsub {;.*$} $line "" line
+        regsub {\s\$.*$} $line "" line
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {$cards eq ""} {
+                error "$path:$number: continuation before any card"
+            }
+            lset cards end 1 "[lindex $cards end 1] [string range $line 1 end]"
+            continue
+        }
+        lappend cards [list $number $line]
+    }
+    return $cards
+}
+
+# the one subcircuit of a netlist: its name, its ports and its element cards,
+# each as where (file and line), line, head (the lower-case name), words, and
+# for a subcircuit call its nodes and model in order (positional) and its
+# parameters (values)
+proc spice::subcircuit {path} {
+    set name ""
+    set ports {}
+    set ended 0
+    set elements {}
+    foreach card [cards $path] {
+        lassign $card number line
+        set where "$path:$number"
+        if {[catch {llength $line} count] || $count == 0} {
+            error "$where: cannot read '$line'"
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set head [string tolower [lindex $words 0]]
+        switch -- $head {
+            .subckt {
+                if {$name ne ""} {
+                    error "$where: a second .subckt"
+                }
+                set name [lindex $words 1]
+                set ports [lrange $words 2 end]
+                if {$name eq "" || $ports eq ""} {
+                    error "$where: .subckt without a name or ports"
+                }
+                continue
+            }
+            .ends {
+                set ended 1
+                continue
+            }
+            .end {
+                continue
+            }
+        }
+        if {$name eq "" || $ended} {
+            error "$where: '$line' lies outside the subcircuit"
+        }
+
+        set positional {}
+        set values [dict create]
+        if {[string match x* $head]} {
+            foreach word [lrange $words 1 end] {
+                if {[regexp {^([A-Za-z_]\w*)=(.+)$} $word -> key value]} {
+                    dict set values [string tolower $key] $value
+                } elseif {[dict size $values] == 0 && [string first = $word] < 0} {
+                    lappend positional $word
+                } else {
+                    error "$where: cannot read '$line'"
+                }
+            }
+        }
+        lappend elements [dict create where $where line $line head $head words $words \
+            positional $positional values $values]
+    }
+    if {$name eq ""} {
+        error "$path: no .subckt"
+    }
+    if {!$ended} {
+        error "$path: .subckt $name has no .ends"
+    }
+    return [dict create name $name ports $ports elements $elements]
+}

@@ -1,0 +1,64 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root bench spice.tcl]
+set spice_scratch [file join $root build test spice]
+file delete -force $spice_scratch
+file mkdir $spice_scratch
+
+proc spice_file {name text} {
+    set path [file join $::spice_scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+test spice-1 {numbers with and without a scale suffix} -body {
+    lmap {text expected} {1.5 1.5 2k 2e3 3MEG 3e6 4m 4e-3 5u 5e-6 6n 6e-9 7p 7e-12 8f 8e-15 9a 9e-18 1e3 1e3 -2.5e-1u -2.5e-7} {
+        expr {abs([spice::number $text] / $expected - 1.0) < 1e-12}
+    }
+} -result {1 1 1 1 1 1 1 1 1 1 1}
+
+test spice-2 {NaN, words and an unknown suffix are not numbers} -body {
+    lmap text {NaN abc 2x {}} {catch {spice::number $text}}
+} -result {1 1 1 1}
+
+test spice-3 {continuations join and comments drop, with the first line number kept} -body {
+    spice::cards [spice_file cards.spice "* title\nR1 a b\n+ 10k ; note\n\nC1 a 0 1f \$ tail\n"]
+} -result {{2 {R1 a b  10k}} {5 {C1 a 0 1f}}}
+
+test spice-4 {a continuation before any card is refused} -body {
+    spice::cards [spice_file early.spice "+ 10k\n"]
+} -returnCodes error -match glob -result {*early.spice:1: continuation before any card}
+
+test spice-5 {a subcircuit call gives its nodes, model and parameters} -body {
+    set circuit [spice::subcircuit [spice_file one.spice ".subckt top A B\nX1 A B model W=2 l=3\n.ends\n"]]
+    set element [lindex [dict get $circuit elements] 0]
+    list [dict get $circuit name] [dict get $circuit ports] [dict get $element positional] [dict get $element values]
+} -result {top {A B} {A B model} {w 2 l 3}}
+
+test spice-6 {a node after a parameter is refused} -body {
+    spice::subcircuit [spice_file late.spice ".subckt top A B\nX1 A W=2 B model\n.ends\n"]
+} -returnCodes error -match glob -result {*late.spice:2: cannot read 'X1 A W=2 B model'}
+
+test spice-7 {a card outside the subcircuit, a second subcircuit and a missing .ends are refused} -body {
+    lmap text {
+        "R1 a b 1\n.subckt top A\n.ends\n"
+        ".subckt top A\n.ends\n.subckt two B\n.ends\n"
+        ".subckt top A\nR1 A 0 1\n"
+        "R1 a b 1\n"
+    } {
+        catch {spice::subcircuit [spice_file framing.spice [subst -nocommands -novariables $text]]} message
+        regsub {^.*framing.spice} $message {} message
+        set message
+    }
+} -result {{:1: 'R1 a b 1' lies outside the subcircuit} {:3: a second .subckt} {: .subckt top has no .ends} {:1: 'R1 a b 1' lies outside the subcircuit}}
+
+test spice-8 {a missing file is refused} -body {
+    spice::cards [file join $spice_scratch absent.spice]
+} -returnCodes error -match glob -result {cannot read *absent.spice}
+
+file delete -force $spice_scratch
+cleanupTests
