@@ -121,18 +121,7 @@ proc mimcap::deck {netlist extracted nets lib} {
 
 # measured capacitance by net, in fF
 proc mimcap::simulate {deck work nets} {
-    file mkdir $work
-    set path [file join $work mimarray_cap.cir]
-    set file [open $path w]
-    puts -nonewline $file $deck
-    close $file
-    set log [file join $work mimarray_cap.log]
-    if {[catch {exec env OMP_NUM_THREADS=1 ngspice -b $path > $log 2>@1} message]} {
-        error "ngspice failed on $path ($message), see $log"
-    }
-    set file [open $log]
-    set text [read $file]
-    close $file
+    lassign [spice::run $deck $work mimarray_cap] text log
     set measured [dict create]
     foreach net $nets {
         if {![regexp -line "^mimcap $net (\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
@@ -176,22 +165,8 @@ proc mimcap::from_params {path} {
 
 proc mimcap::options {arguments} {
     variable usage
-    set options [dict create -params "" -w "" -l "" -units "" -ground VSS -tolerance 0.10 -lib "" -work build/mimcap]
-    if {[info exists ::env(PDK_ROOT)]} {
-        dict set options -lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    }
-    if {[llength $arguments] % 2 != 1} {
-        error "expected option value pairs and one extracted netlist\n$usage"
-    }
-    set given {}
-    foreach {key value} [lrange $arguments 0 end-1] {
-        if {![dict exists $options $key]} {
-            error "unknown option $key (accepted: [join [dict keys $options] {, }])"
-        }
-        dict set options $key $value
-        lappend given $key
-    }
-    dict set options netlist [lindex $arguments end]
+    set defaults [dict create -params "" -w "" -l "" -units "" -ground VSS -tolerance 0.10 -lib "" -work build/mimcap]
+    lassign [spice::bench_options $defaults $arguments $usage] options given
     if {[dict get $options -params] ne ""} {
         foreach key {-w -l -units -ground} {
             if {$key in $given} {

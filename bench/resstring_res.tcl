@@ -405,18 +405,7 @@ proc resbench::measurements {text segments log} {
 }
 
 proc resbench::simulate {deck work segments} {
-    file mkdir $work
-    set path [file join $work resstring_res.cir]
-    set file [open $path w]
-    puts -nonewline $file $deck
-    close $file
-    set log [file join $work resstring_res.log]
-    if {[catch {exec env OMP_NUM_THREADS=1 ngspice -b $path > $log 2>@1} message]} {
-        error "ngspice failed on $path ($message), see $log"
-    }
-    set file [open $log]
-    set text [read $file]
-    close $file
+    lassign [spice::run $deck $work resstring_res] text log
     return [measurements $text $segments $log]
 }
 
@@ -452,23 +441,9 @@ proc resbench::from_params {path} {
 
 proc resbench::options {arguments} {
     variable usage
-    set options [dict create -params "" -width "" -length "" -segments "" -current 10e-6 \
+    set defaults [dict create -params "" -width "" -length "" -segments "" -current 10e-6 \
         -tolerance 0.10 -lib "" -work build/resistance]
-    if {[info exists ::env(PDK_ROOT)]} {
-        dict set options -lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    }
-    if {[llength $arguments] % 2 != 1} {
-        error "expected option value pairs and one extracted netlist\n$usage"
-    }
-    set given {}
-    foreach {key value} [lrange $arguments 0 end-1] {
-        if {![dict exists $options $key]} {
-            error "unknown option $key (accepted: [join [dict keys $options] {, }])"
-        }
-        dict set options $key $value
-        lappend given $key
-    }
-    dict set options netlist [lindex $arguments end]
+    lassign [spice::bench_options $defaults $arguments $usage] options given
     if {[dict get $options -params] ne ""} {
         foreach key {-width -length -segments} {
             if {$key in $given} {

@@ -110,3 +110,42 @@ proc spice::subcircuit {path} {
     }
     return [dict create name $name ports $ports elements $elements]
 }
+
+# option and value pairs over the defaults, then the extracted netlist; -lib
+# defaults to the kit's combined library; returns the options and the keys given
+proc spice::bench_options {defaults arguments usage} {
+    if {[info exists ::env(PDK_ROOT)]} {
+        dict set defaults -lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    }
+    if {[llength $arguments] % 2 != 1} {
+        error "expected option value pairs and one extracted netlist\n$usage"
+    }
+    set given {}
+    foreach {key value} [lrange $arguments 0 end-1] {
+        if {![dict exists $defaults $key]} {
+            error "unknown option $key (accepted: [join [dict keys $defaults] {, }])"
+        }
+        dict set defaults $key $value
+        lappend given $key
+    }
+    dict set defaults netlist [lindex $arguments end]
+    return [list $defaults $given]
+}
+
+# writes the deck into its own folder and runs ngspice on one thread;
+# returns what ngspice printed and the log's path
+proc spice::run {deck work name} {
+    file mkdir $work
+    set path [file join $work $name.cir]
+    set file [open $path w]
+    puts -nonewline $file $deck
+    close $file
+    set log [file join $work $name.log]
+    if {[catch {exec env OMP_NUM_THREADS=1 ngspice -b $path > $log 2>@1} message]} {
+        error "ngspice failed on $path ($message), see $log"
+    }
+    set file [open $log]
+    set text [read $file]
+    close $file
+    return [list $text $log]
+}
