@@ -42,19 +42,6 @@ proc pantile::gen::ccpair_defaults {} {
         tap_width 0.29]
 }
 
-proc pantile::gen::ccpair_length {name value min max {what ""}} {
-    number ccpair $name $value
-    range ccpair $name $value $min $max um $what
-    ongrid ccpair $name $value
-    return $value
-}
-
-proc pantile::gen::ccpair_count {name value min max} {
-    integer ccpair $name $value
-    range ccpair $name $value $min $max
-    return [expr {$value}]
-}
-
 # each drain is shared by two fingers of one device, so a device has whole
 # finger pairs; rows alternate with their mirror image (A and B swapped),
 # and a row must balance alone when the row count is odd
@@ -81,15 +68,15 @@ proc pantile::gen::ccpair_check {params} {
     set w [dict get $params w]
     number ccpair w $w
     device_width ccpair w $device $w
-    ccpair_length w $w {*}[dict get $ccpair_limits w]
+    length ccpair w $w {*}[dict get $ccpair_limits w]
 
-    set l [ccpair_length l [dict get $params l] {*}[dict get $ccpair_limits l] "kit"]
+    set l [length ccpair l [dict get $params l] {*}[dict get $ccpair_limits l] "kit"]
 
-    set fingers [ccpair_count fingers [dict get $params fingers] {*}[dict get $ccpair_limits fingers]]
-    set rows [ccpair_count rows [dict get $params rows] {*}[dict get $ccpair_limits rows]]
-    set dummies [ccpair_count dummies [dict get $params dummies] {*}[dict get $ccpair_limits dummies]]
+    set fingers [count ccpair fingers [dict get $params fingers] {*}[dict get $ccpair_limits fingers]]
+    set rows [count ccpair rows [dict get $params rows] {*}[dict get $ccpair_limits rows]]
+    set dummies [count ccpair dummies [dict get $params dummies] {*}[dict get $ccpair_limits dummies]]
 
-    set tap_width [ccpair_length tap_width [dict get $params tap_width] \
+    set tap_width [length ccpair tap_width [dict get $params tap_width] \
         {*}[dict get $ccpair_limits tap_width]]
 
     ccpair_pattern_check $fingers $rows

@@ -76,6 +76,20 @@ proc pantile::gen::range {generator name value min max {unit ""} {what ""}} {
     return $value
 }
 
+# a length in um between inclusive bounds, on the grid
+proc pantile::gen::length {generator name value min max {what ""}} {
+    number $generator $name $value
+    range $generator $name $value $min $max um $what
+    ongrid $generator $name $value
+    return $value
+}
+
+proc pantile::gen::count {generator name value min max} {
+    integer $generator $name $value
+    range $generator $name $value $min $max
+    return [expr {$value}]
+}
+
 proc pantile::gen::choice {generator name value choices} {
     if {$value ni $choices} {
         error "$generator: $name = '$value' is not one of [join $choices {, }]"

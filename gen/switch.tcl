@@ -35,9 +35,7 @@ proc pantile::gen::switch_defaults {} {
 
 proc pantile::gen::switch_length {name value min max {what ""}} {
     variable switch_step
-    number switch $name $value
-    range switch $name $value $min $max um $what
-    ongrid switch $name $value
+    length switch $name $value $min $max $what
     set steps [expr {$value / $switch_step}]
     if {abs($steps - round($steps)) > 1e-6} {
         error "switch: $name = $value um is off the $switch_step um drawing step"
