@@ -1,10 +1,5 @@
-# layout check: reads each GDS with the feature list that its generators wrote
-# beside it (CELL.features) and prints one line per finding
-#
-#   tclsh check/layout.tcl build/gds/CELL.gds ...
-#
-# exit 0 when every layout is clean, 1 on any finding, 2 when a layout or its
-# feature list cannot be read
+# usage: tclsh check/layout.tcl build/gds/CELL.gds ...
+# each GDS is read with the CELL.features list beside it
 
 source [file join [file dirname [file normalize [info script]]] gds.tcl]
 
