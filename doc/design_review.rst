@@ -96,7 +96,7 @@ First review
        figure has no bench in it: ``taskset -c 0,1 make test`` on a fresh clone of commit 8190f29 took 43 s
        of wall time (203 cases, the two demo cells through signoff run). With the six generator demos, the
        layout check, its two faults and the resistance bench, ``taskset -c 0,1 bash .ci/run`` with an empty
-       HOME on a fresh clone of commit 59426f0 took 94 s (624 cases). Open.
+       HOME on a fresh clone of commit c5d3770 took 100 s (653 cases). Open.
    * - R8
      - The offset study sizes a switch that is not the one drawn.
      - medium
