@@ -16,9 +16,6 @@ namespace eval pantile::gen {
         via 0.26 \
         via_extend 0.03 \
         m2_bar 0.3 \
-        cut 0.17 \
-        cut_space 0.19 \
-        nwell_margin 0.18 \
         spread 5.0]
 }
 
@@ -275,51 +272,23 @@ proc pantile::gen::switch_straps {params row levels} {
     return [dict create shapes $shapes D $d_bar S $s_bar]
 }
 
-# body tap ring, with an n-well around it for a pfet
+# body tap ring at the densest contact pitch, with an n-well over it for a pfet
 proc pantile::gen::switch_tap_ring {params row levels} {
-    variable switch_rules
-    dict with switch_rules {}
-    set tap [dict get $params tap_width]
-    set width [dict get $row width]
-    set height [dict get $levels height]
+    variable guardring_limits
     variable device_layers
-    set layers [dict get $device_layers [dict get $params device]]
-
-    # contacts of the side strips stop short of the top and bottom strips,
-    # whose contacts run through the corners, to keep cut spacing there
-    set inset [expr {($tap - $cut) / 2.0}]
-    set shapes {}
-    foreach side [list \
-            [list 0 0 $width $tap] \
-            [list 0 [expr {$height - $tap}] $width $height] \
-            [list 0 0 $tap $height] \
-            [list [expr {$width - $tap}] 0 $width $height]] {
-        lassign $side llx lly urx ury
-        foreach layer [list [dict get $layers tap] locali metal1] {
-            lappend shapes [shape $layer {*}$side]
-        }
-        if {$urx - $llx > $ury - $lly} {
-            set cuts [list [expr {$llx + $tap}] [expr {$lly + $inset}] \
-                [expr {$urx - $tap}] [expr {$ury - $inset}]]
-        } else {
-            set cuts [list [expr {$llx + $inset}] [expr {$lly + $tap + $cut_space}] \
-                [expr {$urx - $inset}] [expr {$ury - $tap - $cut_space}]]
-        }
-        lappend shapes [shape [dict get $layers tap_contact] {*}$cuts] [shape mcon {*}$cuts]
-    }
-    if {[dict get $layers well] ne {}} {
-        lappend shapes [shape [dict get $layers well] -$nwell_margin -$nwell_margin \
-            [expr {$width + $nwell_margin}] [expr {$height + $nwell_margin}]]
-    }
-    return $shapes
+    set tap [dict get $params tap_width]
+    set body [dict get $device_layers [dict get $params device] body]
+    return [guardring_plan [dict create \
+        type [expr {$body eq "ground" ? "p" : "n"}] \
+        box [list $tap $tap [expr {[dict get $row width] - $tap}] [expr {[dict get $levels height] - $tap}]] \
+        width $tap \
+        pitch [lindex [dict get $guardring_limits pitch] 0] \
+        net B]]
 }
 
-# the tap ring and the channel of every dummy finger, for the layout check
+# the channel of every dummy finger, for the layout check
 proc pantile::gen::switch_features {params row levels} {
-    variable device_layers
-    set type [expr {[dict get $device_layers [dict get $params device] body] eq "ground" ? "p" : "n"}]
-    set features [list [ring_feature $type 0 0 [dict get $row width] [dict get $levels height] \
-        [dict get $params tap_width]]]
+    set features {}
     set half_l [expr {[dict get $params l] / 2.0}]
     set half_w [expr {[dict get $params dummy_w] / 2.0}]
     set y [dict get $levels y]
@@ -356,12 +325,13 @@ proc pantile::gen::switch_plan {params devices} {
     set gates [switch_gate_bars $row $levels]
     set dummy_gates [switch_dummy_gates $params $devices $row $levels]
     set straps [switch_straps $params $row $levels]
+    set ring [switch_tap_ring $params $row $levels]
 
     set shapes [concat \
         [dict get $gates shapes] \
         [dict get $dummy_gates shapes] \
         [dict get $straps shapes] \
-        [switch_tap_ring $params $row $levels]]
+        [dict get $ring shapes]]
     set moves [dict create]
     foreach name {dummy_d main dummy_s} {
         set device [dict get $devices $name]
@@ -373,7 +343,7 @@ proc pantile::gen::switch_plan {params devices} {
         [dict remove $dummy_gates shapes]]
     set plan [switch_pins $params $row $bars]
     dict set plan shapes $shapes
-    dict set plan features [switch_features $params $row $levels]
+    dict set plan features [concat [dict get $ring features] [switch_features $params $row $levels]]
     dict set plan moves $moves
     dict set plan outline [rect 0 0 [dict get $row width] [dict get $levels height]]
     return $plan
