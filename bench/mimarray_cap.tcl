@@ -41,9 +41,6 @@ proc mimcap::parse {path} {
         dict with element {}
         switch -glob -- $head {
             x* {
-                if {[llength $positional] < 2} {
-                    error "$where: cannot read '$line'"
-                }
                 set subcircuit [lindex $positional end]
                 if {![string equal -nocase $subcircuit $model]} {
                     error "$where: unexpected subcircuit $subcircuit"

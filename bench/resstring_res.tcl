@@ -331,9 +331,6 @@ proc resbench::netlist {path} {
         dict with element {}
         switch -glob -- $head {
             x* {
-                if {[llength $positional] < 2} {
-                    error "$where: cannot read '$line'"
-                }
                 set model [lindex $positional end]
                 if {![string match -nocase sky130_fd_pr__res_high_po_* $model]} {
                     error "$where: unexpected subcircuit $model"

@@ -98,6 +98,9 @@ proc spice::subcircuit {path} {
                     error "$where: cannot read '$line'"
                 }
             }
+            if {[llength $positional] < 2} {
+                error "$where: cannot read '$line'"
+            }
         }
         lappend elements [dict create where $where line $line head $head words $words \
             positional $positional values $values]

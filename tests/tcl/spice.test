@@ -43,6 +43,10 @@ test spice-6 {a node after a parameter is refused} -body {
     spice::subcircuit [spice_file late.spice ".subckt top A B\nX1 A W=2 B model\n.ends\n"]
 } -returnCodes error -match glob -result {*late.spice:2: cannot read 'X1 A W=2 B model'}
 
+test spice-6b {a subcircuit call with a model and no node is refused} -body {
+    spice::subcircuit [spice_file bare_call.spice ".subckt top A B\nX1 model W=2\n.ends\n"]
+} -returnCodes error -match glob -result {*bare_call.spice:2: cannot read 'X1 model W=2'}
+
 test spice-7 {a card outside the subcircuit, a second subcircuit and a missing .ends are refused} -body {
     lmap text {
         "R1 a b 1\n.subckt top A\n.ends\n"
