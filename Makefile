@@ -5,7 +5,7 @@ XSCHEM_HOME = $(CURDIR)/build/xschem-home
 DEMOS = switch_demo mimarray_demo guardring_demo resstring_demo pnparray_demo ccpair_demo
 GENERATORS = $(wildcard gen/*.tcl)
 
-.PHONY: all layout netlist check signoff unit test mimcap resistance clean
+.PHONY: all layout netlist check signoff unit test mimcap resistance study study-unit clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -40,8 +40,20 @@ mimcap:
 resistance:
 	tclsh bench/resstring_res.tcl -params layout/resstring_demo.params build/extracted/resstring_demo.spice
 
+# offset model and its Monte Carlo, outside CI; the plot is committed
+study:
+	tclsh study/sweep.tcl -work build/study
+	python3 study/plot.py build/study doc/offset_study.png
+
 unit:
 	tclsh tests/tcl/all.tcl
+
+# the study's own tests, failing on any failed or skipped case
+study-unit:
+	@mkdir -p build/test
+	tclsh tests/tcl/all.tcl -file 'study_*.test' > build/test/study-unit.out 2>&1; \
+	    cat build/test/study-unit.out; \
+	    grep -Eq '^all\.tcl:.*Skipped[[:space:]]+0[[:space:]]+Failed[[:space:]]+0$$' build/test/study-unit.out
 
 test:
 	tests/run

@@ -152,3 +152,62 @@ proc spice::run {deck work name} {
     close $file
     return [list $text $log]
 }
+
+# runs decks side by side, at most cores at a time, each on one thread in its
+# own folder; runs is a list of folder, name and deck text; returns a dict of
+# deck path and log path, or stops with every run that failed
+proc spice::run_all {runs cores} {
+    variable finished
+    if {![string is integer -strict $cores] || $cores < 1} {
+        error "cores must be a whole number of at least 1, not '$cores'"
+    }
+    set queue $runs
+    set running [dict create]
+    set logs [dict create]
+    set failures {}
+    set finished {}
+    while {[llength $queue] || [dict size $running]} {
+        while {[llength $queue] && [dict size $running] < $cores} {
+            set queue [lassign $queue run]
+            lassign $run work name deck
+            set path [file join $work $name.cir]
+            if {[dict exists $logs $path]} {
+                error "two runs write $path"
+            }
+            file mkdir $work
+            set file [open $path w]
+            puts -nonewline $file $deck
+            close $file
+            set log [file join $work $name.log]
+            # the shell writes the log, so the pipe stays open until ngspice exits
+            set channel [open [list | sh -c {OMP_NUM_THREADS=1 exec ngspice -b "$1" > "$2" 2>&1} sh $path $log] r]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list spice::ended $channel]
+            dict set running $channel [list $name $path $log]
+            dict set logs $path $log
+        }
+        vwait spice::finished
+        foreach channel $finished {
+            lassign [dict get $running $channel] name path log
+            fconfigure $channel -blocking 1
+            if {[catch {close $channel} message]} {
+                lappend failures "$path ($message), see $log"
+            }
+            dict unset running $channel
+        }
+        set finished {}
+    }
+    if {[llength $failures]} {
+        error "ngspice failed on [join $failures {; }]"
+    }
+    return $logs
+}
+
+proc spice::ended {channel} {
+    variable finished
+    read $channel
+    if {[eof $channel]} {
+        fileevent $channel readable {}
+        lappend finished $channel
+    }
+}
