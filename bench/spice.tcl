@@ -179,8 +179,10 @@ proc spice::run_all {runs cores} {
             puts -nonewline $file $deck
             close $file
             set log [file join $work $name.log]
-            # the shell writes the log, so the pipe stays open until ngspice exits
-            set channel [open [list | sh -c {OMP_NUM_THREADS=1 exec ngspice -b "$1" > "$2" 2>&1} sh $path $log] r]
+            # the shell writes the log, so the pipe stays open until ngspice
+            # exits; it runs in the folder, where ngspice leaves bsim4v5.out
+            set channel [open [list | sh -c {cd "$1" && OMP_NUM_THREADS=1 exec ngspice -b "$2" > "$3" 2>&1} \
+                sh $work [file tail $path] [file tail $log]] r]
             fconfigure $channel -blocking 0
             fileevent $channel readable [list spice::ended $channel]
             dict set running $channel [list $name $path $log]
