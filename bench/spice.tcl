@@ -161,6 +161,15 @@ proc spice::run_all {runs cores} {
     if {![string is integer -strict $cores] || $cores < 1} {
         error "cores must be a whole number of at least 1, not '$cores'"
     }
+    set paths {}
+    foreach run $runs {
+        lassign $run work name
+        set path [file join $work $name.cir]
+        if {$path in $paths} {
+            error "two runs write $path"
+        }
+        lappend paths $path
+    }
     set queue $runs
     set running [dict create]
     set logs [dict create]
@@ -171,9 +180,6 @@ proc spice::run_all {runs cores} {
             set queue [lassign $queue run]
             lassign $run work name deck
             set path [file join $work $name.cir]
-            if {[dict exists $logs $path]} {
-                error "two runs write $path"
-            }
             file mkdir $work
             set file [open $path w]
             puts -nonewline $file $deck

@@ -341,7 +341,7 @@ proc kit::decks {corner} {
 # value must give one finite number, and every wanted value must be there
 proc kit::parse {text names where} {
     foreach line [split $text \n] {
-        if {[regexp {^\s*(?:Error|ERROR|error)\b} $line]} {
+        if {[regexp -nocase {^\s*error} $line]} {
             error "$where: ngspice reported '[string trim $line]'"
         }
     }

@@ -50,30 +50,16 @@ proc study::named_corners {corners} {
 # input, its hold capacitor and c_load; the gate and p-well follow the input
 # in track, as an ideal bootstrap, and fall with the 100 ps hold edge
 proc study::montecarlo_deck {corner reference capacitance width seed pairs} {
-    set vdd [dict get $corner vdd]
     set vcm [dict get $corner vcm]
     set track [dict get $corner t_track]
     set read [expr {$track + [dict get $corner t_read]}]
-    set side [model::side $reference $capacitance]
-    set half [expr {$width / 2.0}]
 
     set deck "* offset Monte Carlo at [dict get $corner name], $capacitance fF, $width um, seed $seed, written by study/sweep.tcl\n"
     append deck [kit::header $corner 1]
     append deck ".option seed=$seed noinit\n"
     append deck "vcm src 0 $vcm\n"
     append deck "vtrack track 0 pwl(0 1 $track 1 [expr {$track + 100e-12}] 0)\n"
-    append deck ".subckt half src in out other track\n"
-    append deck "rs src in [dict get $corner r_source]\n"
-    append deck "bg g 0 v = {(v(in) + [expr {0.85 * $vdd}]) * v(track)}\n"
-    append deck "bw well 0 v = {v(in) * v(track)}\n"
-    append deck "bd dummy 0 v = {$vdd * (1 - v(track))}\n"
-    append deck [kit::nfet xs out g in well $width $::kit::length]
-    append deck [kit::nfet xd1 out dummy out well $half $::kit::length]
-    append deck [kit::nfet xd2 out dummy out well $half $::kit::length]
-    append deck [kit::nfet xc out 0 other 0 $width $::kit::length]
-    append deck "xh out 0 $::kit::capacitor w=$side l=$side\n"
-    append deck "cl out 0 [dict get $corner c_load]\n"
-    append deck ".ends\n"
+    append deck [half $corner $reference $capacitance $width 0]
     for {set pair 0} {$pair < $pairs} {incr pair} {
         append deck "xp$pair src inp$pair outp$pair inn$pair track half\n"
         append deck "xn$pair src inn$pair outn$pair inp$pair track half\n"
@@ -84,6 +70,48 @@ proc study::montecarlo_deck {corner reference capacitance width seed pairs} {
         append deck "meas tran p$pair find v(outp$pair) at=$read\n"
         append deck "meas tran n$pair find v(outn$pair) at=$read\n"
     }
+    append deck ".endc\n.end\n"
+    return $deck
+}
+
+# one half as a subcircuit (src in out other track): the switch with its two
+# half-size dummies, its off copy from the other input, the hold capacitor at
+# the drawn plate for the nominal capacitance, c_load and the wiring in fF
+proc study::half {corner reference capacitance width wiring} {
+    set vdd [dict get $corner vdd]
+    set side [model::side $reference $capacitance]
+    set half [expr {$width / 2.0}]
+    set text ".subckt half src in out other track\n"
+    append text "rs src in [dict get $corner r_source]\n"
+    append text "bg g 0 v = {(v(in) + [expr {0.85 * $vdd}]) * v(track)}\n"
+    append text "bw well 0 v = {v(in) * v(track)}\n"
+    append text "bd dummy 0 v = {$vdd * (1 - v(track))}\n"
+    append text [kit::nfet xs out g in well $width $::kit::length]
+    append text [kit::nfet xd1 out dummy out well $half $::kit::length]
+    append text [kit::nfet xd2 out dummy out well $half $::kit::length]
+    append text [kit::nfet xc out 0 other 0 $width $::kit::length]
+    append text "xh out 0 $::kit::capacitor w=$side l=$side\n"
+    append text "cl out 0 [dict get $corner c_load]\n"
+    if {$wiring > 0} {
+        append text "cw out 0 [expr {$wiring * 1e-15}]\n"
+    }
+    append text ".ends\n"
+    return $text
+}
+
+# small-signal bandwidth of one half in track, a second simulation of the
+# model's sizing; the opposite input is held still
+proc study::bandwidth_deck {corner reference capacitance width wiring} {
+    set vcm [dict get $corner vcm]
+    set deck "* track bandwidth at [dict get $corner name], $capacitance fF, $width um, wiring $wiring fF, written by study/sweep.tcl\n"
+    append deck [kit::header $corner 0]
+    append deck "vsrc src 0 dc $vcm ac 1\nvother other 0 $vcm\nvtrack track 0 1\n"
+    append deck [half $corner $reference $capacitance $width $wiring]
+    append deck "x1 src in out other track half\n"
+    append deck ".control\nset num_threads=1\nac dec 100 1e7 1e11\n"
+    append deck "meas ac gain_db find vdb(out) at=1e7\n"
+    append deck "let corner_db = gain_db - 3.0103\n"
+    append deck "meas ac bandwidth when vdb(out)=\$&corner_db\n"
     append deck ".endc\n.end\n"
     return $deck
 }
@@ -322,35 +350,8 @@ proc study::kit_rows {name kit folder} {
     return $rows
 }
 
-proc study::main {arguments} {
-    variable grid
-    variable points
-    variable seed
-    variable wiring
-    set started [clock milliseconds]
-    set options [options $arguments]
-    set work [dict get $options -work]
-    set cores [dict get $options -cores]
-    set pairs [dict get $options -pairs]
-    file mkdir $work
-
-    set corners [kit::corners [dict get $options -limits]]
-    set named [named_corners $corners]
-    set byname [dict create]
-    foreach corner $corners {
-        dict set byname [dict get $corner name] $corner
-    }
-    set reference ""
-    foreach corner $corners {
-        if {[dict get $corner process] eq "tt" && [dict get $corner cap] eq "nom"} {
-            set reference [dict get $corner name]
-        }
-    }
-    if {$reference eq ""} {
-        error "the limits file has no tt corner with nominal capacitors, which sizes the MIM plate"
-    }
-
-    # kit values
+# kit values at every corner, each printed with the deck that made it
+proc study::measure_kits {corners work cores} {
     set runs {}
     foreach corner $corners {
         set folder [file join $work kit [dict get $corner name]]
@@ -360,6 +361,7 @@ proc study::main {arguments} {
     }
     puts "kit: [llength $runs] ngspice runs on $cores cores"
     set logs [spice::run_all $runs $cores]
+
     set kits [dict create]
     set rows {}
     foreach corner $corners {
@@ -378,48 +380,51 @@ proc study::main {arguments} {
         lassign $row name key width value unit run
         puts [format "%-8s %-10s %8s %14.6g %-8s %s" $name $key $width $value $unit $run]
     }
-    set kit_reference [dict get $kits $reference]
+    return $kits
+}
 
-    # model at every corner, both forms
+# the model over the grid at every corner, both forms; returns the points as
+# a dict by corner, form and capacitance
+proc study::sweep_model {corners kits reference work} {
+    variable grid
     set rows {}
     set terms {ktc overlap_c injection_c injection_wl injection_vt overlap_ov mismatch total}
     foreach corner $corners {
         set name [dict get $corner name]
         foreach form {boost plain} {
             foreach capacitance $grid {
-                set point [model::point [dict get $kits $name] $kit_reference $corner $form $capacitance]
-                set row [list $name $form $capacitance [dict get $point width] \
-                    [format %.4f [expr {[dict get $point bandwidth] / 1e9}]]]
+                set point [model::point [dict get $kits $name] $reference $corner $form $capacitance]
+                dict set model $name $form $capacitance $point
+                set width [dict get $point width]
+                set row [list $name $form $capacitance $width [format %.4f [expr {[dict get $point bandwidth] / 1e9}]]]
                 foreach term $terms {
-                    lappend row [expr {[dict get $point width] eq "" ? "" : [format %.5f [expr {[dict get $point $term] * 1e3}]]}]
+                    lappend row [expr {$width eq "" ? "" : [format %.5f [expr {[dict get $point $term] * 1e3}]]}]
                 }
                 lappend row "\"[dict get $point reason]\""
                 lappend rows $row
-                dict set model $name $form $capacitance $point
+                if {$width eq ""} {
+                    puts [format "%-8s %-5s %7s fF  no solution: %s" $name $form $capacitance [dict get $point reason]]
+                } else {
+                    puts [format "%-8s %-5s %7s fF  %6.2f um  %6.3f GHz  mismatch %7.4f mV  kT/C %7.4f mV" \
+                        $name $form $capacitance $width [expr {[dict get $point bandwidth] / 1e9}] \
+                        [expr {[dict get $point mismatch] * 1e3}] [expr {[dict get $point ktc] * 1e3}]]
+                }
             }
         }
     }
     write_csv [file join $work model.csv] [list corner form capacitance_ff width_um bandwidth_ghz \
         {*}[lmap term $terms {set term ${term}_mv}] reason] $rows
-    puts "\nmodel: [llength $rows] points in [file join $work model.csv]"
-    foreach row $rows {
-        lassign $row name form capacitance width bandwidth
-        if {$width eq ""} {
-            puts [format "%-8s %-5s %7s fF  no solution: %s" $name $form $capacitance [string trim [lindex $row end] \"]]
-        } else {
-            puts [format "%-8s %-5s %7s fF  %6.2f um  %6.3f GHz  mismatch %7.4f mV  kT/C %7.4f mV" \
-                $name $form $capacitance $width $bandwidth [lindex $row end-2] [lindex $row 5]]
-        }
-    }
+    return $model
+}
 
-    # the choice, with and without the array's wiring
-    lassign [choose $kits $kit_reference $byname $wiring] chosen limiting
-    lassign [choose $kits $kit_reference $byname 0.0] bare bare_limiting
+# Monte Carlo at the named corners over the marked points and at the choice,
+# and the choice's bandwidth in a small-signal run at every corner; returns
+# the simulated sigmas as a dict by corner and capacitance
+proc study::simulate {named corners kits reference model chosen wiring work cores pairs} {
+    variable points
+    variable seed
     set floor [dict get $model::floor boost]
-    puts "\nchoice: $chosen fF with the $floor um floor switch, set by [join $limiting {, }]\
-        (wiring [format %.3f $wiring] of the MIM); $bare fF without wiring, set by [join $bare_limiting {, }]"
 
-    # Monte Carlo at the named corners
     set runs {}
     set plan {}
     foreach corner $named position {0 1 2} {
@@ -431,41 +436,69 @@ proc study::main {arguments} {
         }
         lappend cases $chosen $floor [expr {$seed + 100 * $position + 50}]
         foreach {capacitance width case_seed} $cases {
-            set deck_name c$capacitance
             if {$width eq ""} {
-                lappend plan [list $name $capacitance "" $case_seed ""]
+                lappend plan [list $corner $capacitance "" $case_seed ""]
                 continue
             }
-            lappend runs [list $folder $deck_name [montecarlo_deck $corner $kit_reference $capacitance $width $case_seed $pairs]]
-            lappend plan [list $name $capacitance $width $case_seed [file join $folder $deck_name.cir]]
+            lappend runs [list $folder c$capacitance [montecarlo_deck $corner $reference $capacitance $width $case_seed $pairs]]
+            lappend plan [list $corner $capacitance $width $case_seed [file join $folder c$capacitance.cir]]
         }
     }
-    puts "\nmontecarlo: [llength $runs] ngspice runs of $pairs pairs on $cores cores"
+    set wired [expr {$wiring * $chosen}]
+    foreach corner $corners {
+        lappend runs [list [file join $work bandwidth] [dict get $corner name] \
+            [bandwidth_deck $corner $reference $chosen $floor $wired]]
+    }
+    puts "\nmontecarlo and bandwidth: [llength $runs] ngspice runs ($pairs pairs a Monte Carlo run) on $cores cores"
     set logs [spice::run_all $runs $cores]
+
     set rows {}
-    set measured_sigma [dict create]
+    set measured [dict create]
     foreach entry $plan {
-        lassign $entry name capacitance width case_seed deck
+        lassign $entry corner capacitance width case_seed deck
+        set name [dict get $corner name]
         if {$deck eq ""} {
             lappend rows [list $name $capacitance "" $case_seed 0 "" "" "" "" "\"no width holds the bandwidth\""]
+            puts [format "%-8s %7s fF  no width holds the bandwidth" $name $capacitance]
             continue
         }
         set offsets [offsets [dict get $logs $deck] $pairs]
         set sigma [sigma $offsets]
-        dict set measured_sigma $name $capacitance $sigma
+        dict set measured $name $capacitance $sigma
         set mean [expr {[tcl::mathop::+ {*}$offsets] / [llength $offsets]}]
-        set corner [dict get $byname $name]
-        set predicted [dict get [model::terms [dict get $kits $name] $kit_reference $corner boost $capacitance $width] mismatch]
+        set predicted [dict get [model::terms [dict get $kits $name] $reference $corner boost $capacitance $width] mismatch]
         lappend rows [list $name $capacitance $width $case_seed $pairs [format %.5f [expr {$sigma * 1e3}]] \
             [format %.5f [expr {$mean * 1e3}]] [format %.5f [expr {$predicted * 1e3}]] \
             [format %.3f [expr {$predicted / $sigma}]] "\"$deck\""]
         puts [format "%-8s %7s fF  %6.2f um  seed %4d  sigma %7.4f mV  model %7.4f mV  model/simulated %.3f" \
             $name $capacitance $width $case_seed [expr {$sigma * 1e3}] [expr {$predicted * 1e3}] [expr {$predicted / $sigma}]]
     }
-    write_csv [file join $work montecarlo.csv] {corner capacitance_ff width_um seed samples sigma_mv mean_mv model_mv model_over_simulated run} $rows
+    write_csv [file join $work montecarlo.csv] {corner capacitance_ff width_um seed samples sigma_mv mean_mv
+        model_mv model_over_simulated run} $rows
 
-    # knees: model mismatch over the grid, Monte Carlo over its points, and
-    # the largest capacitance that the floor switch still holds
+    set rows {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set deck [file join $work bandwidth $name.cir]
+        set simulated [dict get [kit::parse_log [dict get $logs $deck] {gain_db bandwidth}] bandwidth]
+        set loaded [dict replace $corner c_load [expr {[dict get $corner c_load] + $wired * 1e-15}]]
+        set predicted [model::bandwidth [dict get $kits $name] $reference $loaded boost $chosen $floor]
+        lappend rows [list $name $chosen $floor [format %.3f $wired] [format %.4f [expr {$predicted / 1e9}]] \
+            [format %.4f [expr {$simulated / 1e9}]] [format %.4f [expr {$predicted / $simulated}]] "\"$deck\""]
+        puts [format "bandwidth at %-8s %s fF, %s um: model %.4f GHz, ac run %.4f GHz" \
+            $name $chosen $floor [expr {$predicted / 1e9}] [expr {$simulated / 1e9}]]
+    }
+    write_csv [file join $work bandwidth.csv] {corner capacitance_ff width_um wiring_ff model_ghz
+        simulated_ghz model_over_simulated run} $rows
+    return $measured
+}
+
+# knees of the model's mismatch over the grid and of the Monte Carlo over its
+# points, with the largest grid capacitance that the floor switch still holds
+proc study::knees {named model measured work} {
+    variable grid
+    variable points
+    set floor [dict get $model::floor boost]
     set rows {}
     foreach corner $named {
         set name [dict get $corner name]
@@ -484,19 +517,57 @@ proc study::main {arguments} {
             }
         }
         set predicted [knee $capacitances $sigmas]
-        set simulated_c {}
+        set simulated_capacitances {}
         set simulated {}
         foreach capacitance $points {
-            if {[dict exists $measured_sigma $name $capacitance]} {
-                lappend simulated_c $capacitance
-                lappend simulated [dict get $measured_sigma $name $capacitance]
+            if {[dict exists $measured $name $capacitance]} {
+                lappend simulated_capacitances $capacitance
+                lappend simulated [dict get $measured $name $capacitance]
             }
         }
-        set measured [knee $simulated_c $simulated]
-        lappend rows [list $name [format %.1f $predicted] [format %.1f $measured] $widening]
-        puts [format "knee at %-8s model %6.1f fF  Monte Carlo %6.1f fF  floor switch up to %s fF" $name $predicted $measured $widening]
+        set simulated_knee [knee $simulated_capacitances $simulated]
+        lappend rows [list $name [format %.1f $predicted] [format %.1f $simulated_knee] $widening]
+        puts [format "knee at %-8s model %6.1f fF  Monte Carlo %6.1f fF  floor switch up to %s fF" \
+            $name $predicted $simulated_knee $widening]
     }
     write_csv [file join $work knees.csv] {corner model_knee_ff montecarlo_knee_ff floor_up_to_ff} $rows
+}
+
+proc study::main {arguments} {
+    variable wiring
+    set started [clock milliseconds]
+    set options [options $arguments]
+    set work [dict get $options -work]
+    set cores [dict get $options -cores]
+    file mkdir $work
+
+    set corners [kit::corners [dict get $options -limits]]
+    set named [named_corners $corners]
+    set byname [dict create]
+    set reference ""
+    foreach corner $corners {
+        dict set byname [dict get $corner name] $corner
+        if {[dict get $corner process] eq "tt" && [dict get $corner cap] eq "nom"} {
+            set reference [dict get $corner name]
+        }
+    }
+    if {$reference eq ""} {
+        error "the limits file has no tt corner with nominal capacitors, which sizes the MIM plate"
+    }
+
+    set kits [measure_kits $corners $work $cores]
+    set kit_reference [dict get $kits $reference]
+    puts ""
+    set model [sweep_model $corners $kits $kit_reference $work]
+
+    lassign [choose $kits $kit_reference $byname $wiring] chosen limiting
+    lassign [choose $kits $kit_reference $byname 0.0] bare bare_limiting
+    set floor [dict get $model::floor boost]
+    puts "\nchoice: $chosen fF with the $floor um floor switch, set by [join $limiting {, }]\
+        (wiring [format %.3f $wiring] of the MIM); $bare fF without wiring, set by [join $bare_limiting {, }]"
+
+    set measured [simulate $named $corners $kits $kit_reference $model $chosen $wiring $work $cores [dict get $options -pairs]]
+    knees $named $model $measured $work
 
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     set file [open [file join $work summary.txt] w]
