@@ -64,5 +64,74 @@ test spice-8 {a missing file is refused} -body {
     spice::cards [file join $spice_scratch absent.spice]
 } -returnCodes error -match glob -result {cannot read *absent.spice}
 
+# parallel runs
+set spice_deck "* a\nr1 1 0 1k\nv1 1 0 1\n.control\nop\nprint i(v1)\n.endc\n.end\n"
+set spice_bad_deck "* b\nbad card here\nr1 1 0 1k\nv1 1 0 1\n.control\nop\n.endc\n.end\n"
+
+# the current line of each log
+proc spice_currents {logs} {
+    lmap {deck log} $logs {
+        set channel [open $log]
+        set text [read $channel]
+        close $channel
+        regexp -line {^i\(v1\) = (\S+)$} $text -> current
+        set current
+    }
+}
+
+test spice-9 {two decks run and give their logs by deck path} -body {
+    set work [file join $spice_scratch run_two]
+    set logs [spice::run_all [list [list [file join $work a] a $spice_deck] [list [file join $work b] b $spice_deck]] 2]
+    list [expr {[lsort [dict keys $logs]] eq [list [file join $work a a.cir] [file join $work b b.cir]]}] \
+        [expr {[dict get $logs [file join $work a a.cir]] eq [file join $work a a.log]}] \
+        [spice_currents $logs]
+} -result {1 1 {-1.00000e-03 -1.00000e-03}}
+
+test spice-10 {a deck that ngspice fails on stops the call and is named} -body {
+    set work [file join $spice_scratch run_bad]
+    spice::run_all [list [list [file join $work good] good $spice_deck] [list [file join $work bad] bad $spice_bad_deck]] 2
+} -returnCodes error -match glob -result {ngspice failed on *bad.cir (*), see *bad.log}
+
+test spice-11 {the error names the failing deck and not the good one} -body {
+    set work [file join $spice_scratch run_bad_first]
+    catch {spice::run_all [list [list [file join $work bad] bad $spice_bad_deck] [list [file join $work good] good $spice_deck]] 2} message
+    list [string match *bad.cir* $message] [string match *good.cir* $message]
+} -result {1 0}
+
+test spice-12 {two runs that write one deck path are refused} -body {
+    set work [file join $spice_scratch run_twice]
+    spice::run_all [list [list $work same $spice_deck] [list $work same $spice_deck]] 1
+} -returnCodes error -match glob -result {two runs write *same.cir}
+
+test spice-13 {zero cores are refused} -body {
+    spice::run_all [list [list [file join $spice_scratch run_zero] a $spice_deck]] 0
+} -returnCodes error -match glob -result {cores must be a whole number of at least 1, not '0'}
+
+test spice-14 {a word for the cores is refused} -body {
+    spice::run_all [list [list [file join $spice_scratch run_word] a $spice_deck]] x
+} -returnCodes error -match glob -result {cores must be a whole number of at least 1, not 'x'}
+
+test spice-15 {three decks on one core all run} -body {
+    set work [file join $spice_scratch run_one_core]
+    set logs [spice::run_all [lmap name {a b c} {list [file join $work $name] $name $spice_deck}] 1]
+    list [dict size $logs] [spice_currents $logs]
+} -result {3 {-1.00000e-03 -1.00000e-03 -1.00000e-03}}
+
+# a run started before the refusal keeps its channel and its handler, which
+# can fire inside a later call; the cleanup waits for it and closes it
+test spice-16 {a repeated deck path is refused before any deck is written} -body {
+    set work [file join $spice_scratch run_twice_early]
+    catch {spice::run_all [list [list $work same $spice_deck] [list $work same $spice_deck]] 2} message
+    list $message [glob -nocomplain -tails -directory $work *]
+} -cleanup {
+    if {[file exists [file join $work same.cir]]} {
+        catch {vwait spice::finished}
+        foreach channel $spice::finished {
+            catch {close $channel}
+        }
+        set spice::finished {}
+    }
+} -match glob -result {{two runs write *same.cir} {}}
+
 file delete -force $spice_scratch
 cleanupTests
