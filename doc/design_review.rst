@@ -8,8 +8,8 @@ changed the plan, and no limit was eased. A second review of the plan found thre
 with single kit devices and are listed after the first.
 
 A finding is closed only by the test or run in its last column. That column reads "open" until the part it
-exercises is built. Only the switch and mimarray generators and their demo cells exist so far, so nothing of the
-track-and-hold, its benches or the offset study is covered yet.
+exercises is built. The generators, their demo cells and the offset study exist so far, and the track-and-hold
+and its benches do not.
 
 First review
 ------------
@@ -96,7 +96,9 @@ First review
        figure has no bench in it: ``taskset -c 0,1 make test`` on a fresh clone of commit 8190f29 took 43 s
        of wall time (203 cases, the two demo cells through signoff run). With the six generator demos, the
        layout check, its two faults and the resistance bench, ``taskset -c 0,1 bash .ci/run`` with an empty
-       HOME on a fresh clone of commit c5d3770 took 100 s (653 cases). Open.
+       HOME on a fresh clone of commit c5d3770 took 100 s (653 cases). The offset study runs outside CI:
+       ``make study`` at commit 9a9c628 made 103 ngspice runs (65 kit measurements, 33 Monte Carlo runs of 40
+       pairs and 5 small-signal runs) in 149 s on 8 cores. CI runs only its unit tests. Open.
    * - R8
      - The offset study sizes a switch that is not the one drawn.
      - medium
@@ -111,7 +113,10 @@ First review
        terms alone, and kT/C is plotted apart (*pantile-sampler architecture*, Offset study).
      - A study case at ss, -40 C and 40 fF (width at the floor, plain form reporting no solution). The chosen
        size through the bandwidth bench at ss_hot, within 5% of the study. At one capacitance the model within
-       1.5 times of the Monte Carlo, where a patch that doubles the threshold mismatch must fail. Open.
+       1.5 times of the Monte Carlo, where a patch that doubles the threshold mismatch must fail. The study case
+       (study-model-6) and the comparison at tt and 40 fF (study-model-12, model 0.95 times the Monte Carlo) run
+       in CI, and ``signoff run`` plants the fault threshold_mismatch_doubled against the latter (*Offset
+       study*). The chosen size through the bandwidth bench at ss_hot is open until the bench exists.
 
 The area, offset, droop, supply-current and THD budgets close on the numbers of the budget review. They are
 estimates from stand-in circuits and not figures of the design.

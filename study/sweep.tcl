@@ -103,7 +103,8 @@ proc study::half {corner reference capacitance width wiring} {
 # model's sizing; the opposite input is held still
 proc study::bandwidth_deck {corner reference capacitance width wiring} {
     set vcm [dict get $corner vcm]
-    set deck "* track bandwidth at [dict get $corner name], $capacitance fF, $width um, wiring $wiring fF, written by study/sweep.tcl\n"
+    set deck "* track bandwidth at [dict get $corner name], $capacitance fF, $width um, wiring [format %.3f $wiring] fF,\
+        written by study/sweep.tcl\n"
     append deck [kit::header $corner 0]
     append deck "vsrc src 0 dc $vcm ac 1\nvother other 0 $vcm\nvtrack track 0 1\n"
     append deck [half $corner $reference $capacitance $width $wiring]

@@ -110,4 +110,20 @@ test study-model-12 {model mismatch at tt and 40 fF within 1.5 times of the comm
     set ratio
 } -match glob -result *
 
+test study-model-13 {the sizing model within 2% of the committed small-signal run at tt, 43 fF and 0.84 um with wiring} -body {
+    set measured [dict get [kit::parse_log [file join $study_cases bandwidth tt_c43.out] {gain_db bandwidth}] bandwidth]
+    set corner [study_corner tt]
+    set wired [expr {43 * $study::wiring}]
+    set loaded [dict replace $corner c_load [expr {[dict get $corner c_load] + $wired * 1e-15}]]
+    set ratio [expr {[model::bandwidth $tt_kit $tt_kit $loaded boost 43 0.84] / $measured}]
+    expr {abs($ratio - 1) < 0.02}
+} -result 1
+
+test study-model-14 {the small-signal deck holds one half with its wiring and finds the -3 dB point from the low-frequency gain} -body {
+    set deck [study::bandwidth_deck [study_corner tt] $tt_kit 43 0.84 18.288]
+    list [regexp -line {^\* track bandwidth at tt, 43 fF, 0.84 um, wiring 18.288 fF,} $deck] \
+        [regexp -line {^cw out 0 1.8288e-14$} $deck] [regexp -line {^x1 src in out other track half$} $deck] \
+        [regexp -line {^meas ac bandwidth when vdb\(out\)=\$&corner_db$} $deck]
+} -result {1 1 1 1}
+
 cleanupTests

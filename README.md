@@ -2,7 +2,7 @@
 
 pantile-sampler is the sampling front of one slice of a 1-bit, 32-way interleaved receiver ADC on SKY130 at 1.8 V. Each slice samples at 60 MS/s, so the bank reaches 1.92 GS/s, with a tracking bandwidth of 1 GHz. The design follows *A Baseband, Impulse Ultra-Wideband Transceiver Front-end for Low Power Applications*, section 3.4.
 
-The project has two products. The first is a Tcl library of Magic layout generators for the primitives of a slice, in the namespace `pantile::gen`. The second is a differential bootstrapped track-and-hold, `sampler`, built from those generators. The track-and-hold is not drawn yet. This release carries the six generators (`switch`, `mimarray`, `guardring`, `ccpair`, `resstring` and `pnparray`), their demo cells and the layout check through sign-off.
+The project has two products. The first is a Tcl library of Magic layout generators for the primitives of a slice, in the namespace `pantile::gen`. The second is a differential bootstrapped track-and-hold, `sampler`, built from those generators. The track-and-hold is not drawn yet. This release carries the six generators (`switch`, `mimarray`, `guardring`, `ccpair`, `resstring` and `pnparray`), their demo cells and the layout check through sign-off, and the offset study that sizes the track-and-hold's switch and hold capacitor.
 
 ## Commands
 
@@ -26,6 +26,7 @@ Run the tests:
 | Netgen, KLayout | LVS and DRC, called by `signoff` |
 | ngspice | simulation |
 | tclsh 8.6 with tcltest | the generators' parameter checks and their tests |
+| python3 with matplotlib | the offset study's plot, outside CI |
 
 `PDK_ROOT` must name the folder that holds the sky130A kit.
 
@@ -39,8 +40,9 @@ Run the tests:
 | --- | --- | --- |
 | guard_ring_cut | the right-hand side of the p ring of guardring_demo is erased after the ring is drawn | `make check`, with the open side named |
 | centroid_dummy_deleted | the poly of the lower-left dummy finger of ccpair_demo is erased after the pair is drawn | `make check`, with the missing dummy named |
+| threshold_mismatch_doubled | the threshold mismatch coefficient that the offset study measures is doubled | `make study-unit`, where the offset model no longer lies within 1.5 times of the committed Monte Carlo |
 
-Both faults will be planted again on the track-and-hold when its layout exists.
+The two layout faults will be planted again on the track-and-hold when its layout exists.
 
 ## Generators
 
@@ -272,6 +274,23 @@ The check prints one line per finding with the cell and the place in um, then a 
 
 The check sees only the rings and dummies that a generator lists, so a generator that forgets to list one goes unchecked. The tests in tests/tcl/layout_check.test and tests/tcl/layout_magic.test draw each feature removed, a ring and an implant with a gap of one grid step, a shield one grid step short, a shield that floats or sits on another net, and missing, empty, cut and garbled files.
 
+## Offset study
+
+The offset study chooses the hold capacitance and the switch width of the track-and-hold. It runs the hand offset model of the document's section 3.4.1 on kit values that ngspice measures from the kit's models, sizes the switch for 1 GHz at every corner, and checks the model against an ngspice Monte Carlo of the driven switch. doc/offset_study.rst gives the model, the measured kit values, the knees and the choice, 43 fF with the 0.84 um switch.
+
+    make study
+
+runs it outside CI in about 2.5 minutes on 8 cores. It needs matplotlib for python3 (`pip install matplotlib`) and writes its tables to build/study and the plot to doc/offset_study.png, which is committed. `make study-unit` runs only the study's tests, which `make test` also runs.
+
+| file | contents |
+| --- | --- |
+| study/kit.tcl | the corners of the limits file, the measuring decks and the reading of their logs |
+| study/model.tcl | the model: interpolation over width, node capacitance, bandwidth, sizing and the terms of equations 3.9 to 3.15 |
+| study/sweep.tcl | the driver: the sweep, the Monte Carlo and small-signal decks, the knees and the choice |
+| study/plot.py | the plot, from the tables in build/study |
+
+Every ngspice run has its own folder under build/study and one thread, and `spice::run_all` (bench/spice.tcl) spreads the runs over the cores (`-cores N` of study/sweep.tcl, all by default). The logs in tests/cases/study are copies, renamed to .out, of the logs of one run of `make study`: the kit measurements at tt and ss_cold, the Monte Carlo at tt and 40 fF, and the small-signal run at tt and 43 fF.
+
 ## Layout
 
 | path | contents |
@@ -282,5 +301,7 @@ The check sees only the rings and dummies that a generator lists, so a generator
 | bench/ | checks on extracted views |
 | check/ | the layout check and the GDS reader that it uses |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
+| study/ | the offset study |
 | study/probes/ | small ngspice decks behind the second review of the plan, described in doc/design_review.rst |
+| doc/ | the design review and the offset study |
 | tests/ | tcltest cases, their inputs in tests/cases/, the list of kept misses, and the test runner |
