@@ -8,6 +8,7 @@ namespace eval kit {
     variable length 0.15
     variable widths {0.42 0.84 1.68 3.36 6.72 13.44 26.88 53.76 107.52}
     variable boost 0.85
+    variable step 1e-3
     variable frequency 1e6
 
     # drain and source reach 0.29 um past the gate, as the kit's generator draws them
@@ -157,14 +158,15 @@ proc kit::vth {instance} {
     return "@m.$instance.m$device\[vth\]"
 }
 
-# supply nodes shared by both decks: input common mode, a drain 1 mV above it,
-# the boosted gate, VDD and ground
+# supply nodes shared by both decks: input common mode, a drain one step above
+# it, the boosted gate and VDD
 proc kit::supplies {corner} {
     variable boost
+    variable step
     set vcm [dict get $corner vcm]
     set vdd [dict get $corner vdd]
     set text "vcm cm 0 $vcm\n"
-    append text "vcmd cmd 0 [expr {$vcm + 1e-3}]\n"
+    append text "vcmd cmd 0 [expr {$vcm + $step}]\n"
     append text "vboost gt 0 [expr {$vcm + $boost * $vdd}]\n"
     append text "vvdd gp 0 $vdd\n"
     return $text
@@ -178,6 +180,7 @@ proc kit::nominal_deck {corner} {
     variable widths
     variable length
     variable boost
+    variable step
     variable frequency
     variable cox_width
     variable cox_lengths
@@ -220,8 +223,8 @@ proc kit::nominal_deck {corner} {
     set omega [expr {2.0 * acos(-1) * $frequency}]
     set index 0
     foreach width $widths {
-        append deck "let ron_boost_$index = 1e-3 / i(vmt$index)\n"
-        append deck "let ron_plain_$index = 1e-3 / i(vmp$index)\n"
+        append deck "let ron_boost_$index = $step / i(vmt$index)\n"
+        append deck "let ron_plain_$index = $step / i(vmp$index)\n"
         append deck "let vth_boost_$index = [vth xt$index]\n"
         append deck "let vth_plain_$index = [vth xp$index]\n"
         append deck "print ron_boost_$index ron_plain_$index vth_boost_$index vth_plain_$index\n"
@@ -394,6 +397,7 @@ proc kit::pair_sigma {sum squares count where} {
 
 # kit values of one corner from the logs of its decks (a dict of name and log path)
 proc kit::values {corner logs} {
+    variable boost
     variable widths
     variable length
     variable pairs
@@ -416,7 +420,7 @@ proc kit::values {corner logs} {
     lappend names cgg_0 cgg_1 cmim_0 cmim_1
     set nominal [parse_log [dict get $logs nominal] $names]
 
-    set values [dict create corner [dict get $corner name] widths $widths length $length]
+    set values [dict create corner [dict get $corner name] widths $widths length $length boost $boost]
     foreach key {ron_boost ron_plain vth_boost vth_plain} {
         dict set values $key [lmap index [range_of $widths] {dict get $nominal ${key}_$index}]
     }

@@ -88,7 +88,7 @@ proc model::bandwidth {kit reference corner form capacitance width} {
 proc model::drive {kit corner form width} {
     set vdd [dict get $corner vdd]
     if {$form eq "boost"} {
-        set gate [expr {0.85 * $vdd}]
+        set gate [expr {[dict get $kit boost] * $vdd}]
         return [list [expr {[dict get $corner vcm] + $gate}] [expr {$gate - [at $kit vth_boost $width]}]]
     }
     return [list $vdd [expr {$vdd - [dict get $corner vcm] - [at $kit vth_plain $width]}]]

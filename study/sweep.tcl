@@ -83,7 +83,7 @@ proc study::half {corner reference capacitance width wiring} {
     set half [expr {$width / 2.0}]
     set text ".subckt half src in out other track\n"
     append text "rs src in [dict get $corner r_source]\n"
-    append text "bg g 0 v = {(v(in) + [expr {0.85 * $vdd}]) * v(track)}\n"
+    append text "bg g 0 v = {(v(in) + [expr {$::kit::boost * $vdd}]) * v(track)}\n"
     append text "bw well 0 v = {v(in) * v(track)}\n"
     append text "bd dummy 0 v = {$vdd * (1 - v(track))}\n"
     append text [kit::nfet xs out g in well $width $::kit::length]
@@ -324,10 +324,10 @@ proc study::options {arguments} {
     if {[dict get $options -cores] eq ""} {
         dict set options -cores [exec nproc]
     }
-    foreach key {-cores -pairs} {
+    foreach {key least} {-cores 1 -pairs 2} {
         set value [dict get $options $key]
-        if {![string is integer -strict $value] || $value < 2 && $key eq "-pairs" || $value < 1} {
-            error "$key must be a whole number ([expr {$key eq "-pairs" ? 2 : 1}] or more), not '$value'"
+        if {![string is integer -strict $value] || $value < $least} {
+            error "$key must be a whole number ($least or more), not '$value'"
         }
     }
     return $options

@@ -262,7 +262,7 @@ test kit-values-1 {a complete set of logs gives every value} -body {
     set values [kit_values tt]
     list [lsort [dict keys $values]] \
         [lmap key {ron_boost ron_plain vth_boost vth_plain cj cov avt} {llength [dict get $values $key]}]
-} -result {{amim aov avt awl cj corner cov cox length mim_ca mim_dw ron_boost ron_plain vth_boost vth_plain widths} {9 9 9 9 9 9 9}}
+} -result {{amim aov avt awl boost cj corner cov cox length mim_ca mim_dw ron_boost ron_plain vth_boost vth_plain widths} {9 9 9 9 9 9 9}}
 
 test kit-values-2 {each log left out in turn is refused} -body {
     lmap name [kit_deck_names] {

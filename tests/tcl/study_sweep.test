@@ -38,7 +38,7 @@ proc study_corner {name process temp args} {
 # on-resistance falls as 1/W, so its product with the width is the same at
 # every width and the value at 0.84 um is exactly ron
 proc study_kit {ron} {
-    return [dict create widths {0.42 0.84 1.68} length 0.15 \
+    return [dict create widths {0.42 0.84 1.68} length 0.15 boost 0.85 \
         ron_boost [list [expr {2.0 * $ron}] $ron [expr {$ron / 2.0}]] \
         ron_plain [list [expr {4.0 * $ron}] [expr {2.0 * $ron}] $ron] \
         vth_boost {0.50 0.50 0.50} vth_plain {0.60 0.60 0.60} \
