@@ -14,14 +14,19 @@ proc spice::number {text} {
     error "'$text' is not a number"
 }
 
-# cards of a SPICE file as {line text}: comments dropped, continuations joined
-proc spice::cards {path} {
+proc spice::text_of {path} {
     if {![file isfile $path] || ![file readable $path]} {
         error "cannot read $path"
     }
     set file [open $path]
     set text [read $file]
     close $file
+    return $text
+}
+
+# cards of a SPICE file as {line text}: comments dropped, continuations joined
+proc spice::cards {path} {
+    set text [text_of $path]
 
     set cards {}
     set number 0

@@ -33,12 +33,7 @@ namespace eval kit {
 
 # the corners of a limits file as dicts: name process vdd temp res cap and each parameter
 proc kit::corners {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "cannot read $path"
-    }
-    set file [open $path]
-    set text [read $file]
-    close $file
+    set text [spice::text_of $path]
 
     set corners {}
     set current ""
@@ -373,13 +368,7 @@ proc kit::parse {text names where} {
 }
 
 proc kit::parse_log {path names} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "cannot read $path"
-    }
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return [parse $text $names $path]
+    return [parse [spice::text_of $path] $names $path]
 }
 
 # pair sigma from the sums that a mismatch deck prints
