@@ -98,7 +98,9 @@ First review
        layout check, its two faults and the resistance bench, ``taskset -c 0,1 bash .ci/run`` with an empty
        HOME on a fresh clone of commit c5d3770 took 100 s (653 cases). The offset study runs outside CI:
        ``make study`` at commit ebbe0e6 made 103 ngspice runs (65 kit measurements, 33 Monte Carlo runs of 40
-       pairs and 5 small-signal runs) in 142 s on 8 cores. CI runs only its unit tests. Open.
+       pairs and 5 small-signal runs) in 142 s on 8 cores. CI runs only its unit tests and the fault
+       threshold_mismatch_doubled. With them, ``taskset -c 0,1 bash .ci/run`` with an empty HOME on a fresh clone
+       of commit 547bf9e took 97 s (766 cases). Open.
    * - R8
      - The offset study sizes a switch that is not the one drawn.
      - medium

@@ -62,6 +62,13 @@ test study-model-7 {the plain switch at ss_cold has no overdrive at 1 fF, where 
     list [dict get $point width] [string match {no overdrive at *} [dict get $point reason]]
 } -result {{} 1}
 
+test study-model-7b {just past no overdrive: the plain switch at tt and 2 fF has a solution with a few mV of overdrive} -body {
+    set corner [study_corner tt]
+    set width [dict get [model::size $tt_kit $tt_kit $corner plain 2] width]
+    lassign [model::drive $tt_kit $corner plain $width] swing overdrive
+    list [expr {$width ne ""}] [expr {$overdrive > 0 && $overdrive < 0.01}]
+} -result {1 1}
+
 test study-model-8 {widening stops one grid step past the target: 1 GHz at the width, below it 0.01 um narrower} -body {
     set corner [study_corner tt]
     set width [dict get [model::size $tt_kit $tt_kit $corner boost 200] width]
