@@ -273,6 +273,11 @@ proc study::solve {matrix} {
     return $solution
 }
 
+# the corner with the array's wiring, in fF, added to c_load on the node
+proc study::wired {corner wiring} {
+    return [dict replace $corner c_load [expr {[dict get $corner c_load] + $wiring * 1e-15}]]
+}
+
 # the largest whole-fF hold capacitance that the floor switch still holds at
 # the target bandwidth at every corner, with the array's wiring on the node;
 # kits and corners are dicts by corner name; returns the capacitance and the
@@ -283,7 +288,7 @@ proc study::choose {kits reference corners wiring} {
     set limiting {}
     for {set capacitance 1} {$capacitance <= 1000} {incr capacitance} {
         dict for {name corner} $corners {
-            set loaded [dict replace $corner c_load [expr {[dict get $corner c_load] + $wiring * $capacitance * 1e-15}]]
+            set loaded [wired $corner [expr {$wiring * $capacitance}]]
             set point [model::size [dict get $kits $name] $reference $loaded boost $capacitance]
             if {[dict get $point width] eq "" || [dict get $point width] > $floor} {
                 lappend limiting $name
@@ -354,10 +359,12 @@ proc study::kit_rows {name kit folder} {
 # kit values at every corner, each printed with the deck that made it
 proc study::measure_kits {corners work cores} {
     set runs {}
+    set names [dict create]
     foreach corner $corners {
         set folder [file join $work kit [dict get $corner name]]
         foreach {name deck} [kit::decks $corner] {
             lappend runs [list $folder $name $deck]
+            dict lappend names [dict get $corner name] $name
         }
     }
     puts "kit: [llength $runs] ngspice runs on $cores cores"
@@ -369,7 +376,7 @@ proc study::measure_kits {corners work cores} {
         set name [dict get $corner name]
         set folder [file join $work kit $name]
         set corner_logs [dict create]
-        foreach {deck text} [kit::decks $corner] {
+        foreach deck [dict get $names $name] {
             dict set corner_logs $deck [dict get $logs [file join $folder $deck.cir]]
         }
         dict set kits $name [kit::values $corner $corner_logs]
@@ -482,7 +489,7 @@ proc study::simulate {named corners kits reference model chosen wiring work core
         set name [dict get $corner name]
         set deck [file join $work bandwidth $name.cir]
         set simulated [dict get [kit::parse_log [dict get $logs $deck] {gain_db bandwidth}] bandwidth]
-        set loaded [dict replace $corner c_load [expr {[dict get $corner c_load] + $wired * 1e-15}]]
+        set loaded [wired $corner $wired]
         set predicted [model::bandwidth [dict get $kits $name] $reference $loaded boost $chosen $floor]
         lappend rows [list $name $chosen $floor [format %.3f $wired] [format %.4f [expr {$predicted / 1e9}]] \
             [format %.4f [expr {$simulated / 1e9}]] [format %.4f [expr {$predicted / $simulated}]] "\"$deck\""]

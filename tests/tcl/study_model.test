@@ -120,8 +120,7 @@ test study-model-12 {model mismatch at tt and 40 fF within 1.5 times of the comm
 test study-model-13 {the sizing model within 2% of the committed small-signal run at tt, 43 fF and 0.84 um with wiring} -body {
     set measured [dict get [kit::parse_log [file join $study_cases bandwidth tt_c43.out] {gain_db bandwidth}] bandwidth]
     set corner [study_corner tt]
-    set wired [expr {43 * $study::wiring}]
-    set loaded [dict replace $corner c_load [expr {[dict get $corner c_load] + $wired * 1e-15}]]
+    set loaded [study::wired $corner [expr {43 * $study::wiring}]]
     set ratio [expr {[model::bandwidth $tt_kit $tt_kit $loaded boost 43 0.84] / $measured}]
     expr {abs($ratio - 1) < 0.02}
 } -result 1
