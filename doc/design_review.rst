@@ -185,3 +185,140 @@ signoff configuration at every corner.
 
 S3 appears only on the extracted netlist, because the models alone carry almost no coupling between source and
 drain of an off device.
+
+Track-and-hold choices
+----------------------
+
+The schematic of the track-and-hold is drawn from the choice below, which was written here before the schematic
+and worked by one fresh review at ff_cold and ss_hot (the third review, after this section). Node names are those
+of the schematic: IN and INX are a half's own input and the opposite one, G is the switch gate, T and BP are the top
+and bottom plates of the bootstrap capacitor, BP is also the isolated p-well, NW is the switched n-well of the
+top-plate pfets, X is the gate of the pfet from T to G, and M and N are the middles of the two cascoded pull-downs.
+
+The offset study's point was 43 fF of nominal MIM with a 0.84 um switch. The schematic keeps 43 fF (four 2.17 um
+units on each side) and widens the switch to 1.26 um, with 0.63 um dummies, because the 0.84 um switch tracks to
+1.31 GHz at ss_hot in a probe of this choice and the hold array's wiring, 0.425 of the MIM in the study, would
+take it to about 1.0 GHz after layout.
+
+.. list-table:: Devices of one half
+   :header-rows: 1
+   :widths: 10 10 12 30 38
+
+   * - device
+     - kind
+     - W / L (um)
+     - drain, gate, source, body
+     - job
+   * - MS
+     - nfet
+     - 1.26 / 0.15
+     - IN, G, OUT, BP
+     - sampling switch
+   * - MDI, MDO
+     - nfet
+     - 0.63 / 0.15
+     - IN or OUT on both sides, HOLD, BP
+     - half-size dummies, gates on the complement of G
+   * - MC
+     - nfet
+     - 1.26 / 0.15
+     - INX, VSS, OUT, VSS
+     - always-off copy from the opposite input
+   * - MCI, MCO
+     - nfet
+     - 0.63 / 0.15
+     - INX or OUT on both sides, VSS, VSS
+     - dummies of the copy, which is the same switch cell as MS
+   * - CB
+     - cap_mim_m3_1
+     - 5.5 x 5.5
+     - top T, bottom BP
+     - bootstrap capacitor, its own array with no dummy ring
+   * - MPC
+     - pfet
+     - 0.42 / 0.5
+     - T, G, VDD, NW
+     - charges T from VDD in hold
+   * - MW1
+     - pfet
+     - 0.84 / 0.15
+     - NW, T, VDD, NW
+     - well pair, NW to VDD when T lies below VDD
+   * - MW2
+     - pfet
+     - 2 / 0.15
+     - NW, VREF, T, NW
+     - well pair, NW to T when T lies above VDD
+   * - MPT
+     - pfet
+     - 0.42 / 0.15
+     - G, X, T, NW
+     - connects T to G in track
+   * - MX1
+     - pfet
+     - 0.42 / 0.15
+     - X, G, T, NW
+     - holds X at T in hold
+   * - MXC, MXN
+     - nfet
+     - 1.26 / 0.15
+     - X to N (gate VDD), N to BP (gate XON), BP
+     - pulls X to BP in track, cascoded
+   * - MBI
+     - nfet
+     - 0.42 / 0.5
+     - IN, G, BP, BP
+     - drives BP to the input in track, weak so that BP rises no faster than OUT settles
+   * - MBH
+     - nfet
+     - 0.42 / 0.5
+     - BP, HOLD, VSS, VSS
+     - starts grounding BP at the hold edge
+   * - MBG
+     - nfet
+     - 1.68 / 0.15
+     - BP, BPG, VSS, VSS
+     - holds BP at ground until G has taken its charge
+   * - MGC, MGT
+     - nfet
+     - 0.84 / 0.15
+     - G to M (gate VDD), M to BP (gate HOLD), BP
+     - cascoded pull-down of G to BP
+   * - MGP
+     - nfet
+     - 0.42 / 0.15
+     - VDD, TRK, M, VSS
+     - precharges G from VDD through MGC at the track edge
+
+The phases come from one chain of seven inverters shared by both halves (nfet 0.42 um, pfet 0.84 um), each
+stage loaded by an nfet and a pfet MOS capacitor of 0.5 to 1 um square. The loads keep every chain edge slow
+enough that no node overshoots a rail by more than a few tens of mV at ff_cold, where VDD is 1.89 V and the
+stress limit leaves 60 mV. After TRACK rises the chain gives TRKB (first stage), TRK (second), HOLD (third,
+inverted), XON (fourth) and BPG (seventh, inverted), and HOLD and BPG are high in hold. The same chain feeds a
+reference for the well pair: a diode-connected pfet of 8 um from VDD sets VREF one pfet threshold below VDD, four
+nfets of 0.42 / 8 um in series sink about 1 to 6 uA depending on the corner, and a 4 x 4 um MIM holds VREF to VDD.
+
+The track edge runs in this order:
+
+1. TRK rises, and MGP lifts M and, through MGC, G to about VDD less an nfet threshold, from VDD and not from
+   the bootstrap capacitor.
+2. HOLD falls, which turns off the G pull-down, MBH and the dummies. MBG still holds BP at ground.
+3. XON rises. X falls to BP, MPT connects T to G, and G takes the rest of its charge from CB, so T falls by about
+   (VDD less the precharge) C_G / (C_B + C_G).
+4. BPG falls three stages later. MBG releases BP, which rises to the input through MBI, and G and T ride on it.
+
+The hold edge runs in this order:
+
+1. TRK falls (MGP off) and HOLD rises. MGT ties G to BP through MGC, MBH starts to pull BP down and the dummies
+   turn on.
+2. XON falls, which releases X, and MX1 lifts X to T once G lies a threshold below T, so MPT turns off.
+3. BPG rises three stages later and MBG grounds BP firmly. T falls to the bootstrap voltage, below VDD, and MPC
+   recharges it during hold.
+
+The cascoded pull-down conducts only once BP has fallen below about VDD less a threshold, so at the top of the
+input range G comes down with the bottom plate rather than before it, as the plan expects.
+
+The well pair keeps NW at the higher of VDD and T. MW2's gate sits at VREF, so MW2 conducts when T rises above VDD
+by about the reference's own overdrive and turns off as T falls back through VDD. MW1 conducts once T lies a
+threshold below VDD, and in between NW is left at about VDD. A pair gated by VDD and T alone would leave NW
+floating over a pfet threshold on each side of VDD, in which the T-side diffusions lead the well.
