@@ -4,6 +4,9 @@ XSCHEM_HOME = $(CURDIR)/build/xschem-home
 
 DEMOS = switch_demo mimarray_demo guardring_demo resstring_demo pnparray_demo ccpair_demo
 GENERATORS = $(wildcard gen/*.tcl)
+SAMPLER = xschem/sampler.sch xschem/sampler_half.sch xschem/sampler_clock.sch $(wildcard xschem/sampler*.sym)
+BENCHES = tb_track tb_offset
+XSCHEM = HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc -o build/netlist
 
 .PHONY: all layout netlist check signoff unit test mimcap resistance study study-unit clean
 .DELETE_ON_ERROR:
@@ -16,13 +19,23 @@ build/gds/%.gds: layout/%.tcl layout/%.params $(GENERATORS)
 	@mkdir -p build/gds
 	$(MAGIC) $< </dev/null
 
-netlist: $(DEMOS:%=build/netlist/%.spice)
+netlist: $(DEMOS:%=build/netlist/%.spice) build/netlist/sampler.spice $(BENCHES:%=build/netlist/%.spice)
 
 # xschem wants a .xschem folder in HOME, which CI leaves empty
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
-	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --tcl 'set undo_type memory; set lvs_netlist 1' \
-	    --rcfile xschem/xschemrc -o build/netlist -N $*.spice $<; \
+	$(XSCHEM) --tcl 'set undo_type memory; set lvs_netlist 1' -N $*.spice $<; \
+	    test -s $@
+
+# the sampler keeps the junction areas of its devices, because its schematic is simulated
+build/netlist/sampler.spice: $(SAMPLER) xschem/xschemrc
+	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
+	$(XSCHEM) --tcl 'set undo_type memory; set lvs_netlist 0; set top_is_subckt 1' -N sampler.spice $<; \
+	    test -s $@
+
+build/netlist/tb_%.spice: xschem/tb_%.sch $(SAMPLER) xschem/xschemrc
+	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
+	$(XSCHEM) --tcl 'set undo_type memory; set lvs_netlist 0; set top_is_subckt 0' -N tb_$*.spice $<; \
 	    test -s $@
 
 # rings, dummies and shields against the feature list beside each GDS
