@@ -8,8 +8,8 @@ changed the plan, and no limit was eased. A second review of the plan found thre
 with single kit devices and are listed after the first.
 
 A finding is closed only by the test or run in its last column. That column reads "open" until the part it
-exercises is built. The generators, their demo cells and the offset study exist so far, and the track-and-hold
-and its benches do not.
+exercises is built. The generators, their demo cells, the offset study, the schematic of the track-and-hold and
+its track and offset benches exist so far. The layout of the track-and-hold and its other benches do not.
 
 First review
 ------------
@@ -51,7 +51,8 @@ First review
      - The reference tone is at 20 MHz, tones are added around 1 GHz, and 1/gain squared is interpolated
        linearly in frequency squared (*pantile-sampler architecture*, Specification).
      - RC stand-ins with a pole at 0.95 GHz, which must read within 1% and fail, and at 1.00 GHz, which must
-       read within 1%. Open.
+       read within 1%. The track bench reads them as 0.947 and 0.997 GHz in tests/tcl/track_bench.test, which
+       runs in CI (*Tests of the plan's findings* below). Closed.
    * - R4
      - The switch-width fault crashes the simulation instead of failing the bandwidth row.
      - medium
@@ -70,7 +71,8 @@ First review
        1.89 V raises the boost by about 58 mV over ff_hot.
      - The corners ss_hot (ss, 125 C, 1.71 V, high) and ff_cold (ff, -40 C, 1.89 V, high) are added to the
        locked specification (*pantile-sampler architecture*, Corners).
-     - Bandwidth row at ss_hot and stress row at ff_cold. Open.
+     - Bandwidth row at ss_hot, 2.00 GHz on the schematic (*Schematic results*), open until the layout is
+       extracted. Stress row at ff_cold, open until the stress bench exists.
    * - R6
      - The stress stimulus has no full-scale step, and the boost has no ceiling.
      - medium
@@ -118,7 +120,8 @@ First review
        1.5 times of the Monte Carlo, where a patch that doubles the threshold mismatch must fail. The study case
        (study-model-6) and the comparison at tt and 40 fF (study-model-12, model 0.95 times the Monte Carlo) run
        in CI, and ``signoff run`` plants the fault threshold_mismatch_doubled against the latter (*Offset
-       study*). The chosen size through the bandwidth bench at ss_hot is open until the bench exists.
+       study*). The chosen size through the bandwidth bench at ss_hot reads 0.962 GHz with the study's wiring,
+       4.7% below the study's 1.009 GHz (*Schematic results*). Closed.
 
 The area, offset, droop, supply-current and THD budgets close on the numbers of the budget review. They are
 estimates from stand-in circuits and not figures of the design.
@@ -322,3 +325,161 @@ The well pair keeps NW at the higher of VDD and T. MW2's gate sits at VREF, so M
 by about the reference's own overdrive and turns off as T falls back through VDD. MW1 conducts once T lies a
 threshold below VDD, and in between NW is left at about VDD. A pair gated by VDD and T alone would leave NW
 floating over a pfet threshold on each side of VDD, in which the T-side diffusions lead the well.
+
+Third review
+------------
+
+One fresh review, given only the specification, the plan and the choice above (as text and as a SPICE netlist),
+worked the track edge, the hold edge and power-up at ff_cold and ss_hot with short ngspice runs. Its decks, checking
+scripts and results are in study/probes/review3/choice, with the reviewed netlist beside them. Power-up starts from
+the operating point with VDD on and both outputs at 0 V. The n-well and p-well capacitances of T2, T3 and the
+pwell decks are estimates placed on schematic nodes, not extracted values. The revised design below was run
+through the same decks (study/probes/review3/revised, with the leakage, well-fix and sink-ramp decks left out
+because they model devices of the choice by hand). Each folder runs with ``./run_batch.sh */*.sp`` and
+``./analyse.sh`` and keeps its results.txt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 6 26 26 22
+
+   * - id
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covering run, status
+   * - T1
+     - The hold sequence ended 0.76 ns (ff_cold) and 1.34 ns (ss_hot) after TRACK fell, so every read 0.5 ns after
+       the hold edge saw the pedestal or a switch still on.
+     - high
+     - Droop read 14.92 mV at ff_cold and 6.38 mV at ss_hot, switched droop 14.96 and 6.37 mV (edges decks, DC
+       inputs of 1.1 and 0.7 V). Read 2 ns after the fall the same runs gave 0.007 and 0.020 mV.
+     - HOLD is now the first chain stage. It grounds BP through MBH, turns the dummies on and starts the G
+       pull-down at once, and TRACK itself releases X. The revised edges decks read droop 0.030 mV (ff_cold) and
+       0.131 mV (ss_hot), switched droop 0.031 and 0.138 mV and step error 0.053 and 0.036 mV, 0.5 ns after TRACK
+       falls.
+     - droop, droop_switched and step_memory, open until the droop bench exists.
+   * - T2
+     - With a well junction on NW the well trails T by more than 0.1 V as the bottom plate rises.
+     - high
+     - With 3 fF on each NW, T of xpc led NW by 0.141 V at ff_cold and 0.125 V at ss_hot (nwcap decks).
+     - Not fixed. The review's proposal, MW2 gated from BP so that NW follows T throughout, needs T within 0.1 V
+       of VDD after every hold edge, and the charge still lost at the hold edge (T4) leaves T further below VDD,
+       so it was not taken. The revised design gives 0.160 V at ff_cold and 0.138 V at ss_hot with 3 fF (nwcap
+       decks of the revised set).
+     - body_forward_p on the extracted netlist, which carries the real well. Open.
+   * - T3
+     - NW is left above VDD in hold while G is at 0 V.
+     - high
+     - With 3 fF on NW, xpc saw 1.964 V from gate to body at ff_cold (nwcap decks).
+     - Not fixed, for the reason given under T2. The revised design gives 2.054 V on MXP from gate to body at
+       ff_cold with 3 fF, and 1.874 V at ss_hot.
+     - stress on the extracted netlist. Open.
+   * - T4
+     - The bootstrap capacitor was partly emptied at the hold edge through xpt and the pull-down, and through xpc.
+     - medium
+     - At ss_hot the boost T-BP fell from 1.58 to 1.47 V across the hold edge (edges decks).
+     - TRACK now releases X one stage before HOLD pulls G down, and MXP lifts X to VDD once PRE falls, so xpt
+       stops conducting soon after G starts to fall. The loss is not gone. xpc restores T during hold.
+     - thd (supply current) and the boost print of the track bench. Open.
+   * - T5
+     - The device voltage reached 1.939 V at ff_cold, 11 mV under the limit and over the 1.90 V schematic target.
+     - medium
+     - XON overshot VDD by 49 mV, and X rose to 1.941 V over BP at 0.006 V (edges decks).
+     - The chain was rebuilt, and MW1 and the X pull-down changed. The revised design reaches 1.970 V at ff_cold,
+       between drain and gate of MPT at the track edge, where G dips to -0.055 V while X sits at 1.915 V (edges
+       decks). This is over the limit and stays open for the stress bench. ss_hot reaches 1.781 V.
+     - stress. Open.
+   * - T6
+     - xw1 and xx1 had minimum length and leaked 24.5 nA and 12.5 nA at ff_hot across the boosted node.
+     - low
+     - leak_ff_hot deck.
+     - MW1 now has L = 0.5 um. MX1 keeps 0.15 um, because it lifts X at the hold edge, and its 12.5 nA are
+       accepted: they cost about 0.5 mV of boost per 2.5 ns track phase on 74 fF.
+     - track bench at ff_hot, whose boost print spreads over 0.22 mV across the tones.
+   * - T7
+     - A supply ramp drove the floating nodes of the four-device reference sink to 3.1 to 11.9 V.
+     - low
+     - ramp100n and ramp1n decks, and the sink alone on a ramp (stack_ramp_ff_cold).
+     - The sink is one nfet of 0.42 / 15 um. Power-up in the benches starts from the operating point with VDD on,
+       as the stress bench will state. Ramped from 0 V the revised design still shows body leads of 0.41 to
+       0.65 V while VDD is below the thresholds (ramp decks of the revised set).
+     - stress, body_forward and body_forward_p, from the operating point. Open.
+   * - T8
+     - The supply current exceeded the 15 uA stretch limit.
+     - low
+     - 17.48 uA at ff_cold over the thd record (thd_ff_cold).
+     - The chain has fewer loads, but the one-device sink draws 6.53 uA at ff_cold against 3.07 uA for the
+       stack (op decks). The revised design draws 16.53 uA at ff_cold and 11.65 uA at ss_hot (thd decks).
+     - supply_current (stretch) in the thd bench. Open.
+   * - T9
+     - The held output common mode sits 34 to 35 mV below the input common mode.
+     - low
+     - edges decks, 1.1 and 0.7 V held.
+     - None. No row reads it. The latch that follows must tolerate it, and the offset bench could print it.
+     - none. Open.
+
+The review also noted that ``mf`` has no effect on the kit's cap_mim_m3_1 model, which takes ``m``. The
+schematic's MIM symbol writes both, so the four hold units count through ``m=4``.
+
+Revised design
+--------------
+
+The schematic drawn after the review differs from the choice in these devices and phases. Devices not named keep
+the sizes of the choice table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 46
+
+   * - device
+     - now
+     - reason
+   * - MDI, MDO
+     - gates on HOLD
+     - HOLD is the earliest hold phase (T1).
+   * - MW1
+     - 0.84 / 0.5 um
+     - leakage across the boosted node (T6).
+   * - MPT
+     - 0.84 / 0.15 um
+     - G follows T while BP falls quickly.
+   * - MXP (new)
+     - pfet 0.42 / 0.15 um from VDD to X, gate PRE, body NW
+     - lifts X once BP is grounded, so that xpt stops draining T (T4).
+   * - MXC, MXE, MXT
+     - three nfets of 0.84 / 0.15 um from X to BP, gates VDD, XEN and TRACK
+     - X is pulled down only while TRACK and XEN are both high, so TRACK releases it at the hold edge.
+   * - MBH
+     - 0.84 / 0.15 um, gate HOLD
+     - grounds BP at the start of the hold edge (T1).
+   * - MBG
+     - 1.68 / 0.15 um, gate BPG
+     - holds BP at ground until G has taken its charge at the track edge.
+   * - MGT
+     - gate HOLD
+     - the G pull-down starts with the hold edge.
+   * - MGPA, MGPB
+     - two nfets of 0.84 / 0.15 um from VDD to M, gates TRACK and PRE
+     - the precharge of G stops with TRACK and starts only after HOLD has fallen.
+   * - MRS
+     - one nfet of 0.42 / 15 um
+     - no floating node in the reference sink (T7).
+
+The chain now runs TRACK, HOLD (first stage, nfet 0.84 and pfet 1.68 um), PRE (second), D3, XEN (fourth), D5, D6
+and BPG (seventh), and HOLD and BPG are high in hold. PRE, D3, XEN, D5 and D6 carry MOS loads of 0.5 to 1 um
+square. On the revised netlist the decks of the review give, at ff_cold and ss_hot: T-G at most 1.945 and
+1.757 V, G-BP at most 1.940 and 1.734 V, nfet body lead 0.100 and 0.126 V, pfet lead 0.102 V at both (xpc at the
+first track edge), THD -79.2 and -87.5 dBc, and a one-pole bandwidth of 3.89 and 2.04 GHz.
+
+Tests of the plan's findings
+----------------------------
+
+R3 and V2 are covered by the track bench and its tests. The bench has no reference tone, holds TRACK high for
+10 ns, applies the seven tones in one deck and prints the boost at the end of each window. In
+tests/tcl/track_bench.test the deck itself runs on RC stand-ins: a pole at 0.95 GHz reads 0.947 GHz and fails the
+row, a pole at 1.00 GHz reads 0.997 GHz, and two RC sections read within 0.5% of the least-squares line through
+the ladder's exact response, worked out in the test. tests/tcl/track_fit.test holds the fit to tables of known
+poles, in both orders of the tones, and refuses missing, short and garbled tables. R8's remaining run, the
+study's size through the bandwidth bench at ss_hot, is in *Schematic results*: 0.962 GHz with the study's
+wiring, 4.7% below the study's 1.009 GHz.

@@ -2,7 +2,7 @@
 
 pantile-sampler is the sampling front of one slice of a 1-bit, 32-way interleaved receiver ADC on SKY130 at 1.8 V. Each slice samples at 60 MS/s, so the bank reaches 1.92 GS/s, with a tracking bandwidth of 1 GHz. The design follows *A Baseband, Impulse Ultra-Wideband Transceiver Front-end for Low Power Applications*, section 3.4.
 
-The project has two products. The first is a Tcl library of Magic layout generators for the primitives of a slice, in the namespace `pantile::gen`. The second is a differential bootstrapped track-and-hold, `sampler`, built from those generators. The track-and-hold is not drawn yet. This release carries the six generators (`switch`, `mimarray`, `guardring`, `ccpair`, `resstring` and `pnparray`), their demo cells and the layout check through sign-off, and the offset study that sizes the track-and-hold's switch and hold capacitor.
+The project has two products. The first is a Tcl library of Magic layout generators for the primitives of a slice, in the namespace `pantile::gen`. The second is a differential bootstrapped track-and-hold, `sampler`, built from those generators. This release carries the six generators (`switch`, `mimarray`, `guardring`, `ccpair`, `resstring` and `pnparray`), their demo cells and the layout check through sign-off, the offset study that sizes the track-and-hold's switch and hold capacitor, and the schematic of the track-and-hold with its track and offset benches. The track-and-hold is not laid out yet.
 
 ## Commands
 
@@ -22,7 +22,7 @@ Run the tests:
 | --- | --- |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the specification and the lock |
 | Magic 8.3 | drawing, through the kit's device generators |
-| xschem | schematics, netlisted to SPICE |
+| xschem | schematics and testbenches, netlisted to SPICE |
 | Netgen, KLayout | LVS and DRC, called by `signoff` |
 | ngspice | simulation |
 | tclsh 8.6 with tcltest | the generators' parameter checks and their tests |
@@ -43,6 +43,45 @@ Run the tests:
 | threshold_mismatch_doubled | the threshold mismatch coefficient that the offset study measures is doubled | `make study-unit`, where the offset model no longer lies within 1.5 times of the committed Monte Carlo |
 
 The two layout faults will be planted again on the track-and-hold when its layout exists.
+
+## Track-and-hold
+
+`sampler` tracks while TRACK is high and holds when TRACK falls. Each output is the top plate of a 43 fF MIM hold capacitor, sampled through a bootstrapped 1.26 um nfet switch. The schematic is xschem/sampler.sch. It holds one `sampler_half` for each output, one `sampler_clock` that makes the phases for both halves and the reference of the well switches, and the two hold capacitors, which the layout will draw as one common-centroid array.
+
+| port | direction | description |
+| --- | --- | --- |
+| VDD, VSS | supply | 1.8 V nominal, ground and substrate |
+| INP, INN | input | differential input, 0.9 V common mode, 0.8 Vpp differential full scale |
+| OUTP, OUTN | output | top plates of the hold capacitors |
+| TRACK | input | high for 2.5 ns in every 16.67 ns period |
+
+In each half the switch MS (1.26 / 0.15 um) has half-size dummies on both sides, gated by HOLD, and an always-off copy MC from the opposite input with gate and body on VSS. The bootstrap capacitor CB (5.5 x 5.5 um MIM, 74 fF at the high capacitor corner) has its top plate T charged from VDD through MPC (0.42 / 0.5 um, gate G) in hold, and its bottom plate BP is also the isolated p-well of every nfet that sees the boosted node. BP is grounded in hold and at the start of the track phase, and MBI (0.42 / 0.5 um) then drives it to the input slowly enough that it never leads the output. The pfets on T sit in an n-well NW that MW1 (gate T) and MW2 (gate VREF, one pfet threshold below VDD) switch between VDD and T. Findings T2 and T3 of the design review, which stay open, show where the well trails once the layout adds its own capacitance.
+
+| phase | stage after TRACK | high during | drives |
+| --- | --- | --- | --- |
+| HOLD | 1 | hold | dummy gates, the BP grounding MBH and the G pull-down MGT |
+| PRE | 2 | track, from the second stage | the precharge of G from VDD (MGPB) and, when low, the lift of X to VDD (MXP) |
+| XEN | 4 | track, from the fourth stage | the pull-down of X with TRACK, which connects T to G |
+| BPG | 7 | hold, and the first seven stages of track | MBG, which holds BP at ground until G has taken its charge |
+
+At the track edge G is first precharged from VDD to about one nfet threshold below VDD, then takes the rest of its charge from CB, and only then is BP released. At the hold edge HOLD grounds BP and pulls G down through the cascode MGC and MGT from the first stage, so the held value has settled well before it is read 0.5 ns after TRACK falls. doc/design_review.rst gives every device, the review of these choices and the open findings.
+
+### Benches
+
+The testbenches are drawn in xschem (xschem/tb_track.sch, xschem/tb_offset.sch), netlisted by `make netlist` into ngspice decks and listed as [[bench]] entries in signoff/sampler.toml. They read vcm, fs, t_track, t_read, r_source and c_load from the corner parameters of the limits file, drive VDD from an ideal source and every other port through those values, and use 100 ps TRACK edges. Run one bench at one corner with
+
+    signoff sim signoff/sampler.toml track --corner ss_hot --schematic
+
+| bench | prints | definition |
+| --- | --- | --- |
+| track | bw_ghz, gain0, boost_NNNNmhz_v | two normal periods, then TRACK high for 10 ns while 10 mVpp differential tones at 0.8, 0.9, 1.0, 1.1, 1.25, 1.5 and 2 GHz are applied in turn, one transient each in a control loop of one deck |
+| offset | vos_mv | both inputs at vcm, OUTP minus OUTN read t_read after the third hold edge, 40 samples at tt with the mismatch draw on |
+
+The track deck reads the gain of each tone from the last five periods before TRACK falls, by projecting OUTP minus OUTN onto a sine and a cosine of the tone, and writes the frequency, the gain and the boost (G minus BP of the OUTP half) to track_gains.txt in its run folder. bench/track_fit.tcl, the bench's post script, fits 1/gain² against frequency² by least squares, takes the low-frequency gain from the intercept and reads the -3 dB point where the line reaches twice the intercept, which is exact for one pole. It stops with status 2 on a missing table, a line that is not three numbers, a gain that is not positive, a repeated tone, fewer than three tones, or a line that does not rise with frequency.
+
+tests/tcl/track_bench.test runs the netlisted deck itself on RC stand-ins for the block. A single pole at 0.95 GHz reads within 1% and fails the bandwidth row, a pole at 1.00 GHz reads within 1%, and two RC sections read within 0.5% of the least-squares line through the ladder's exact response, worked out in the test. tests/tcl/track_fit.test holds the fit to tables of known poles in both orders of the tones.
+
+doc/schematic_results.rst gives the figures of both benches at every corner: 2.00 GHz at ss_hot, the worst corner, and an offset sigma of 0.42 mV at tt.
 
 ## Generators
 
@@ -297,11 +336,11 @@ Every ngspice run has its own folder under build/study and one thread, and `spic
 | --- | --- |
 | gen/ | the generators, loaded by gen/pantile.tcl |
 | layout/ | Magic scripts that draw the demo cells into build/gds/, and their parameter files |
-| xschem/ | schematics, netlisted into build/netlist/ |
-| bench/ | checks on extracted views |
+| xschem/ | schematics of the demo cells and the track-and-hold, and the track-and-hold's testbenches, netlisted into build/netlist/ |
+| bench/ | the track bench's line fit, and checks on extracted views |
 | check/ | the layout check and the GDS reader that it uses |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
 | study/ | the offset study |
-| study/probes/ | small ngspice decks behind the second review of the plan, described in doc/design_review.rst |
-| doc/ | the design review and the offset study |
+| study/probes/ | small ngspice decks behind the second review of the plan and, in review3/, behind the review of the track-and-hold, described in doc/design_review.rst |
+| doc/ | the design review, the offset study and the schematic results |
 | tests/ | tcltest cases, their inputs in tests/cases/, the list of kept misses, and the test runner |

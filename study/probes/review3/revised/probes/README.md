@@ -1,0 +1,17 @@
+# Review probes
+
+Each folder holds one ngspice deck, runnable with `ngspice -b DECK` from that folder, and the results.txt that analyse.sh wrote from its output. Raw files are not kept. To regenerate everything, run `./run_batch.sh */*.sp` and then `./analyse.sh` from this folder. The batch script runs six decks at a time, and every deck sets `num_threads=1`.
+
+The corner files in common/ compose the kit's continuous models for ff_cold, ss_hot and ff_hot. The Python scripts there read ngspice binary raw files and flatten choice.sp, so that every MOSFET of every sampler instance is checked by name.
+
+| folder | corner | what it runs |
+| --- | --- | --- |
+| op_ff_cold, op_ss_hot | both | operating point in hold, capacitor values, VREF, static supply current |
+| edges_ff_cold, edges_ss_hot | both | 138 ns from an operating point with empty outputs, three samplers with their own sources: a full-scale square at fs/2 switching in mid-hold, and DC +fs and -fs |
+| thd_ff_cold, thd_ss_hot | both | coherent 128-point record at 63/128 of fs, read 8 ns after each hold edge, and average supply current |
+| longtrack_ff_cold, longtrack_ss_hot | both | one 12 ns track phase with a 10 mV differential step after 4 ns, for the one-pole bandwidth and the boost over a long track |
+| nwcap_ff_cold, nwcap_ss_hot | both | the edges stimulus with 0, 3 and 10 fF from each NW to ground |
+| pwell15_ss_hot, pwell30_ss_hot | ss_hot | the edges stimulus with 15 and 30 fF from each BP to a deep n-well on VDD |
+| ramp100n_*, ramp1n_* | both | VDD ramped from 0 V in 100 ns and in 1 ns with every node empty, then the first track edges at 150 ns |
+
+The nwcap, wellfix and pwell decks reach internal nodes by their flattened names (for example `xb.xp.nw`), which ngspice joins to the node inside the subcircuit. The parameter overrides in the wellfix decks (`.param ww2=...`, `.param lbi=...`) follow the include of choice.sp, because the last definition wins.
