@@ -335,8 +335,9 @@ scripts and results are in study/probes/review3/choice, with the reviewed netlis
 the operating point with VDD on and both outputs at 0 V. The n-well and p-well capacitances of T2, T3 and the
 pwell decks are estimates placed on schematic nodes, not extracted values. The revised design below was run
 through the same decks (study/probes/review3/revised, with the leakage, well-fix and sink-ramp decks left out
-because they model devices of the choice by hand). Each folder runs with ``./run_batch.sh */*.sp`` and
-``./analyse.sh`` and keeps its results.txt.
+because they model devices of the choice by hand). From study/probes/review3 a set runs with
+``./run_batch.sh revised/*/*.sp`` and ``./analyse.sh revised`` (likewise for choice), and every deck folder keeps
+its results.txt.
 
 .. list-table::
    :header-rows: 1

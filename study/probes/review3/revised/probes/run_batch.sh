@@ -1,2 +1,0 @@
-#!/bin/sh
-printf '%s\n' "$@" | xargs -P 6 -I{} sh -c 'cd "$(dirname {})" && ngspice -b "$(basename {})" > "$(basename {} .sp).log" 2>&1'
