@@ -1,5 +1,7 @@
 #!/usr/bin/env tclsh
 
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
+
 namespace eval track {
     variable table track_gains.txt
     variable usage "usage: tclsh bench/track_fit.tcl ?-table FILE? (default \$SIGNOFF_DIR/track_gains.txt)"
@@ -7,12 +9,7 @@ namespace eval track {
 
 # rows of the gain table as {frequency gain boost}, one tone a line
 proc track::read_table {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "cannot read the gain table $path"
-    }
-    set file [open $path]
-    set text [read $file]
-    close $file
+    set text [spice::text_of $path]
 
     set rows {}
     set seen [dict create]

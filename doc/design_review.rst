@@ -102,7 +102,9 @@ First review
        ``make study`` at commit ebbe0e6 made 103 ngspice runs (65 kit measurements, 33 Monte Carlo runs of 40
        pairs and 5 small-signal runs) in 142 s on 8 cores. CI runs only its unit tests and the fault
        threshold_mismatch_doubled. With them, ``taskset -c 0,1 bash .ci/run`` with an empty HOME on a fresh clone
-       of commit 547bf9e took 97 s (766 cases). Open.
+       of commit 547bf9e took 97 s (766 cases). With the schematic of the track-and-hold and its track and offset
+       benches (five track runs and forty offset samples in ``signoff run``), the same command on a fresh clone of
+       commit fcbeafa took 141 s (786 cases), of which the spec check took 90 s. Open.
    * - R8
      - The offset study sizes a switch that is not the one drawn.
      - medium

@@ -87,7 +87,7 @@ test track-fit-6 {two poles read as the least-squares line through 1/gain^2} -bo
 
 test track-fit-7 {a missing table is refused} -body {
     track::read_table [file join $::fit_scratch absent.txt]
-} -returnCodes error -match glob -result {cannot read the gain table *absent.txt}
+} -returnCodes error -match glob -result {cannot read *absent.txt}
 
 test track-fit-8 {a word in place of a gain is refused with its line} -body {
     track::read_table [fit_file word.txt "0.8e9 0.95 1.6\n0.9e9 high 1.6\n1e9 0.9 1.6\n"]
