@@ -97,6 +97,11 @@ edge. signoff runs it at tt with the kit's mismatch draw on and seeds 1 to 40.
      - 3.0 mV
      - 2.0 mV
 
+Without the mismatch draw the same deck reads 3e-11 mV at tt, as the symmetry of the two halves requires
+(``signoff sim signoff/sampler.toml offset --corner tt --schematic --samples 0``). The row holds at tt only. The
+same 40 seeds at the other corners (``signoff sim ... offset --corner CORNER --schematic --samples 40``) give a
+sigma of 0.29 mV at ss_cold, 0.31 mV at ss_hot, 0.42 mV at ff_cold and 0.54 mV at ff_hot.
+
 Run time
 --------
 
