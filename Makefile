@@ -22,21 +22,17 @@ build/gds/%.gds: layout/%.tcl layout/%.params $(GENERATORS)
 netlist: $(DEMOS:%=build/netlist/%.spice) build/netlist/sampler.spice $(BENCHES:%=build/netlist/%.spice)
 
 # xschem wants a .xschem folder in HOME, which CI leaves empty
+XSCHEM_TCL = set lvs_netlist 1
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
-	$(XSCHEM) --tcl 'set undo_type memory; set lvs_netlist 1' -N $*.spice $<; \
+	$(XSCHEM) --tcl 'set undo_type memory; $(XSCHEM_TCL)' -N $*.spice $<; \
 	    test -s $@
 
-# the sampler keeps the junction areas of its devices, because its schematic is simulated
-build/netlist/sampler.spice: $(SAMPLER) xschem/xschemrc
-	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
-	$(XSCHEM) --tcl 'set undo_type memory; set lvs_netlist 0; set top_is_subckt 1' -N sampler.spice $<; \
-	    test -s $@
-
-build/netlist/tb_%.spice: xschem/tb_%.sch $(SAMPLER) xschem/xschemrc
-	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
-	$(XSCHEM) --tcl 'set undo_type memory; set lvs_netlist 0; set top_is_subckt 0' -N tb_$*.spice $<; \
-	    test -s $@
+# the sampler and its benches keep the junction areas of their devices,
+# because they are simulated; the sampler alone is written as a subcircuit
+build/netlist/sampler.spice: XSCHEM_TCL = set lvs_netlist 0; set top_is_subckt 1
+$(BENCHES:%=build/netlist/%.spice): XSCHEM_TCL = set lvs_netlist 0; set top_is_subckt 0
+build/netlist/sampler.spice $(BENCHES:%=build/netlist/%.spice): $(SAMPLER)
 
 # rings, dummies and shields against the feature list beside each GDS
 check: layout

@@ -481,7 +481,8 @@ Tests of the plan's findings
 R3 and V2 are covered by the track bench and its tests. The bench has no reference tone, holds TRACK high for
 10 ns, applies the seven tones in one deck and prints the boost at the end of each window. In
 tests/tcl/track_bench.test the deck itself runs on RC stand-ins: a pole at 0.95 GHz reads 0.947 GHz and fails the
-row, a pole at 1.00 GHz reads 0.997 GHz, and two RC sections read within 0.5% of the least-squares line through
+row, a pole at 1.00 GHz reads 0.997 GHz, a pole at 0.99 GHz reads 0.987 GHz and fails the row, a pole at
+1.01 GHz reads 1.007 GHz and meets it, and two RC sections read within 0.5% of the least-squares line through
 the ladder's exact response, worked out in the test. tests/tcl/track_fit.test holds the fit to tables of known
 poles, in both orders of the tones, and refuses missing, short and garbled tables. R8's remaining run, the
 study's size through the bandwidth bench at ss_hot, is in *Schematic results*: 0.962 GHz with the study's

@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root bench track_fit.tcl]
 source [file join $root study kit.tcl]
+source [file join $root tests tcl hand_line.tcl]
 set bench_scratch [file join $root build test track_bench]
 file delete -force $bench_scratch
 file mkdir $bench_scratch
@@ -137,18 +138,18 @@ test track-bench-4 {two RC sections read as the line through the ladder's exact 
         lappend xs [expr {($frequency / 1e9) ** 2}]
         lappend ys [expr {$real * $real + $imaginary * $imaginary}]
     }
-    set mean_x [expr {[::tcl::mathop::+ {*}$xs] / 7.0}]
-    set mean_y [expr {[::tcl::mathop::+ {*}$ys] / 7.0}]
-    set top 0.0
-    set bottom 0.0
-    foreach x $xs y $ys {
-        set top [expr {$top + ($x - $mean_x) * ($y - $mean_y)}]
-        set bottom [expr {$bottom + ($x - $mean_x) ** 2}]
-    }
-    set slope [expr {$top / $bottom}]
-    set hand [expr {sqrt(($mean_y - $slope * $mean_x) / $slope)}]
+    set hand [hand_line_bandwidth $xs $ys]
     list [expr {abs($figure / $hand - 1.0) < 0.005}] [format %.3f $hand]
 } -result {1 1.127}
+
+# one percent either side of the row: the bench reads a plain pole about 0.3% low, so the
+# figures land on the side of the minimum that the pole does
+test track-bench-6 {stand-in poles at 0.99 and 1.01 GHz fall either side of the row} -body {
+    set low [dict get [run_standin pole_0p99 [one_pole 0.99]] bw_ghz]
+    set high [dict get [run_standin pole_1p01 [one_pole 1.01]] bw_ghz]
+    set limit [bandwidth_limit]
+    list [expr {$low < $limit}] [expr {$high >= $limit}] [expr {abs($low / 0.99 - 1.0) < 0.01}] [expr {abs($high / 1.01 - 1.0) < 0.01}]
+} -result {1 1 1 1}
 
 test track-bench-5 {the deck writes one line for each of the seven tones} -body {
     llength [track::read_table [file join $::bench_scratch pole_1p00 track_gains.txt]]

@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root bench track_fit.tcl]
+source [file join $root tests tcl hand_line.tcl]
 set fit_scratch [file join $root build test track_fit]
 file delete -force $fit_scratch
 file mkdir $fit_scratch
@@ -70,17 +71,7 @@ test track-fit-6 {two poles read as the least-squares line through 1/gain^2} -bo
         lappend xs [expr {$f * $f}]
         lappend ys $inverse
     }
-    set mean_x [expr {[::tcl::mathop::+ {*}$xs] / [llength $xs]}]
-    set mean_y [expr {[::tcl::mathop::+ {*}$ys] / [llength $ys]}]
-    set top 0.0
-    set bottom 0.0
-    foreach x $xs y $ys {
-        set top [expr {$top + ($x - $mean_x) * ($y - $mean_y)}]
-        set bottom [expr {$bottom + ($x - $mean_x) ** 2}]
-    }
-    set slope [expr {$top / $bottom}]
-    set intercept [expr {$mean_y - $slope * $mean_x}]
-    set hand [expr {sqrt($intercept / $slope)}]
+    set hand [hand_line_bandwidth $xs $ys]
     set figure [bandwidth [fit_file two_poles.txt $text]]
     list [expr {abs($figure / $hand - 1.0) < 1e-3}] [format %.3f $hand]
 } -result {1 0.779}
@@ -100,6 +91,10 @@ test track-fit-9 {a line with two fields is refused} -body {
 test track-fit-10 {two tones are too few for the fit} -body {
     track::read_table [fit_file two.txt "0.8e9 0.95 1.6\n0.9e9 0.94 1.6\n"]
 } -returnCodes error -match glob -result {*two.txt: 2 tones, at least 3*}
+
+test track-fit-15 {three tones, the fewest that the fit takes, are read} -body {
+    bandwidth [fit_file three.txt [single_pole 1.1 1.0 {0.8e9 1.0e9 1.5e9}]]
+} -result 1.1000
 
 test track-fit-11 {an empty table is refused} -body {
     track::read_table [fit_file empty.txt ""]

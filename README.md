@@ -79,7 +79,7 @@ The testbenches are drawn in xschem (xschem/tb_track.sch, xschem/tb_offset.sch),
 
 The track deck reads the gain of each tone from the last five periods before TRACK falls, by projecting OUTP minus OUTN onto a sine and a cosine of the tone, and writes the frequency, the gain and the boost (G minus BP of the OUTP half) to track_gains.txt in its run folder. bench/track_fit.tcl, the bench's post script, fits 1/gain² against frequency² by least squares, takes the low-frequency gain from the intercept and reads the -3 dB point where the line reaches twice the intercept, which is exact for one pole. It stops with status 2 on a missing table, a line that is not three numbers, a gain that is not positive, a repeated tone, fewer than three tones, or a line that does not rise with frequency.
 
-tests/tcl/track_bench.test runs the netlisted deck itself on RC stand-ins for the block. A single pole at 0.95 GHz reads within 1% and fails the bandwidth row, a pole at 1.00 GHz reads within 1%, and two RC sections read within 0.5% of the least-squares line through the ladder's exact response, worked out in the test. tests/tcl/track_fit.test holds the fit to tables of known poles in both orders of the tones.
+tests/tcl/track_bench.test runs the netlisted deck itself on RC stand-ins for the block. A single pole at 0.95 GHz reads within 1% and fails the bandwidth row, a pole at 1.00 GHz reads within 1%, poles at 0.99 and 1.01 GHz fall either side of the row, and two RC sections read within 0.5% of the least-squares line through the ladder's exact response, worked out in the test. tests/tcl/track_fit.test holds the fit to tables of known poles in both orders of the tones.
 
 doc/schematic_results.rst gives the figures of both benches at every corner: 2.00 GHz at ss_hot, the worst corner, and an offset sigma of 0.42 mV at tt.
 
