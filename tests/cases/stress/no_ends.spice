@@ -1,0 +1,3 @@
+* a subcircuit that never ends
+.subckt top A B C D
+XN1 A B C D sky130_fd_pr__nfet_01v8 L=0.15 W=0.42

@@ -2,7 +2,7 @@
 
 pantile-sampler is the sampling front of one slice of a 1-bit, 32-way interleaved receiver ADC on SKY130 at 1.8 V. Each slice samples at 60 MS/s, so the bank reaches 1.92 GS/s, with a tracking bandwidth of 1 GHz. The design follows *A Baseband, Impulse Ultra-Wideband Transceiver Front-end for Low Power Applications*, section 3.4.
 
-The project has two products. The first is a Tcl library of Magic layout generators for the primitives of a slice, in the namespace `pantile::gen`. The second is a differential bootstrapped track-and-hold, `sampler`, built from those generators. This release carries the six generators (`switch`, `mimarray`, `guardring`, `ccpair`, `resstring` and `pnparray`), their demo cells and the layout check through sign-off, the offset study that sizes the track-and-hold's switch and hold capacitor, and the schematic of the track-and-hold with its track and offset benches. The track-and-hold is not laid out yet.
+The project has two products. The first is a Tcl library of Magic layout generators for the primitives of a slice, in the namespace `pantile::gen`. The second is a differential bootstrapped track-and-hold, `sampler`, built from those generators. This release carries the six generators (`switch`, `mimarray`, `guardring`, `ccpair`, `resstring` and `pnparray`), their demo cells and the layout check through sign-off, the offset study that sizes the track-and-hold's switch and hold capacitor, and the schematic of the track-and-hold with its track, offset and stress benches. The track-and-hold is not laid out yet.
 
 ## Commands
 
@@ -76,10 +76,23 @@ The testbenches are drawn in xschem (xschem/tb_track.sch, xschem/tb_offset.sch),
 | --- | --- | --- |
 | track | bw_ghz, gain0, boost_NNNNmhz_v | two normal periods, then TRACK high for 10 ns while 10 mVpp differential tones at 0.8, 0.9, 1.0, 1.1, 1.25, 1.5 and 2 GHz are applied in turn, one transient each in a control loop of one deck |
 | offset | vos_mv | both inputs at vcm, OUTP minus OUTN read t_read after the third hold edge, 40 samples at tt with the mismatch draw on |
+| stress | vmax_v, vbody_fwd_v, vbody_fwd_p_v | from power-up with both outputs at 0 V, eight periods each of the thd input, the 0.8 V differential square wave at fs/2 switching in mid-hold, +0.4 V DC and -0.4 V DC, with no time step longer than 5 ps |
 
 The track deck reads the gain of each tone from the last five periods before TRACK falls, by projecting OUTP minus OUTN onto a sine and a cosine of the tone, and writes the frequency, the gain and the boost (G minus BP of the OUTP half) to track_gains.txt in its run folder. bench/track_fit.tcl, the bench's post script, fits 1/gain² against frequency² by least squares, takes the low-frequency gain from the intercept and reads the -3 dB point where the line reaches twice the intercept, which is exact for one pole. It stops with status 2 on a missing table, a line that is not three numbers, a gain that is not positive, a repeated tone, fewer than three tones, or a line that does not rise with frequency.
 
 tests/tcl/track_bench.test runs the netlisted deck itself on RC stand-ins for the block. A single pole at 0.95 GHz reads within 1% and fails the bandwidth row, a pole at 1.00 GHz reads within 1%, poles at 0.99 and 1.01 GHz fall either side of the row, and two RC sections read within 0.5% of the least-squares line through the ladder's exact response, worked out in the test. tests/tcl/track_fit.test holds the fit to tables of known poles in both orders of the tones.
+
+The stress bench is a command bench, bench/stress.tcl, because its figures depend on the devices of the netlist under test, schematic or extracted. It reads $SIGNOFF_NETLIST, flattens the subcircuits under `sampler` and collects every MOSFET with its drain, gate, source and body nets: every call of a kit nfet or pfet subcircuit and every M card whose model names an nfet, nmos, pfet or pmos. It writes its own deck around $SIGNOFF_HEADER and the netlist, saves every terminal net, runs one transient with a 5 ps ceiling on every step, and has ngspice measure the largest and smallest voltage between each pair of terminal nets. The TRACK edges, the stimulus and the outputs' starting point follow the table above. The sine peaks at the first hold edge, and each change of input falls in mid-hold with a 100 ps ramp.
+
+| figure | definition |
+| --- | --- |
+| vmax_v | the largest voltage between any two terminals of any MOSFET |
+| vbody_fwd_v | the largest excess of any nfet body over its source or drain |
+| vbody_fwd_p_v | the largest excess of any pfet source or drain over its n-well |
+
+Below the figures the bench names the device, the two terminals and the time of each maximum, over the whole run and again within the first period and within each input segment. It stops with status 2 when ngspice fails, when the transient did not run, when a terminal net was not saved, when a measure is missing or unreadable, and when the netlist cannot be read (a MOSFET without four nets, a call of a cell that the netlist lacks, a card outside any subcircuit, an M card whose model names no type). Two variables change the run for design work: `STRESS_INPUT` picks the segments and their order from `sine square plus minus`, and `STRESS_CB_SCALE` multiplies the area of every bootstrap capacitor `xcb`. study/stress_variants.sh runs the variants of findings R6 and V5 of the plan's review (no square wave, and the bootstrap capacitor at plus and minus 15%, at ff_hot and ff_cold, and +0.4 V DC alone at ss_cold) and keeps each report in build/stress-study.
+
+tests/tcl/stress.test runs the bench's reading and measuring on small netlists whose kit MOSFETs are stand-ins of high resistance, so that sources set every terminal. A peak on each of the six terminal pairs is read back with the device, the pair in the right order and the time. An RC-charged drain against a falling gate, an nfet body on a divider and a pfet well on a divider read within 2 mV and 1 mV of the hand values. Two devices with unequal peaks or body leads are compared in both orders, a peak 1 mV past each limit reads past it, and a terminal that the run did not save, a transient that cannot run and seven kinds of bad netlist stop the bench. The whole bench runs on a stand-in sampler whose only device sits between INP and INN, which reads 0.4 V in every segment, INP over INN at +0.4 V DC and INN over INP at -0.4 V DC.
 
 doc/schematic_results.rst gives the figures of both benches at every corner: 2.00 GHz at ss_hot, the worst corner, and an offset sigma of 0.42 mV at tt.
 
@@ -337,10 +350,10 @@ Every ngspice run has its own folder under build/study and one thread, and `spic
 | gen/ | the generators, loaded by gen/pantile.tcl |
 | layout/ | Magic scripts that draw the demo cells into build/gds/, and their parameter files |
 | xschem/ | schematics of the demo cells and the track-and-hold, and the track-and-hold's testbenches, netlisted into build/netlist/ |
-| bench/ | the track bench's line fit, and checks on extracted views |
+| bench/ | the track bench's line fit, the stress bench, and checks on extracted views |
 | check/ | the layout check and the GDS reader that it uses |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
-| study/ | the offset study |
+| study/ | the offset study, and study/stress_variants.sh, the stress variants of the plan's review |
 | study/probes/ | small ngspice decks behind the second review of the plan and, in review3/, behind the review of the track-and-hold, described in doc/design_review.rst |
 | doc/ | the design review, the offset study and the schematic results |
 | tests/ | tcltest cases, their inputs in tests/cases/, the list of kept misses, and the test runner |
