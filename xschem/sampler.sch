@@ -37,7 +37,6 @@ C {devices/lab_pin.sym} 380 -260 0 0 {name=l103 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 380 -220 0 0 {name=l104 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 380 -180 0 0 {name=l105 sig_type=std_logic lab=TRACK}
 C {devices/lab_pin.sym} 380 -140 0 0 {name=l106 sig_type=std_logic lab=HOLD}
-C {devices/lab_pin.sym} 380 -100 0 0 {name=l107 sig_type=std_logic lab=PRE}
 C {devices/lab_pin.sym} 380 -60 0 0 {name=l108 sig_type=std_logic lab=XEN}
 C {devices/lab_pin.sym} 380 -20 0 0 {name=l109 sig_type=std_logic lab=BPG}
 C {devices/lab_pin.sym} 380 20 0 0 {name=l110 sig_type=std_logic lab=VREF}
@@ -48,7 +47,6 @@ C {devices/lab_pin.sym} 380 240 0 0 {name=l114 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 380 280 0 0 {name=l115 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 380 320 0 0 {name=l116 sig_type=std_logic lab=TRACK}
 C {devices/lab_pin.sym} 380 360 0 0 {name=l117 sig_type=std_logic lab=HOLD}
-C {devices/lab_pin.sym} 380 400 0 0 {name=l118 sig_type=std_logic lab=PRE}
 C {devices/lab_pin.sym} 380 440 0 0 {name=l119 sig_type=std_logic lab=XEN}
 C {devices/lab_pin.sym} 380 480 0 0 {name=l120 sig_type=std_logic lab=BPG}
 C {devices/lab_pin.sym} 380 520 0 0 {name=l121 sig_type=std_logic lab=VREF}

@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 220 30 0 1 {name=l_MN2_s sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l_MN2_b sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=MP2
 L=0.15
-W=0.84
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -466,7 +466,7 @@ C {devices/lab_pin.sym} -20 600 0 0 {name=l_MREF_g sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l_MREF_s sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l_MREF_b sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MRS
-L=15
+L=18
 W=0.42
 nf=1
 mult=1

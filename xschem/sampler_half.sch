@@ -6,9 +6,9 @@ V {}
 S {}
 E {}
 T {switch, half-size dummies and the always-off copy from the opposite input} 0 -160 0 0 0.3 0.3 {}
-T {bootstrap: BP is the bottom plate and the isolated p-well, NW the switched n-well of every pfet on T} 0 140 0 0 0.3 0.3 {}
-T {X is pulled to BP only while TRACK and XEN are both high, and lifted to VDD by MXP once PRE falls in hold} 0 300 0 0 0.3 0.3 {}
-T {BP grounding and the G pull-down both start from HOLD; MGPA and MGPB precharge G from VDD at the track edge} 0 440 0 0 0.3 0.3 {}
+T {bootstrap: BP is the bottom plate and the isolated p-well, NW the switched n-well of every pfet on T; CW carries NW on BP as CB carries T} 0 140 0 0 0.3 0.3 {}
+T {X is pulled to BP only while TRACK and XEN are both high, and lifted to VDD by MXP once XEN falls in hold; MW1 holds NW at VDD while G is low} 0 300 0 0 0.3 0.3 {}
+T {BP grounding and the G pull-down both start from HOLD; MGPA and MGPB precharge G from VDD while TRACK is high} 0 440 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 -140 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -300 -110 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -300 -80 0 0 {name=p3 lab=IN}
@@ -16,7 +16,6 @@ C {devices/iopin.sym} -300 -50 0 0 {name=p4 lab=INX}
 C {devices/iopin.sym} -300 -20 0 0 {name=p5 lab=OUT}
 C {devices/iopin.sym} -300 10 0 0 {name=p6 lab=TRACK}
 C {devices/iopin.sym} -300 40 0 0 {name=p7 lab=HOLD}
-C {devices/iopin.sym} -300 70 0 0 {name=p8 lab=PRE}
 C {devices/iopin.sym} -300 100 0 0 {name=p9 lab=XEN}
 C {devices/iopin.sym} -300 130 0 0 {name=p10 lab=BPG}
 C {devices/iopin.sym} -300 160 0 0 {name=p11 lab=VREF}
@@ -131,6 +130,9 @@ C {devices/lab_pin.sym} 1020 -80 0 1 {name=l_MCO_b sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 220 0 0 {name=CB model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 190 0 1 {name=l_CB_t sig_type=std_logic lab=T}
 C {devices/lab_pin.sym} 0 250 0 1 {name=l_CB_b sig_type=std_logic lab=BP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 220 0 0 {name=CW model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 190 0 1 {name=l_CW_t sig_type=std_logic lab=NW}
+C {devices/lab_pin.sym} 1400 250 0 1 {name=l_CW_b sig_type=std_logic lab=BP}
 C {sky130_fd_pr/pfet_01v8.sym} 200 220 0 0 {name=MPC
 L=0.5
 W=0.42
@@ -150,7 +152,7 @@ C {devices/lab_pin.sym} 180 220 0 0 {name=l_MPC_g sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 220 190 0 1 {name=l_MPC_s sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 220 0 1 {name=l_MPC_b sig_type=std_logic lab=NW}
 C {sky130_fd_pr/pfet_01v8.sym} 400 220 0 0 {name=MW1
-L=0.5
+L=0.15
 W=0.84
 nf=1
 mult=1
@@ -164,7 +166,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 250 0 1 {name=l_MW1_d sig_type=std_logic lab=NW}
-C {devices/lab_pin.sym} 380 220 0 0 {name=l_MW1_g sig_type=std_logic lab=T}
+C {devices/lab_pin.sym} 380 220 0 0 {name=l_MW1_g sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 420 190 0 1 {name=l_MW1_s sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 220 0 1 {name=l_MW1_b sig_type=std_logic lab=NW}
 C {sky130_fd_pr/pfet_01v8.sym} 600 220 0 0 {name=MW2
@@ -236,7 +238,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 250 0 1 {name=l_MXP_d sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 1180 220 0 0 {name=l_MXP_g sig_type=std_logic lab=PRE}
+C {devices/lab_pin.sym} 1180 220 0 0 {name=l_MXP_g sig_type=std_logic lab=XEN}
 C {devices/lab_pin.sym} 1220 190 0 1 {name=l_MXP_s sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1220 220 0 1 {name=l_MXP_b sig_type=std_logic lab=NW}
 C {sky130_fd_pr/nfet_01v8.sym} 0 360 0 0 {name=MXC
@@ -313,7 +315,7 @@ C {devices/lab_pin.sym} 620 390 0 1 {name=l_MBI_s sig_type=std_logic lab=BP}
 C {devices/lab_pin.sym} 620 360 0 1 {name=l_MBI_b sig_type=std_logic lab=BP}
 C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MBH
 L=0.15
-W=0.84
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -416,6 +418,6 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1020 490 0 1 {name=l_MGPB_d sig_type=std_logic lab=PM}
-C {devices/lab_pin.sym} 980 520 0 0 {name=l_MGPB_g sig_type=std_logic lab=PRE}
+C {devices/lab_pin.sym} 980 520 0 0 {name=l_MGPB_g sig_type=std_logic lab=TRACK}
 C {devices/lab_pin.sym} 1020 550 0 1 {name=l_MGPB_s sig_type=std_logic lab=M}
 C {devices/lab_pin.sym} 1020 520 0 1 {name=l_MGPB_b sig_type=std_logic lab=VSS}

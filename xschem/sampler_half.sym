@@ -12,7 +12,6 @@ L 4 -100 -60 -120 -60 {}
 L 4 -100 -20 -120 -20 {}
 L 4 -100 20 -120 20 {}
 L 4 -100 60 -120 60 {}
-L 4 -100 100 -120 100 {}
 L 4 -100 140 -120 140 {}
 L 4 -100 180 -120 180 {}
 L 4 -100 220 -120 220 {}
@@ -27,17 +26,15 @@ B 5 -122.5 -22.5 -117.5 -17.5 {name=INX dir=in pinnumber=4}
 B 5 117.5 -62.5 122.5 -57.5 {name=OUT dir=out pinnumber=5}
 B 5 -122.5 17.5 -117.5 22.5 {name=TRACK dir=in pinnumber=6}
 B 5 -122.5 57.5 -117.5 62.5 {name=HOLD dir=in pinnumber=7}
-B 5 -122.5 97.5 -117.5 102.5 {name=PRE dir=in pinnumber=8}
-B 5 -122.5 137.5 -117.5 142.5 {name=XEN dir=in pinnumber=9}
-B 5 -122.5 177.5 -117.5 182.5 {name=BPG dir=in pinnumber=10}
-B 5 -122.5 217.5 -117.5 222.5 {name=VREF dir=in pinnumber=11}
+B 5 -122.5 137.5 -117.5 142.5 {name=XEN dir=in pinnumber=8}
+B 5 -122.5 177.5 -117.5 182.5 {name=BPG dir=in pinnumber=9}
+B 5 -122.5 217.5 -117.5 222.5 {name=VREF dir=in pinnumber=10}
 T {VDD} 4 -96 0 0 0.2 0.2 {}
 T {VSS} 4 242 0 0 0.2 0.2 {}
 T {IN} -95 -64 0 0 0.2 0.2 {}
 T {INX} -95 -24 0 0 0.2 0.2 {}
 T {TRACK} -95 16 0 0 0.2 0.2 {}
 T {HOLD} -95 56 0 0 0.2 0.2 {}
-T {PRE} -95 96 0 0 0.2 0.2 {}
 T {XEN} -95 136 0 0 0.2 0.2 {}
 T {BPG} -95 176 0 0 0.2 0.2 {}
 T {VREF} -95 216 0 0 0.2 0.2 {}
