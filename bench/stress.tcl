@@ -416,6 +416,16 @@ proc stress::worst {devices extremes window} {
     return [dict create vmax $vmax nbody $nbody pbody $pbody]
 }
 
+# the largest voltage of each device in one window, largest first, count long
+proc stress::ranking {devices extremes window count} {
+    set entries {}
+    foreach device $devices {
+        set one [worst [list $device] $extremes $window]
+        lappend entries [dict get $one vmax]
+    }
+    return [lrange [lsort -real -decreasing -index 0 $entries] 0 [expr {$count - 1}]]
+}
+
 # figures over the whole run, then the worst of each kind in every window
 proc stress::report {devices extremes windows} {
     set lines {}
@@ -425,6 +435,11 @@ proc stress::report {devices extremes windows} {
         if {$entry ne ""} {
             lappend lines [format "%s = %.4f" $figure [lindex $entry 0]]
         }
+    }
+    lappend lines "devices with the largest voltages"
+    foreach entry [ranking $devices $extremes all 5] {
+        lassign $entry value device first second time
+        lappend lines [format "  %.4f V, %s %s over %s at %.3f ns" $value $device $first $second [expr {$time * 1e9}]]
     }
     foreach window $windows {
         lassign $window name from to

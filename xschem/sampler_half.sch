@@ -315,7 +315,7 @@ C {devices/lab_pin.sym} 620 390 0 1 {name=l_MBI_s sig_type=std_logic lab=BP}
 C {devices/lab_pin.sym} 620 360 0 1 {name=l_MBI_b sig_type=std_logic lab=BP}
 C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MBH
 L=0.15
-W=0.42
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -351,7 +351,7 @@ C {devices/lab_pin.sym} 220 550 0 1 {name=l_MBG_s sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 520 0 1 {name=l_MBG_b sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 520 0 0 {name=MGC
 L=0.15
-W=0.84
+W=1.26
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

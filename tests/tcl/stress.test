@@ -195,6 +195,17 @@ test stress-order-4 {junction leads of two pfets are compared in both orders} -b
     set result
 } -result {0.1500 {xt.xleft drain body} 0.1500 {xt.xleft drain body} 0.1500 {xt.xright drain body} 0.1500 {xt.xright drain body}}
 
+test stress-order-5 {the devices with the largest voltages are listed largest first, in either order} -body {
+    set result {}
+    set sources "va a 0 1.2\nvb b 0 0\nvc c 0 1.5\nvd d 0 0\nve e 0 0.2\n"
+    foreach {netlist order} [list $::two_devices forward $::two_swapped backward] {
+        set lines [run_case ranking_$order $netlist {a b c d e} $sources 1n]
+        set start [lsearch $lines "devices with the largest voltages"]
+        lappend result [lmap line [lrange $lines [expr {$start + 1}] [expr {$start + 3}]] {lrange $line 0 2}]
+    }
+    set result
+} -result {{{1.5000 V, xt.xsecond} {1.3000 V, xt.xwell} {1.2000 V, xt.xfirst}} {{1.5000 V, xt.xsecond} {1.3000 V, xt.xwell} {1.2000 V, xt.xfirst}}}
+
 test stress-limit-1 {a peak 1 mV past the stress limit reads past it} -body {
     set peak [expr {[row_limit stress.vmax_v] + 0.001}]
     set result [figures [run_case past_vmax $one_nfet {d g s b} [pair_sources d g $peak 0] 2n]]

@@ -55,16 +55,16 @@ The two layout faults will be planted again on the track-and-hold when its layou
 | OUTP, OUTN | output | top plates of the hold capacitors |
 | TRACK | input | high for 2.5 ns in every 16.67 ns period |
 
-In each half the switch MS (1.26 / 0.15 um) has half-size dummies on both sides, gated by HOLD, and an always-off copy MC from the opposite input with gate and body on VSS. The bootstrap capacitor CB (5.5 x 5.5 um MIM, 74 fF at the high capacitor corner) has its top plate T charged from VDD through MPC (0.42 / 0.5 um, gate G) in hold, and its bottom plate BP is also the isolated p-well of every nfet that sees the boosted node. BP is grounded in hold and at the start of the track phase, and MBI (0.42 / 0.5 um) then drives it to the input slowly enough that it never leads the output. The pfets on T sit in an n-well NW that MW1 (gate T) and MW2 (gate VREF, one pfet threshold below VDD) switch between VDD and T. Findings T2 and T3 of the design review, which stay open, show where the well trails once the layout adds its own capacitance.
+In each half the switch MS (1.26 / 0.15 um) has half-size dummies on both sides, gated by HOLD, and an always-off copy MC from the opposite input with gate and body on VSS. The bootstrap capacitor CB (5.5 x 5.5 um MIM, 74 fF at the high capacitor corner) has its top plate T charged from VDD through MPC (0.42 / 0.5 um, gate G) in hold, and its bottom plate BP is also the isolated p-well of every nfet that sees the boosted node. BP is grounded in hold and at the start of the track phase, and MBI (0.42 / 0.5 um) then drives it to the input slowly enough that it never leads the output. The pfets on T sit in an n-well NW. MW1 (gate G) holds NW at VDD while G is low, MW2 (gate VREF, one pfet threshold below VDD) connects NW to T once T rises above VDD, and CW, a 4 x 4 um MIM from NW to BP, carries the well with the bottom plate as CB carries T.
 
 | phase | stage after TRACK | high during | drives |
 | --- | --- | --- | --- |
 | HOLD | 1 | hold | dummy gates, the BP grounding MBH and the G pull-down MGT |
-| PRE | 2 | track, from the second stage | the precharge of G from VDD (MGPB) and, when low, the lift of X to VDD (MXP) |
-| XEN | 4 | track, from the fourth stage | the pull-down of X with TRACK, which connects T to G |
+| PRE | 2 | track, from the second stage | the next stage of the chain only |
+| XEN | 4 | track, from the fourth stage | the pull-down of X with TRACK, which connects T to G, and, when low, the lift of X to VDD (MXP) |
 | BPG | 7 | hold, and the first seven stages of track | MBG, which holds BP at ground until G has taken its charge |
 
-At the track edge G is first precharged from VDD to about one nfet threshold below VDD, then takes the rest of its charge from CB, and only then is BP released. At the hold edge HOLD grounds BP and pulls G down through the cascode MGC and MGT from the first stage, so the held value has settled well before it is read 0.5 ns after TRACK falls. doc/design_review.rst gives every device, the review of these choices and the open findings.
+TRACK itself drives the precharge of G from VDD through MGPA and MGPB. At the track edge G is first precharged to about one nfet threshold below VDD, then takes the rest of its charge from CB, and only then is BP released. At the hold edge HOLD grounds BP and pulls G down through the cascode MGC and MGT from the first stage, so the held value has settled well before it is read 0.5 ns after TRACK falls. doc/design_review.rst gives every device, the review of these choices and the open findings.
 
 ### Benches
 
