@@ -48,6 +48,9 @@ proc stress::read_netlist {path} {
             set current ""
             continue
         }
+        if {$head in {.include .inc .lib}} {
+            error "$where: the bench cannot follow $head; the netlist under test must hold every cell"
+        }
         if {[string index $head 0] eq "."} {
             continue
         }
@@ -416,14 +419,31 @@ proc stress::worst {devices extremes window} {
     return [dict create vmax $vmax nbody $nbody pbody $pbody]
 }
 
-# the largest voltage of each device in one window, largest first, count long
+# the largest voltage of each device in one window, largest first, count
+# long, with one device for each pair of nets
 proc stress::ranking {devices extremes window count} {
     set entries {}
     foreach device $devices {
-        set one [worst [list $device] $extremes $window]
-        lappend entries [dict get $one vmax]
+        set entry [dict get [worst [list $device] $extremes $window] vmax]
+        lassign [lindex $device 2] d g s b
+        set nets [lsort [lmap terminal [lrange $entry 2 3] {
+            set [string index $terminal 0]
+        }]]
+        lappend entries [linsert $entry end $nets]
     }
-    return [lrange [lsort -real -decreasing -index 0 $entries] 0 [expr {$count - 1}]]
+    set result {}
+    set seen {}
+    foreach entry [lsort -real -decreasing -index 0 $entries] {
+        if {[lindex $entry end] in $seen} {
+            continue
+        }
+        lappend seen [lindex $entry end]
+        lappend result [lrange $entry 0 end-1]
+        if {[llength $result] == $count} {
+            break
+        }
+    }
+    return $result
 }
 
 # figures over the whole run, then the worst of each kind in every window
@@ -436,7 +456,7 @@ proc stress::report {devices extremes windows} {
             lappend lines [format "%s = %.4f" $figure [lindex $entry 0]]
         }
     }
-    lappend lines "devices with the largest voltages"
+    lappend lines "devices with the largest voltages, one for each pair of nets"
     foreach entry [ranking $devices $extremes all 5] {
         lassign $entry value device first second time
         lappend lines [format "  %.4f V, %s %s over %s at %.3f ns" $value $device $first $second [expr {$time * 1e9}]]

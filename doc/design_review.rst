@@ -9,7 +9,7 @@ with single kit devices and are listed after the first.
 
 A finding is closed only by the test or run in its last column. That column reads "open" until the part it
 exercises is built. The generators, their demo cells, the offset study, the schematic of the track-and-hold and
-its track and offset benches exist so far. The layout of the track-and-hold and its other benches do not.
+its track, offset and stress benches exist so far. The layout of the track-and-hold and its other benches do not.
 
 First review
 ------------
@@ -370,14 +370,16 @@ its results.txt.
        of VDD after every hold edge, and the charge still lost at the hold edge (T4) leaves T further below VDD,
        so it was not taken. The revised design gives 0.160 V at ff_cold and 0.138 V at ss_hot with 3 fF (nwcap
        decks of the revised set).
-     - body_forward_p on the extracted netlist, which carries the real well. Open.
+     - body_forward_p on the extracted netlist, which carries the real well. Open. After the stress mends the stress
+       bench reads 0.061 V at ff_cold with 3 fF on each NW and 0.056 V with 10 fF.
    * - T3
      - NW is left above VDD in hold while G is at 0 V.
      - high
      - With 3 fF on NW, xpc saw 1.964 V from gate to body at ff_cold (nwcap decks).
      - Not fixed, for the reason given under T2. The revised design gives 2.054 V on MXP from gate to body at
        ff_cold with 3 fF, and 1.874 V at ss_hot.
-     - stress on the extracted netlist. Open.
+     - stress on the extracted netlist. Open. After the stress mends MW1 holds NW at VDD whenever G is low, and the
+       nwcap decks of the mended set read no gate-to-body voltage above HOLD's 1.947 V.
    * - T4
      - The bootstrap capacitor was partly emptied at the hold edge through xpt and the pull-down, and through xpc.
      - medium
@@ -392,7 +394,8 @@ its results.txt.
      - The chain was rebuilt, and MW1 and the X pull-down changed. The revised design reaches 1.970 V at ff_cold,
        between drain and gate of MPT at the track edge, where G dips to -0.055 V while X sits at 1.915 V (edges
        decks). This is over the limit and stays open for the stress bench. ss_hot reaches 1.781 V.
-     - stress. Open.
+     - stress. Met on the schematic after the stress mends: 1.946 V at ff_cold, now on HOLD (*Stress mends*).
+       Open on the extracted netlist.
    * - T6
      - xw1 and xx1 had minimum length and leaked 24.5 nA and 12.5 nA at ff_hot across the boosted node.
      - low
@@ -407,7 +410,8 @@ its results.txt.
      - The sink is one nfet of 0.42 / 15 um. Power-up in the benches starts from the operating point with VDD on,
        as the stress bench will state. Ramped from 0 V the revised design still shows body leads of 0.41 to
        0.65 V while VDD is below the thresholds (ramp decks of the revised set).
-     - stress, body_forward and body_forward_p, from the operating point. Open.
+     - stress, body_forward and body_forward_p, from the operating point. The stress bench starts there, with both
+       outputs at 0 V. A ramp of VDD is not run.
    * - T8
      - The supply current exceeded the 15 uA stretch limit.
      - low
@@ -475,6 +479,144 @@ square. On the revised netlist the decks of the review give, at ff_cold and ss_h
 1.757 V, G-BP at most 1.940 and 1.734 V, nfet body lead 0.100 and 0.126 V, pfet lead 0.102 V at both (xpc at the
 first track edge), THD -79.2 and -87.5 dBc, and a one-pole bandwidth of 3.89 and 2.04 GHz.
 
+Stress mends
+------------
+
+The stress bench measured the revised design at every corner (``signoff sim signoff/sampler.toml stress`` at
+commit 87ee60b) and found the stress row missed at both fast corners and the pfet junction row missed at four.
+
+.. list-table:: Revised design on the stress bench
+   :header-rows: 1
+
+   * - corner
+     - largest voltage
+     - nfet body lead
+     - pfet junction lead
+   * - tt
+     - 1.876 V, MPT gate over drain
+     - 0.108 V, MXE
+     - 0.106 V, VDD on MPC over NW
+   * - ss_cold
+     - 1.920 V, MW2 source over gate
+     - 0.186 V, MXE
+     - 0.114 V, VDD on MPC over NW
+   * - ss_hot
+     - 1.781 V, MPT gate over drain
+     - 0.126 V, MXE
+     - 0.101 V, VDD on MPC over NW
+   * - ff_cold
+     - 1.971 V, MPT gate over drain
+     - 0.100 V, MXE
+     - 0.102 V, T on MPC over NW
+   * - ff_hot
+     - 1.965 V, MPT gate over drain
+     - 0.095 V, MXE
+     - 0.098 V, VDD on MPC over NW
+
+Both misses had the causes that T5 and T2 describe. At every track edge HOLD fell while M floated, because the
+precharge waited for PRE, and pulled M and, through MGC, G to -0.055 V. PRE's rise then lifted the floating X to
+1.915 V through the overlap of MXP, so MPT saw X over G. In hold MW2 let NW follow T down until T reached VREF plus
+a threshold, and MW1, gated by T, stayed off while MPC recharged T to VDD. NW therefore sat near 1.80 V at ff_cold,
+and VDD on the source of MPC led it at the next track edge. The schematic was changed as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 22 42
+
+   * - device
+     - before
+     - now
+     - reason
+   * - MGPB
+     - gate PRE
+     - gate TRACK
+     - M and G are precharged as soon as TRACK rises, so neither floats at the track edge.
+   * - MXP
+     - gate PRE
+     - gate XEN
+     - X is lifted only after XEN has fallen, and no rising phase couples into X while it floats.
+   * - MW1
+     - 0.84 / 0.5 um, gate T
+     - 0.84 / 0.15 um, gate G
+     - NW is held at VDD whenever G is low, in hold and at power-up.
+   * - CW (new)
+     - none
+     - 4 x 4 um MIM from NW to BP
+     - NW rides on BP at both edges as T does on CB, so MW2 carries less of the well's charge.
+   * - MBH
+     - 0.84 / 0.15 um
+     - 0.5 / 0.15 um
+     - BP falls with G at the hold edge, so G minus BP stays at 1.91 V at ff_cold.
+   * - MGC
+     - 0.84 / 0.15 um
+     - 1.26 / 0.15 um
+     - G comes down fast enough that BP, and with it the held output, has settled by the read 0.5 ns after TRACK
+       falls.
+   * - chain, second stage
+     - pfet 0.84 um
+     - pfet 0.42 um
+     - PRE drives only the third stage now, because it no longer enters the halves.
+   * - MRS
+     - 0.42 / 15 um
+     - 0.42 / 18 um
+     - less sink current. 18 um is the longest that the kit's models accept at every corner, and from 19 um the ss
+       models stop with "Pclm not positive".
+
+The mended schematic meets all three rows at every corner (``signoff run signoff/sampler.toml --only spec -v`` at
+commit 09b34b5). *Schematic results* gives its figures, the devices at each maximum and the variants of R6 and V5.
+The 1.90 V target of the plan's margins is met at tt and ss_hot and missed at ff_cold (1.946 V), ff_hot (1.941 V)
+and ss_cold (1.937 V). At the fast corners the largest voltage is now on HOLD, which the 100 ps TRACK edge kicks
+above VDD through the first chain stage. At ss_cold it is T over VREF on MW2 at the hold edge.
+
+The decks of the third review, run on the mended design (study/probes/review3/mended), give the figures that the
+droop and thd benches will own. Read 0.5 ns after TRACK falls, the held difference moves by 0.33 mV at tt, 0.05 mV at
+ss_cold, 0.04 mV at ss_hot, 0.05 mV at ff_cold and 0.17 mV at ff_hot by 8.5 ns, with or without the input switched
+in hold, and the step error is at most 0.04 mV (edges decks). THD is -86.7 dBc at ff_cold and -111.2 dBc at ss_hot,
+and the supply current 16.67 uA and 12.74 uA (thd decks), so the stretch row of T8 is still missed at ff_cold.
+
+These attempts did not hold. Unless a line names the stress bench, the figures come from the decks of the third
+review (edges and nwcap, at ff_cold) run on copies of the revised netlist, which were not kept. The decks and
+results of the final choice are in study/probes/review3/mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 56
+
+   * - attempt
+     - result
+   * - MW1 gated from G at 0.84 / 0.5 um, the precharge on TRACK
+     - 2.015 V on MPT from gate to body and a pfet lead of 0.269 V. The long MW1 pumps NW as G swings.
+   * - the same with MW2 gated from X
+     - 1.978 V on MXP from gate to body and 0.144 V. With MXP also on XEN, 2.049 V and 0.231 V, and with MGC and MGT
+       at 1.26 um on top, 2.050 V and 0.211 V.
+   * - MW1 at 0.42 / 0.15 um with MW2 gated from X
+     - 1.975 V and 0.246 V. X falling at the track edge drags NW down by 0.27 V.
+   * - a MIM from NW to T instead of BP, MW2 on VREF
+     - pfet leads of 0.095 and 0.094 V, but 2.045 V on MXP from gate to body with 3 fF on NW.
+   * - MXP back on PRE
+     - 1 uA less supply current, but 2.378 V on MXP from gate to body.
+   * - CW at 2 x 2 um, MBH 0.42 um, MGC 0.84 um (the first complete mend)
+     - stress bench: 1.947 V, and a pfet lead of 0.102 V at ff_hot. CW at 1.5, 2.5, 3 and 4 um gave 0.117, 0.088,
+       0.075 and 0.063 V at ff_hot, and MW1 at 1.26 um with CW at 2 um gave 0.095 V.
+   * - CW at 4 x 4 um with MBH 0.42 um
+     - edges deck: the held difference moves 0.90 mV from 0.5 to 8.5 ns after the hold edge at ss_hot, because BP is
+       still falling at the first read. The droop row allows 1.0 mV.
+   * - MBH 0.84 um with MGC and MGT at 1.26 or 1.68 um
+     - G minus BP 1.946 and 1.940 V at ff_cold, and pfet leads of 0.116 and 0.114 V.
+   * - MBH 0.5 um with MGC and MGT at 1.26 um
+     - stress bench: 1.955 V at ss_cold, T over VREF on MW2. The wider MGT lifts BP, and T with it, as HOLD rises.
+   * - MBH 0.42 um with MGC and MGT at 1.26 um
+     - stress bench: 1.956 V at ss_cold. Edges deck: 0.81 mV of droop at ss_hot.
+   * - the VREF capacitor at 6 x 6 um
+     - stress bench: 1.944 V at ss_cold against 1.944 V with 4 x 4 um, so T over VREF is not a dip of VREF.
+   * - a 0.5 um MOS load on HOLD
+     - 1.940 V at ff_cold, at a cost in supply current. Not taken.
+
+The droop from the first read depends steeply on MBH. With MGC and MGT at 1.26 um the edges deck gives, at ss_hot,
+0.81 mV with MBH at 0.42 um, 0.04 mV at 0.5 um and 0.19 mV at 0.63 um. The choice, MBH at 0.5 um with MGT at
+0.84 um, gives 0.04 mV. The layout will add capacitance to BP and slow its fall, so this choice stands only once
+the droop bench has run on the extracted netlist.
+
 Tests of the plan's findings
 ----------------------------
 
@@ -487,3 +629,42 @@ the ladder's exact response, worked out in the test. tests/tcl/track_fit.test ho
 poles, in both orders of the tones, and refuses missing, short and garbled tables. R8's remaining run, the
 study's size through the bandwidth bench at ss_hot, is in *Schematic results*: 0.962 GHz with the study's
 wiring, 4.7% below the study's 1.009 GHz.
+
+The stress findings are covered by the stress bench, which reads every MOSFET of the netlist under test and runs
+from power-up through the sine, the square wave at fs/2 switching in mid-hold and both DC full scales with no
+time step longer than 5 ps. Its runs on the schematic are in *Schematic results* under Device stress, from
+``signoff run signoff/sampler.toml --only spec -v`` at commit 09b34b5 and from study/stress_variants.sh.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 40
+
+   * - finding
+     - run
+     - result on the schematic
+   * - R1
+     - the +0.4 V DC segment at ff_hot and the -0.4 V DC segment at ss_cold, each printed apart with the device
+       and terminal pair at the maximum
+     - 1.941 V (HOLD on the first chain stage) and 1.935 V (T over VREF on MW2). T minus G and G minus BP stay at
+       most 1.893 and 1.907 V (mended probe, ff_cold).
+   * - R2
+     - stress at ff_hot and ff_cold, before layout
+     - 1.941 and 1.946 V. No device sees twice VDD, because the design has no doubler.
+   * - R5
+     - stress at ff_cold
+     - 1.946 V, the largest of the five corners.
+   * - R6
+     - stress at ff_hot and ff_cold with and without the square wave, and with the bootstrap capacitor at plus and
+       minus 15%
+     - 1.941 and 1.946 V in every variant, set by HOLD. No boosted device rises above it.
+   * - S2
+     - body_forward over the whole stimulus, the first track edge after power-up included
+     - 0.185 V at ss_cold, and 0.184 V within the first period.
+   * - V1
+     - body_forward and body_forward_p at every corner, power-up included
+     - at most 0.185 V and 0.083 V, and 0.061 V for the pfets with 3 fF of well capacitance on each NW.
+   * - V5
+     - stress at ss_cold with +0.4 V DC from power-up across every hold edge
+     - 1.937 V, T over VREF on MW2 at the first hold edge. The thd bench at ss_cold is not built yet.
+
+Each of these closes on the schematic only. The rows are signed off on the extracted netlist, with the layout.

@@ -2,11 +2,11 @@ Schematic results
 =================
 
 The schematic of the track-and-hold (xschem/sampler.sch, with one sampler_half for each output and the shared
-sampler_clock) is simulated by the project's track and offset testbenches, which ``signoff run`` drives at every
-corner of the specification. ``make netlist`` writes the schematic with the junction areas and perimeters of
+sampler_clock) is simulated by the project's track, offset and stress testbenches, which ``signoff run`` drives at
+every corner of the specification. ``make netlist`` writes the schematic with the junction areas and perimeters of
 every device, so the figures include the diffusion capacitances but no wiring. Every figure below comes from
-``signoff run signoff/sampler.toml --only spec -v`` at commit 795c29c on 8 cores, which took 32 s of wall time,
-unless a row names another run.
+``signoff run signoff/sampler.toml --only spec -v`` at commit 09b34b5 on 8 cores, which took 188 s of wall time,
+unless a row names another run. That commit carries the stress mends of the design review.
 
 Tracking bandwidth
 ------------------
@@ -26,34 +26,35 @@ window, and the plan bounds it at 1.95 V.
      - low-frequency gain
      - boost at the end of the windows
    * - tt
-     - 3.40 GHz
+     - 3.46 GHz
      - 1.0010
-     - 1.670 V
+     - 1.704 V
    * - ss_cold
-     - 3.01 GHz
-     - 1.0008
-     - 1.604 V
+     - 3.06 GHz
+     - 1.0007
+     - 1.633 V
    * - ss_hot
-     - 2.00 GHz
-     - 1.0030
-     - 1.590 V
+     - 2.04 GHz
+     - 1.0029
+     - 1.621 V
    * - ff_cold
-     - 3.88 GHz
+     - 3.92 GHz
      - 1.0002
-     - 1.779 V
+     - 1.809 V
    * - ff_hot
-     - 3.71 GHz
-     - 1.0014
-     - 1.720 V
+     - 3.77 GHz
+     - 1.0013
+     - 1.759 V
 
 The row asks for 1.0 GHz after extraction and the plan's margin for 1.2 GHz on the schematic. ss_hot is the worst
-corner, at 2.00 GHz. The boost printed at the end of the seven windows spreads over less than 0.3 mV at every
-corner. Over one long track phase the revised-design longtrack probe of the third review shows the boost falling
-by 1.1 mV in 10 ns at ss_hot (1.5961 to 1.5950 V) and by 0.2 mV at ff_cold, so the bench reads a boost that has not
-leaked away.
+corner, at 2.04 GHz. Before the stress mends the same bench read 2.00 GHz there and a boost of 1.590 V. The boost
+printed at the end of the seven windows spreads over less than 0.3 mV at every corner. Over one long track phase
+the longtrack probe of the mended design (study/probes/review3/mended) shows the boost moving by less than 0.3 mV
+in 10 ns at ss_hot and ff_cold, so the bench reads a boost that has not leaked away.
 
 The offset study sized a 0.84 um switch for 43 fF and counted 0.425 of the MIM as the hold array's wiring, which
-is 22.1 fF on each output at the high capacitor corner. Three more runs of the track bench at ss_hot
+is 22.1 fF on each output at the high capacitor corner. Three more runs of the track bench at ss_hot, on the
+schematic before the stress mends,
 (``signoff sim signoff/sampler.toml track --corner ss_hot --schematic``) show why the schematic widens the switch
 to 1.26 um and keeps 43 fF. In two of them the switch, its copy and their dummies were set back to 0.84 and
 0.42 um in the written netlist, and in two the deck carried 22.1 fF from each output to ground.
@@ -74,10 +75,9 @@ to 1.26 um and keeps 43 fF. In two of them the switch, its copy and their dummie
 The 0.84 um switch with the wiring reads 4.7% below the 1.009 GHz of the study's small-signal run at the same
 point, within the 5% that finding R8 asks for.
 
-A second simulation checks the figure. The revised-design probe of the third review (study/probes/review3,
-longtrack decks) drives one 12 ns track phase with a 10 mV differential step and reads a single time constant
-of 74 to 78 ps at ss_hot (2.04 to 2.14 GHz) and 41 ps at ff_cold (3.89 to 3.92 GHz), against 2.00 and 3.88 GHz
-from the tones.
+A second simulation checks the figure. The longtrack probe of the mended design (study/probes/review3/mended)
+drives one 12 ns track phase with a 10 mV differential step and reads a single time constant of 72.9 ps at
+ss_hot (2.18 GHz) and 40.2 ps at ff_cold (3.96 GHz), against 2.04 and 3.92 GHz from the tones.
 
 Offset
 ------
@@ -97,10 +97,120 @@ edge. signoff runs it at tt with the kit's mismatch draw on and seeds 1 to 40.
      - 3.0 mV
      - 2.0 mV
 
-Without the mismatch draw the same deck reads 3e-11 mV at tt, as the symmetry of the two halves requires
-(``signoff sim signoff/sampler.toml offset --corner tt --schematic --samples 0``). The row holds at tt only. The
-same 40 seeds at the other corners (``signoff sim ... offset --corner CORNER --schematic --samples 40``) give a
-sigma of 0.29 mV at ss_cold, 0.31 mV at ss_hot, 0.42 mV at ff_cold and 0.54 mV at ff_hot.
+The sigma is 0.417 mV, against 0.42 mV before the stress mends. The runs below were made before the mends and
+were not repeated. Without the mismatch draw the same deck read 3e-11 mV at tt, as the symmetry of the two halves
+requires (``signoff sim signoff/sampler.toml offset --corner tt --schematic --samples 0``). The row holds at tt
+only. The same 40 seeds at the other corners (``signoff sim ... offset --corner CORNER --schematic --samples 40``)
+gave a sigma of 0.29 mV at ss_cold, 0.31 mV at ss_hot, 0.42 mV at ff_cold and 0.54 mV at ff_hot.
+
+Device stress
+-------------
+
+The stress bench (bench/stress.tcl) runs one transient from power-up with both outputs at 0 V through eight
+periods each of the near-Nyquist sine, the 0.8 V differential square wave at fs/2 switching in mid-hold, +0.4 V DC
+and -0.4 V DC, with no time step longer than 5 ps. It measures every pair of terminals of all 70 MOSFETs of the
+schematic. The three rows hold at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 30 30
+
+   * - corner
+     - largest voltage (limit 1.95 V)
+     - nfet body lead (limit 0.3 V)
+     - pfet junction lead (limit 0.1 V)
+   * - tt
+     - 1.861 V, HOLD over VSS on the first chain stage
+     - 0.106 V, MXE body over source
+     - 0.076 V, G over NW on MPT
+   * - ss_cold
+     - 1.937 V, T over VREF on MW2 at the first hold edge
+     - 0.185 V, MXE body over source
+     - 0.080 V, HOLD over VDD on the first chain stage
+   * - ss_hot
+     - 1.775 V, HOLD over VSS on the first chain stage
+     - 0.124 V, MXE body over source
+     - 0.066 V, G over NW on MPT
+   * - ff_cold
+     - 1.946 V, HOLD over VSS on the first chain stage
+     - 0.097 V, MXE body over source
+     - 0.083 V, G over NW on MPT
+   * - ff_hot
+     - 1.941 V, HOLD over VSS on the first chain stage
+     - 0.091 V, MXE body over source
+     - 0.072 V, G over NW on MPT
+
+At the fast corners the largest voltage is HOLD, which the 100 ps rise of TRACK kicks above VDD through the first
+chain stage, and every device on HOLD shares it (the chain's first and second stages, MBH, the dummies MDO against
+the held output). The boosted nodes stay below it. The mended probe of the design review reads T minus G at most
+1.893 V and G minus BP at most 1.907 V at ff_cold. The largest nfet body lead is the isolated p-well over the middle
+of the X pull-down at the hold edge, and the pfet lead is G over the switched well as G comes down.
+
+Findings R1 and V5 of the plan's review ask for given inputs, which are segments of the same run. The bench
+prints each segment's worst apart. At ff_hot the +0.4 V DC segment reaches 1.941 V (HOLD) and at ss_cold the
+-0.4 V DC segment reaches 1.935 V (T over VREF on MW2 of the INN half). The first period after power-up, with both
+hold capacitors empty and the sine at its positive peak, reaches 1.945 V at ff_cold and 1.937 V at ss_cold, and
+body leads of 0.097 V and 0.184 V there.
+
+study/stress_variants.sh ran the variants of R6 and V5 at the same commit, each as its own ``signoff sim``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - corner
+     - largest voltage
+     - nfet body lead
+     - pfet junction lead
+   * - without the square wave
+     - ff_hot
+     - 1.941 V
+     - 0.091 V
+     - 0.072 V
+   * - without the square wave
+     - ff_cold
+     - 1.946 V
+     - 0.097 V
+     - 0.083 V
+   * - bootstrap capacitor +15%
+     - ff_hot
+     - 1.941 V
+     - 0.091 V
+     - 0.071 V
+   * - bootstrap capacitor +15%
+     - ff_cold
+     - 1.946 V
+     - 0.097 V
+     - 0.082 V
+   * - bootstrap capacitor -15%
+     - ff_hot
+     - 1.941 V
+     - 0.091 V
+     - 0.072 V
+   * - bootstrap capacitor -15%
+     - ff_cold
+     - 1.946 V
+     - 0.097 V
+     - 0.083 V
+   * - +0.4 V DC alone, from power-up
+     - ss_cold
+     - 1.937 V
+     - 0.185 V
+     - 0.080 V
+
+None of the variants moves the largest voltage, because HOLD sets it, and no boosted device rises above HOLD's
+1.946 V with the bootstrap capacitor 15% larger.
+
+The layout adds the junction of the switched n-well to NW. With a capacitor from each NW to VSS added to the
+written netlist, the same bench reads a pfet junction lead of 0.061 V at ff_cold and 0.051 V at ff_hot with
+3 fF, and 0.056 V, 0.051 V and 0.080 V at ff_cold, ff_hot and ss_cold with 10 fF. The largest voltage does not
+rise.
+
+A second simulation checks the bench. The mended probe set of the design review (study/probes/review3/mended)
+simulates a netlist written by hand to equal the schematic, with its own edges deck, and reads its raw file with
+a separate Python script. At ff_cold it gives 1.947 V, 0.098 V and 0.083 V against 1.946 V, 0.097 V and 0.083 V
+from the bench, on the same devices. tests/tcl/stress.test compares one figure of each kind with a hand value on
+small circuits.
 
 Run time
 --------

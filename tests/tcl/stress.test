@@ -200,11 +200,18 @@ test stress-order-5 {the devices with the largest voltages are listed largest fi
     set sources "va a 0 1.2\nvb b 0 0\nvc c 0 1.5\nvd d 0 0\nve e 0 0.2\n"
     foreach {netlist order} [list $::two_devices forward $::two_swapped backward] {
         set lines [run_case ranking_$order $netlist {a b c d e} $sources 1n]
-        set start [lsearch $lines "devices with the largest voltages"]
+        set start [lsearch -glob $lines "devices with the largest voltages*"]
         lappend result [lmap line [lrange $lines [expr {$start + 1}] [expr {$start + 3}]] {lrange $line 0 2}]
     }
     set result
 } -result {{{1.5000 V, xt.xsecond} {1.3000 V, xt.xwell} {1.2000 V, xt.xfirst}} {{1.5000 V, xt.xsecond} {1.3000 V, xt.xwell} {1.2000 V, xt.xfirst}}}
+
+test stress-order-6 {devices on the same pair of nets are listed once, by the first of them} -body {
+    set netlist ".subckt cell A B C\nXONE A B 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42\nXTWO B A 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42\nXTHREE C 0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42\n.ends\n"
+    set lines [run_case ranking_shared $netlist {a b c} "va a 0 1.5\nvb b 0 -0.3\nvc c 0 1.0\n" 1n]
+    set start [lsearch -glob $lines "devices with the largest voltages*"]
+    lmap line [lrange $lines [expr {$start + 1}] [expr {$start + 2}]] {lrange $line 0 5}
+} -result {{1.8000 V, xt.xone drain over gate} {1.0000 V, xt.xthree drain over gate}}
 
 test stress-limit-1 {a peak 1 mV past the stress limit reads past it} -body {
     set peak [expr {[row_limit stress.vmax_v] + 0.001}]
@@ -254,6 +261,7 @@ foreach {case file message} {
     7 unknown_model.spice {*cannot tell whether model mystery*}
     8 garbled.spice {*cannot read '42 A B'*}
     9 absent.spice {*cannot read*absent.spice*}
+    12 include.spice {*cannot follow .include*}
 } {
     test stress-netlist-$case "a bad netlist ($file) is refused" -body {
         stress::devices [stress::read_netlist [file join $stress_cases $file]] top xt {a b c d}

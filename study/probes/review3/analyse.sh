@@ -1,15 +1,15 @@
 #!/bin/sh
-# analyse.sh SET reads the raw files of one set of decks, choice or revised
+# analyse.sh SET reads the raw files of one set of decks, choice, revised or mended
 cd "$(dirname "$0")"
 set=$1
 if [ -z "$set" ] || [ ! -f "$set/taps" ]; then
-  echo "usage: ./analyse.sh choice|revised" >&2
+  echo "usage: ./analyse.sh choice|revised|mended" >&2
   exit 2
 fi
 check=common/rawcheck.py
 taps=$(cat "$set/taps")
 
-for c in ff_cold ss_hot; do
+for c in tt ss_cold ss_hot ff_cold ff_hot; do
   d=$set/edges_$c
   [ -f $d/edges.raw ] && {
     python3 $check $d/edges.raw --instance xsq:vdd,0,sqp,sqn,sqop,sqon,track \
@@ -26,6 +26,9 @@ for c in ff_cold ss_hot; do
 
   d=$set/longtrack_$c
   [ -f $d/longtrack.raw ] && python3 common/longtrack.py $d/longtrack.raw > $d/results.txt
+
+  d=$set/idd_$c
+  [ -f $d/idd.raw ] && python3 common/idd.py $d/idd.raw > $d/results.txt
 
   d=$set/nwcap_$c
   [ -f $d/nwcap.raw ] && {

@@ -1,0 +1,10 @@
+* tt corner, continuous models
+.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_capacitors.spice
+.temp 27
+.param vsup=1.80

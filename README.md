@@ -90,11 +90,11 @@ The stress bench is a command bench, bench/stress.tcl, because its figures depen
 | vbody_fwd_v | the largest excess of any nfet body over its source or drain |
 | vbody_fwd_p_v | the largest excess of any pfet source or drain over its n-well |
 
-Below the figures the bench names the device, the two terminals and the time of each maximum, over the whole run and again within the first period and within each input segment. It stops with status 2 when ngspice fails, when the transient did not run, when a terminal net was not saved, when a measure is missing or unreadable, and when the netlist cannot be read (a MOSFET without four nets, a call of a cell that the netlist lacks, a card outside any subcircuit, an M card whose model names no type). Two variables change the run for design work: `STRESS_INPUT` picks the segments and their order from `sine square plus minus`, and `STRESS_CB_SCALE` multiplies the area of every bootstrap capacitor `xcb`. study/stress_variants.sh runs the variants of findings R6 and V5 of the plan's review (no square wave, and the bootstrap capacitor at plus and minus 15%, at ff_hot and ff_cold, and +0.4 V DC alone at ss_cold) and keeps each report in build/stress-study.
+Below the figures the bench lists the five devices with the largest voltages, one for each pair of nets, and names the device, the two terminals and the time of each maximum, over the whole run and again within the first period and within each input segment. It stops with status 2 when ngspice fails, when the transient did not run, when a terminal net was not saved, when a measure is missing or unreadable, and when the netlist cannot be read (a MOSFET without four nets, a call of a cell that the netlist lacks, a card outside any subcircuit, an M card whose model names no type, an .include that the bench cannot follow). Two variables change the run for design work: `STRESS_INPUT` picks the segments and their order from `sine square plus minus`, and `STRESS_CB_SCALE` multiplies the area of every bootstrap capacitor `xcb`. study/stress_variants.sh runs the variants of findings R6 and V5 of the plan's review (no square wave, and the bootstrap capacitor at plus and minus 15%, at ff_hot and ff_cold, and +0.4 V DC alone at ss_cold) and keeps each report in build/stress-study.
 
-tests/tcl/stress.test runs the bench's reading and measuring on small netlists whose kit MOSFETs are stand-ins of high resistance, so that sources set every terminal. A peak on each of the six terminal pairs is read back with the device, the pair in the right order and the time. An RC-charged drain against a falling gate, an nfet body on a divider and a pfet well on a divider read within 2 mV and 1 mV of the hand values. Two devices with unequal peaks or body leads are compared in both orders, a peak 1 mV past each limit reads past it, and a terminal that the run did not save, a transient that cannot run and seven kinds of bad netlist stop the bench. The whole bench runs on a stand-in sampler whose only device sits between INP and INN, which reads 0.4 V in every segment, INP over INN at +0.4 V DC and INN over INP at -0.4 V DC.
+tests/tcl/stress.test runs the bench's reading and measuring on small netlists whose kit MOSFETs are stand-ins of high resistance, so that sources set every terminal. A peak on each of the six terminal pairs is read back with the device, the pair in the right order and the time. An RC-charged drain against a falling gate, an nfet body on a divider and a pfet well on a divider read within 2 mV and 1 mV of the hand values. Two devices with unequal peaks or body leads are compared in both orders, and so is the list of largest voltages, a peak 1 mV past each limit reads past it, and a terminal that the run did not save, a transient that cannot run and ten kinds of bad netlist stop the bench. The whole bench runs on a stand-in sampler whose only device sits between INP and INN, which reads 0.4 V in every segment, INP over INN at +0.4 V DC and INN over INP at -0.4 V DC.
 
-doc/schematic_results.rst gives the figures of both benches at every corner: 2.00 GHz at ss_hot, the worst corner, and an offset sigma of 0.42 mV at tt.
+doc/schematic_results.rst gives the figures of the three benches at every corner: 2.04 GHz at ss_hot, the worst corner, an offset sigma of 0.42 mV at tt, at most 1.946 V between two terminals of a device (ff_cold), and body leads of at most 0.185 V for the nfets and 0.083 V for the pfets.
 
 ## Generators
 
