@@ -152,7 +152,7 @@ prints each segment's worst apart. At ff_hot the +0.4 V DC segment reaches 1.941
 hold capacitors empty and the sine at its positive peak, reaches 1.945 V at ff_cold and 1.937 V at ss_cold, and
 body leads of 0.097 V and 0.184 V there.
 
-study/stress_variants.sh ran the variants of R6 and V5 at the same commit, each as its own ``signoff sim``.
+study/stress_variants.sh ran the variants of R6 and V5 on the same schematic, each as its own ``signoff sim``.
 
 .. list-table::
    :header-rows: 1
