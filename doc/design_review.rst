@@ -34,7 +34,8 @@ First review
        V(G) - V(bottom plate) at most 1.95 V, and G and the bottom plate are pulled down from the same hold
        phase (*pantile-sampler architecture*, Circuit).
      - Stress bench at ff_hot with +0.4 V DC and at ss_cold with -0.4 V DC, with a 5 ps time step at the TRACK
-       edges, naming the device and terminal pair at the maximum. Open.
+       edges, naming the device and terminal pair at the maximum. Run on the schematic (*Tests of the plan's
+       findings*), open until the layout is extracted.
    * - R2
      - A clock doubler in the charging path puts twice VDD between gate and body.
      - high
@@ -42,7 +43,7 @@ First review
        is at 0 V.
      - There is no doubler. The top plate is charged from VDD by a pfet in the top-plate n-well, gated by G.
      - Schematic stress run at ff_hot and ff_cold before layout, then the stress row on the extracted netlist.
-       Open.
+       The schematic run is done (*Tests of the plan's findings*), the extracted one is open.
    * - R3
      - The bandwidth bench reads 5 to 6% high.
      - high
@@ -71,8 +72,8 @@ First review
        1.89 V raises the boost by about 58 mV over ff_hot.
      - The corners ss_hot (ss, 125 C, 1.71 V, high) and ff_cold (ff, -40 C, 1.89 V, high) are added to the
        locked specification (*pantile-sampler architecture*, Corners).
-     - Bandwidth row at ss_hot, 2.00 GHz on the schematic (*Schematic results*), open until the layout is
-       extracted. Stress row at ff_cold, open until the stress bench exists.
+     - Bandwidth row at ss_hot, 2.04 GHz on the schematic, and stress row at ff_cold, 1.946 V on the schematic
+       (*Schematic results*), both open until the layout is extracted.
    * - R6
      - The stress stimulus has no full-scale step, and the boost has no ceiling.
      - medium
@@ -84,7 +85,8 @@ First review
        from power-up with empty hold capacitors. The stress row sets a ceiling on the boost, and the rise of G
        is slowed until the output settles.
      - Stress bench at ff_hot and ff_cold with and without the square wave, and with the bootstrap capacitor at
-       plus and minus 15%. Open.
+       plus and minus 15%. Run on the schematic (*Tests of the plan's findings*), open until the layout is
+       extracted.
    * - R7
      - The CI time budget was converted wrongly.
      - high
@@ -104,7 +106,9 @@ First review
        threshold_mismatch_doubled. With them, ``taskset -c 0,1 bash .ci/run`` with an empty HOME on a fresh clone
        of commit 547bf9e took 97 s (766 cases). With the schematic of the track-and-hold and its track and offset
        benches (five track runs and forty offset samples in ``signoff run``), the same command on a fresh clone of
-       commit fcbeafa took 141 s (786 cases), of which the spec check took 90 s. Open.
+       commit fcbeafa took 141 s (786 cases), of which the spec check took 90 s. With the stress bench as well
+       (five runs of about a minute each on one core), the same command on a fresh clone of commit 2395c48 took
+       572 s (834 cases), of which the spec check took 451 s. Open.
    * - R8
      - The offset study sizes a switch that is not the one drawn.
      - medium
@@ -174,7 +178,7 @@ signoff configuration at every corner.
      - stress.vbody_fwd_v, at most 0.3 V. It is the largest excess of any nfet body over its source or drain,
        with the first track edge after power-up included. The same kit section bounds the pfets, so
        stress.vbody_fwd_p_v gives the largest excess of a pfet source or drain over its body, at most 0.1 V.
-       Open.
+       Met on the schematic, 0.185 V and 0.083 V (*Tests of the plan's findings*), open on the extracted netlist.
    * - S3
      - The droop bench keeps the input still, so feedthrough across the open switch in hold is never read.
      - high

@@ -215,7 +215,9 @@ small circuits.
 Run time
 --------
 
-One run of each bench at tt on one core (``taskset -c 2 signoff sim ... --schematic``) took 19.2 s for the track
-bench (seven tones, five corners in the whole run) and 2.2 s for one offset sample (forty in the whole run). The
-spec check of the run above used 170 s of processor time, so on two cores it adds about 1.5 minutes to the whole
-``signoff run``. The measured two-core time of the whole CI run is recorded under R7 in the design review.
+One run of each bench at tt on one core (``taskset -c 2 signoff sim ... --schematic``, before the stress mends)
+took 19.2 s for the track bench (seven tones, five corners in the whole run) and 2.2 s for one offset sample
+(forty in the whole run). One stress run took 59 s at ff_cold (``signoff sim signoff/sampler.toml stress --corner
+ff_cold`` at commit 87ee60b, with other runs on the machine), because its one transient of 534 ns holds about
+107,000 steps of at most 5 ps. On two cores the spec check of the whole CI run took 451 s of its 572 s at commit
+2395c48, as recorded under R7 in the design review.
