@@ -27,6 +27,7 @@ Run the tests:
 | ngspice | simulation |
 | tclsh 8.6 with tcltest | the generators' parameter checks and their tests |
 | python3 with matplotlib | the offset study's plot, outside CI |
+| python3 with numpy and pytest | the numpy cross-check of the THD figure and its tests |
 
 `PDK_ROOT` must name the folder that holds the sky130A kit.
 
