@@ -5,7 +5,7 @@ XSCHEM_HOME = $(CURDIR)/build/xschem-home
 DEMOS = switch_demo mimarray_demo guardring_demo resstring_demo pnparray_demo ccpair_demo
 GENERATORS = $(wildcard gen/*.tcl)
 SAMPLER = xschem/sampler.sch xschem/sampler_half.sch xschem/sampler_clock.sch $(wildcard xschem/sampler*.sym)
-BENCHES = tb_track tb_offset
+BENCHES = tb_track tb_offset tb_thd tb_droop
 XSCHEM = HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc -o build/netlist
 
 .PHONY: all layout netlist check signoff unit test mimcap resistance study study-unit clean

@@ -76,7 +76,8 @@ def coherent_bin(points, fs, fin):
     if not math.isfinite(exact):
         raise RecordError(f"not coherent: fin {fin:g} and fs {fs:g} give no finite bin")
     whole = round(exact)
-    if not 0 < whole < points / 2 or abs(exact - whole) > 1e-6 * whole:
+    # ngspice's echo writes fs and fin with six digits, so the bin is whole only to 1e-5
+    if not 0 < whole < points / 2 or abs(exact - whole) > 1e-5 * whole:
         raise RecordError(f"not coherent: fin gives {exact:.6g} bins of {points}, where a whole number from 1 to {(points - 1) // 2} is needed")
     if math.gcd(whole, points) != 1:
         raise RecordError(f"not coherent: bin {whole} and {points} points share the factor {math.gcd(whole, points)}")

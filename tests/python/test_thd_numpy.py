@@ -170,7 +170,7 @@ def test_header_numbers_in_any_float_form(tmp_path):
     assert result.stdout.splitlines()[0] == "thd_dbc = -60.000"
 
 
-@pytest.mark.parametrize("error, passes", [(0.9e-6, True), (1.1e-6, False), (-0.9e-6, True), (-1.1e-6, False)])
+@pytest.mark.parametrize("error, passes", [(0.9e-5, True), (1.1e-5, False), (-0.9e-5, True), (-1.1e-5, False)])
 def test_coherence_tolerance(tmp_path, error, passes):
     fin = 63 * (1 + error) * 6e7 / 128
     result = run(str(edited(tmp_path, replace_line(0, f"# points 128 fs 6e+07 fin {fin!r}"))))
