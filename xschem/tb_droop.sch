@@ -87,13 +87,13 @@ while p < 10
 end
 let droop_plus_mv = late_mv[2] - early_mv[2]
 let droop_minus_mv = late_mv[5] - early_mv[5]
-let droop_mv = abs(droop_plus_mv) > abs(droop_minus_mv) ? abs(droop_plus_mv) : abs(droop_minus_mv)
+let droop_mv = abs(droop_plus_mv) gt abs(droop_minus_mv) ? abs(droop_plus_mv) : abs(droop_minus_mv)
 let step_minus_mv = early_mv[7] - early_mv[5]
 let step_plus_mv = early_mv[8] - early_mv[2]
-let step_error_mv = abs(step_plus_mv) > abs(step_minus_mv) ? abs(step_plus_mv) : abs(step_minus_mv)
+let step_error_mv = abs(step_plus_mv) gt abs(step_minus_mv) ? abs(step_plus_mv) : abs(step_minus_mv)
 let switched_down_mv = late_mv[8] - early_mv[8]
 let switched_up_mv = late_mv[7] - early_mv[7]
-let switched_mv = abs(switched_up_mv) > abs(switched_down_mv) ? abs(switched_up_mv) : abs(switched_down_mv)
+let switched_mv = abs(switched_up_mv) gt abs(switched_down_mv) ? abs(switched_up_mv) : abs(switched_down_mv)
 print droop_plus_mv droop_minus_mv step_plus_mv step_minus_mv switched_up_mv switched_down_mv
 print droop_mv step_error_mv switched_mv
 .endc

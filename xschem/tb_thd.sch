@@ -44,12 +44,12 @@ C {devices/gnd.sym} 250 230 0 0 {name=l25 lab=0}
 C {devices/vsource.sym} 350 200 0 0 {name=vfin value="\{bin/points*fs\}"}
 C {devices/lab_pin.sym} 350 170 0 0 {name=l26 sig_type=std_logic lab=FIN}
 C {devices/gnd.sym} 350 230 0 0 {name=l27 lab=0}
-C {devices/vsource.sym} 450 200 0 0 {name=vfirst value="\{t0+warmup/fs+t_track+tedge/2+t_read\}"}
-C {devices/lab_pin.sym} 450 170 0 0 {name=l28 sig_type=std_logic lab=TFIRST}
-C {devices/gnd.sym} 450 230 0 0 {name=l29 lab=0}
 C {devices/vsource.sym} 550 200 0 0 {name=vrecord value="\{t0+warmup/fs\}"}
 C {devices/lab_pin.sym} 550 170 0 0 {name=l30 sig_type=std_logic lab=TRECORD}
 C {devices/gnd.sym} 550 230 0 0 {name=l31 lab=0}
+C {devices/vsource.sym} 650 200 0 0 {name=vclock value="pulse(0 1 \{t0+warmup/fs+t_track+tedge/2+t_read-50p\} 100p 100p \{1/(2*fs)\} \{1/fs\})"}
+C {devices/lab_pin.sym} 650 170 0 0 {name=l32 sig_type=std_logic lab=READ}
+C {devices/gnd.sym} 650 230 0 0 {name=l33 lab=0}
 C {devices/code_shown.sym} -420 300 0 0 {name=setup only_toplevel=false value="
 .param tedge=100p t0=1n warmup=2 points=128 bin=63
 .options method=gear reltol=1e-4
@@ -58,18 +58,17 @@ set num_threads=1
 op
 let record_stop = v(trecord) + 128 / v(fsample)
 set tstop = $&record_stop
-tran 10p $tstop 0 20p
+tran 10p $tstop 0 50p
 let rate = v(fsample)[0]
 let tone = v(fin)[0]
-let first_read = v(tfirst)[0]
 let record_start = v(trecord)[0]
 let record_stop = record_start + 128 / rate
 let vdiff = v(outp) - v(outn)
 let samples = vector(128)
 let k = 0
 while k < 128
-  let read_at = first_read + k / rate
-  meas tran value find vdiff at=$&read_at
+  let edge = k + 1
+  meas tran value find vdiff when v(read)=0.5 rise=$&edge
   let samples[k] = value
   let k = k + 1
 end

@@ -2,7 +2,7 @@
 
 pantile-sampler is the sampling front of one slice of a 1-bit, 32-way interleaved receiver ADC on SKY130 at 1.8 V. Each slice samples at 60 MS/s, so the bank reaches 1.92 GS/s, with a tracking bandwidth of 1 GHz. The design follows *A Baseband, Impulse Ultra-Wideband Transceiver Front-end for Low Power Applications*, section 3.4.
 
-The project has two products. The first is a Tcl library of Magic layout generators for the primitives of a slice, in the namespace `pantile::gen`. The second is a differential bootstrapped track-and-hold, `sampler`, built from those generators. This release carries the six generators (`switch`, `mimarray`, `guardring`, `ccpair`, `resstring` and `pnparray`), their demo cells and the layout check through sign-off, the offset study that sizes the track-and-hold's switch and hold capacitor, and the schematic of the track-and-hold with its track, offset and stress benches. The track-and-hold is not laid out yet.
+The project has two products. The first is a Tcl library of Magic layout generators for the primitives of a slice, in the namespace `pantile::gen`. The second is a differential bootstrapped track-and-hold, `sampler`, built from those generators. This release carries the six generators (`switch`, `mimarray`, `guardring`, `ccpair`, `resstring` and `pnparray`), their demo cells and the layout check through sign-off, the offset study that sizes the track-and-hold's switch and hold capacitor, and the schematic of the track-and-hold with its track, offset, thd, droop and stress benches. The track-and-hold is not laid out yet.
 
 ## Commands
 
@@ -42,6 +42,7 @@ Run the tests:
 | guard_ring_cut | the right-hand side of the p ring of guardring_demo is erased after the ring is drawn | `make check`, with the open side named |
 | centroid_dummy_deleted | the poly of the lower-left dummy finger of ccpair_demo is erased after the pair is drawn | `make check`, with the missing dummy named |
 | threshold_mismatch_doubled | the threshold mismatch coefficient that the offset study measures is doubled | `make study-unit`, where the offset model no longer lies within 1.5 times of the committed Monte Carlo |
+| gate_delayed | MXE, the enable of the X pull-down in each half, is made 0.42 / 8 um, so the boost reaches the switch gate late in the track window (case S1 of the design review) | the step_memory row, run on the schematic |
 
 The two layout faults will be planted again on the track-and-hold when its layout exists.
 
@@ -77,11 +78,21 @@ The testbenches are drawn in xschem (xschem/tb_track.sch, xschem/tb_offset.sch),
 | --- | --- | --- |
 | track | bw_ghz, gain0, boost_NNNNmhz_v | two normal periods, then TRACK high for 10 ns while 10 mVpp differential tones at 0.8, 0.9, 1.0, 1.1, 1.25, 1.5 and 2 GHz are applied in turn, one transient each in a control loop of one deck |
 | offset | vos_mv | both inputs at vcm, OUTP minus OUTN read t_read after the third hold edge, 40 samples at tt with the mismatch draw on |
+| thd | thd_dbc, idd_ua | a coherent record of 128 held samples after two warm-up periods, input at 63/128 of fs and 0.8 Vpp differential, each sample read t_read after its hold edge |
+| droop | droop_mv, step_error_mv, switched_mv | +0.4 V DC for three periods, -0.4 V DC for three, then the full-scale square wave at fs/2 switching in mid-hold, with reads 0.5 ns and 0.5 ns plus t_read after each hold edge |
 | stress | vmax_v, vbody_fwd_v, vbody_fwd_p_v | from power-up with both outputs at 0 V, eight periods each of the thd input, the 0.8 V differential square wave at fs/2 switching in mid-hold, +0.4 V DC and -0.4 V DC, with no time step longer than 5 ps |
 
 The track deck reads the gain of each tone from the last five periods before TRACK falls, by projecting OUTP minus OUTN onto a sine and a cosine of the tone, and writes the frequency, the gain and the boost (G minus BP of the OUTP half) to track_gains.txt in its run folder. bench/track_fit.tcl, the bench's post script, fits 1/gain² against frequency² by least squares, takes the low-frequency gain from the intercept and reads the -3 dB point where the line reaches twice the intercept, which is exact for one pole. It stops with status 2 on a missing table, a line that is not three numbers, a gain that is not positive, a repeated tone, fewer than three tones, or a line that does not rise with frequency.
 
 tests/tcl/track_bench.test runs the netlisted deck itself on RC stand-ins for the block. A single pole at 0.95 GHz reads within 1% and fails the bandwidth row, a pole at 1.00 GHz reads within 1%, poles at 0.99 and 1.01 GHz fall either side of the row, and two RC sections read within 0.5% of the least-squares line through the ladder's exact response, worked out in the test. tests/tcl/track_fit.test holds the fit to tables of known poles in both orders of the tones.
+
+The thd deck finds each read time as a crossing of a clock source (100 ps edges) rather than a printed number, because ngspice prints numbers with six digits, and writes the 128 samples to thd_samples.txt in its run folder. The first line reads `# points 128 fs FS fin FIN`, and each following line holds the index and OUTP minus OUTN in volts. The same run prints idd_ua, the average current from VDD over the 128 periods. bench/thd.tcl, the bench's post script, takes the DFT of the record with no window, folds harmonics 2 to 9 into the first Nyquist zone, counts a bin that two harmonics share once, and prints thd_dbc. It stops with status 2 on a missing or unreadable file, a header that is not as above, fewer or more samples than the header gives, a line that is not an index and a finite value, a tone that does not fall on a whole bin to 1e-5 or shares a factor with the record length, and a harmonic that folds onto the fundamental or DC. The coherence tolerance is set by the six digits with which ngspice writes fs and fin.
+
+bench/thd_numpy.py computes the same figure independently with numpy's FFT. `make test` runs it on the samples of every thd run that `signoff run` made (`thd_numpy.py --check build/signoff/sampler/spec/thd`), compares it with the figure that the Tcl script printed in the same run folder, and fails when they differ by more than 0.5 dB, when no run is found, or when a run lacks either figure. Both programs are held to the committed synthetic records of tests/cases/thd (a third harmonic at -60.000 dBc, and a second and a fifth harmonic at 20 log10(0.005) = -46.021 dBc) and refuse its bad records in the same way, in tests/tcl/thd.test and tests/python/test_thd_numpy.py.
+
+The droop deck prints droop_mv, the larger change of OUTP minus OUTN from the early to the late read at +0.4 V and at -0.4 V DC, step_error_mv, the larger difference between the early read of a square-wave sample that follows a sample of the opposite sign and the early read of the DC sample of the same sign, and switched_mv, the larger change from early to late read of a square-wave sample whose input switches in mid-hold, in both directions. It also prints the signed parts of each figure.
+
+tests/tcl/thd_bench.test and tests/tcl/droop_bench.test run both decks themselves on stand-ins for the block, with hand values worked in the tests. The thd stand-in is a cubic from the inputs to the outputs and a resistor from VDD, which reads within 0.05 dB of the hand THD and 0.5% of the hand current, reads 0.5 dB either side of the -55 dBc limit on the right side, and reads below -150 dBc with no cubic. The droop stand-in is a switch, a hold capacitor, a leak and a coupling capacitor on each half. Leaks to ground and to VDD on one half give unequal DC droops, and unequal switched droops with a coupling added, in both orders. A leak and a coupling sized 1% past and 1% inside their limits read on the right side, the step error of a slow switch reads within 3% of 0.8 exp(-t_track / tau), and a switch slow enough for about 1.05 mV reads past the step limit.
 
 The stress bench is a command bench, bench/stress.tcl, because its figures depend on the devices of the netlist under test, schematic or extracted. It reads $SIGNOFF_NETLIST, flattens the subcircuits under `sampler` and collects every MOSFET with its drain, gate, source and body nets: every call of a kit nfet or pfet subcircuit and every M card whose model names an nfet, nmos, pfet or pmos. It writes its own deck around $SIGNOFF_HEADER and the netlist, saves every terminal net, runs one transient with a 5 ps ceiling on every step, and has ngspice measure the largest and smallest voltage between each pair of terminal nets. The TRACK edges, the stimulus and the outputs' starting point follow the table above. The sine peaks at the first hold edge, and each change of input falls in mid-hold with a 100 ps ramp.
 
@@ -95,7 +106,7 @@ Below the figures the bench lists the five devices with the largest voltages, on
 
 tests/tcl/stress.test runs the bench's reading and measuring on small netlists whose kit MOSFETs are stand-ins of high resistance, so that sources set every terminal. A peak on each of the six terminal pairs is read back with the device, the pair in the right order and the time. An RC-charged drain against a falling gate, an nfet body on a divider and a pfet well on a divider read within 2 mV and 1 mV of the hand values. Two devices with unequal peaks or body leads are compared in both orders, and so is the list of largest voltages, a peak 1 mV past each limit reads past it, and a terminal that the run did not save, a transient that cannot run and ten kinds of bad netlist stop the bench. The whole bench runs on a stand-in sampler whose only device sits between INP and INN, which reads 0.4 V in every segment, INP over INN at +0.4 V DC and INN over INP at -0.4 V DC.
 
-doc/schematic_results.rst gives the figures of the three benches at every corner: 2.04 GHz at ss_hot, the worst corner, an offset sigma of 0.42 mV at tt, at most 1.946 V between two terminals of a device (ff_cold), and body leads of at most 0.185 V for the nfets and 0.083 V for the pfets.
+doc/schematic_results.rst gives the figures of the benches at every corner: 2.04 GHz at ss_hot, the worst corner, an offset sigma of 0.42 mV at tt, at most 1.946 V between two terminals of a device (ff_cold), and body leads of at most 0.185 V for the nfets and 0.083 V for the pfets.
 
 ## Generators
 
