@@ -164,7 +164,9 @@ signoff configuration at every corner.
        2.0 ns 0.23 mV, and over 1.5 ns or less under 0.01 mV.
      - The rise of G is slowed for the stress row only as far as this rule allows.
      - droop.step_error_mv, at most 1.0 mV. It compares the held value after a full-scale step at fs/2
-       switching in mid-hold with the held value for the same DC input, for both signs. Open.
+       switching in mid-hold with the held value for the same DC input, for both signs. Met on the schematic,
+       at most 0.041 mV, and the fault gate_delayed, a late gate, reads 15 to 56 mV (*Schematic results*). Open on
+       the extracted netlist.
    * - S2
      - The stress row accepts a forward-biased body junction in the moving p-well. The kit's device details for
        the 1.8V NMOS FET, under Operating Voltages where SPICE models are valid, give V_BS from +0.3 V to
@@ -190,7 +192,8 @@ signoff configuration at every corner.
      - Not chosen. Cross-coupled off devices, one from INN to OUTP and one from INP to OUTN, cancel the coupling
        for differential moves and are one candidate.
      - droop.switched_mv, at most 1.0 mV. The droop bench switches the input to the opposite full scale between
-       its two readings, in both directions, and keeps its DC cases. Open.
+       its two readings, in both directions, and keeps its DC cases. Met on the schematic, at most 0.33 mV, which
+       the extracted netlist must confirm. Open.
 
 S3 appears only on the extracted netlist, because the models alone carry almost no coupling between source and
 drain of an off device.
@@ -365,7 +368,8 @@ its results.txt.
        pull-down at once, and TRACK itself releases X. The revised edges decks read droop 0.030 mV (ff_cold) and
        0.131 mV (ss_hot), switched droop 0.031 and 0.138 mV and step error 0.053 and 0.036 mV, 0.5 ns after TRACK
        falls.
-     - droop, droop_switched and step_memory, open until the droop bench exists.
+     - droop, droop_switched and step_memory. The droop bench reads at most 0.32, 0.33 and 0.041 mV on the
+       mended schematic. Open on the extracted netlist.
    * - T2
      - With a well junction on NW the well trails T by more than 0.1 V as the bottom plate rises.
      - high
@@ -422,7 +426,8 @@ its results.txt.
      - 17.48 uA at ff_cold over the thd record (thd_ff_cold).
      - The chain has fewer loads, but the one-device sink draws 6.53 uA at ff_cold against 3.07 uA for the
        stack (op decks). The revised design draws 16.53 uA at ff_cold and 11.65 uA at ss_hot (thd decks).
-     - supply_current (stretch) in the thd bench. Open.
+     - supply_current (stretch) in the thd bench, which reads 16.59 uA at ff_cold and 15.94 uA at ff_hot on the
+       mended schematic. Open.
    * - T9
      - The held output common mode sits 34 to 35 mV below the input common mode.
      - low
@@ -672,3 +677,11 @@ time step longer than 5 ps. Its runs on the schematic are in *Schematic results*
      - 1.937 V, T over VREF on MW2 at the first hold edge. The thd bench at ss_cold is not built yet.
 
 Each of these closes on the schematic only. The rows are signed off on the extracted netlist, with the layout.
+
+S1, S3 and V3 are covered by the droop bench. It reads the step error 0.5 ns after the hold edge, before the
+input flips in mid-hold, as V3 asks, so the feedthrough of the flip cannot hide a residue of the previous sample.
+The fault gate_delayed plants a late gate (MXE made 0.42 / 8 um) and fails the step_memory row at every corner with
+15 to 56 mV. tests/tcl/droop_bench.test runs the deck on switch-and-capacitor stand-ins with hand values for each
+figure, both signs and both orders. The THD figure is held to a second program, numpy's FFT of the same samples,
+within 0.5 dB on every run of ``signoff run``, and both programs read the committed synthetic records within
+0.01 dB of their hand values.

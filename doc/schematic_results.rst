@@ -2,11 +2,13 @@ Schematic results
 =================
 
 The schematic of the track-and-hold (xschem/sampler.sch, with one sampler_half for each output and the shared
-sampler_clock) is simulated by the project's track, offset and stress testbenches, which ``signoff run`` drives at
-every corner of the specification. ``make netlist`` writes the schematic with the junction areas and perimeters of
+sampler_clock) is simulated by the project's track, offset, thd, droop and stress testbenches, which ``signoff run`` drives
+at every corner of the specification. ``make netlist`` writes the schematic with the junction areas and perimeters of
 every device, so the figures include the diffusion capacitances but no wiring. Every figure below comes from
 ``signoff run signoff/sampler.toml --only spec -v`` at commit 09b34b5 on 8 cores, which took 188 s of wall time,
-unless a row names another run. That commit carries the stress mends of the design review.
+unless a row names another run. That commit carries the stress mends of the design review. The thd and droop
+figures come from the same command at commit 5b0f5e3, which took 172 s on 8 cores and gave the same track, offset
+and stress figures.
 
 Tracking bandwidth
 ------------------
@@ -102,6 +104,95 @@ were not repeated. Without the mismatch draw the same deck read 3e-11 mV at tt, 
 requires (``signoff sim signoff/sampler.toml offset --corner tt --schematic --samples 0``). The row holds at tt
 only. The same 40 seeds at the other corners (``signoff sim ... offset --corner CORNER --schematic --samples 40``)
 gave a sigma of 0.29 mV at ss_cold, 0.31 mV at ss_hot, 0.42 mV at ff_cold and 0.54 mV at ff_hot.
+
+Harmonic distortion and supply current
+--------------------------------------
+
+The thd bench reads 128 held samples of a sine at 63/128 of fs, 0.8 Vpp differential, t_read after each hold edge
+and after two warm-up periods, and bench/thd.tcl folds harmonics 2 to 9 into the first Nyquist zone with no window.
+The same run averages the current from VDD over the 128 periods, which the stretch row of the specification limits
+to 15 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - THD (limit -55 dBc)
+     - supply current (stretch limit 15 uA)
+   * - tt
+     - -85.1 dBc
+     - 13.96 uA
+   * - ss_cold
+     - -84.2 dBc
+     - 12.45 uA
+   * - ss_hot
+     - -86.7 dBc
+     - 12.69 uA
+   * - ff_cold
+     - -80.5 dBc
+     - 16.59 uA
+   * - ff_hot
+     - -85.2 dBc
+     - 15.94 uA
+
+The even harmonics lie near -127 dBc, the resolution of the seven digits with which the samples are written,
+because the two halves are identical without mismatch. The odd ones lie near the numerical floor of the run. The
+time step is held to 50 ps. With an earlier form of the read clock (1 ps edges) a step of 20 ps read -77.3 dBc at
+ff_cold and 50 ps read -90.0 dBc. The mended probe of the design review, with 5 ps steps, reads -86.7 dBc at
+ff_cold and -111.2 dBc at ss_hot. The figure therefore spreads over about 13 dB at this level, which lies 25 dB
+below the row. numpy's FFT of the same five records
+(``python3 bench/thd_numpy.py --check build/signoff/sampler/spec/thd``) agrees with the Tcl figure within
+0.001 dB at every corner.
+
+The supply current misses the stretch row at ff_cold and ff_hot. The thd probe of the mended design reads
+16.67 uA at ff_cold, against 16.59 uA from the bench. About 6.5 uA of it is the reference sink of VREF (finding
+T8 of the design review).
+
+Droop, step memory and switched droop
+-------------------------------------
+
+The droop bench holds +0.4 V DC for three periods, -0.4 V DC for three, and then the full-scale square wave at
+fs/2 switching in mid-hold, and reads OUTP minus OUTN 0.5 ns and 8.5 ns after each hold edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - droop (limit 1.0 mV)
+     - step memory (limit 1.0 mV)
+     - switched droop (limit 1.0 mV)
+   * - tt
+     - 0.319 mV
+     - 0.035 mV
+     - 0.332 mV
+   * - ss_cold
+     - 0.014 mV
+     - 0.020 mV
+     - 0.007 mV
+   * - ss_hot
+     - 0.042 mV
+     - 0.028 mV
+     - 0.034 mV
+   * - ff_cold
+     - 0.047 mV
+     - 0.033 mV
+     - 0.049 mV
+   * - ff_hot
+     - 0.174 mV
+     - 0.041 mV
+     - 0.181 mV
+
+The DC droops at +0.4 V and -0.4 V are equal and opposite at every corner, and the switched droop differs from
+the DC droop by less than 0.02 mV, because the always-off copy cancels the schematic's small coupling. Most of the
+droop is the end of the hold edge, not leakage. The edges probe of the mended design shows the held value moving
+by 0.015 mV at tt between 2 ns and 10 ns, against 0.32 mV between 0.5 ns and 8.5 ns. The same probe reads droop,
+step error and switched droop of 0.317, 0.035 and 0.330 mV at tt, against 0.319, 0.035 and 0.332 mV from the
+bench.
+
+The fault gate_delayed makes MXE, the enable of the X pull-down, 0.42 / 8 um in each half, so the boost reaches
+the switch gate late in the track window. The step error then reads 15 to 56 mV at the five corners (``signoff run
+signoff/sampler.toml --only faults -v`` at commit d25f203), while droop and switched droop stay below 0.04 mV in a
+run of the same patch at tt and ss_hot (``signoff sim`` of the droop bench on the patched netlist).
 
 Device stress
 -------------
