@@ -108,7 +108,10 @@ First review
        benches (five track runs and forty offset samples in ``signoff run``), the same command on a fresh clone of
        commit fcbeafa took 141 s (786 cases), of which the spec check took 90 s. With the stress bench as well
        (five runs of about a minute each on one core), the same command on a fresh clone of commit 2395c48 took
-       572 s (834 cases), of which the spec check took 451 s. Open.
+       572 s (834 cases), of which the spec check took 451 s. With the thd and droop benches and the fault
+       gate_delayed, the same command on a fresh clone of commit 1d66f40 took 705 s (864 cases), of which the spec
+       check took 570 s and the faults 32 s. One run on one core at tt takes about 46 s for thd and 13 s for
+       droop. Open.
    * - R8
      - The offset study sizes a switch that is not the one drawn.
      - medium
