@@ -11,6 +11,10 @@ namespace eval pantile::gen {
     # licon as the kit's generator draws it, in um
     variable contact_size 0.17
 
+    # magic divides a coordinate in um by its 0.005 um unit held in single
+    # precision, which puts anything past 111848.1 um one unit out
+    variable placement_limit 110000
+
     # features that the layout check looks for, by cell, and the cell that
     # open_cell made last
     variable features [dict create]
@@ -35,7 +39,14 @@ proc pantile::gen::shape {layer llx lly urx ury} {
 
 # box values with a unit suffix works under every setting of units, and prints nothing
 proc pantile::gen::place_box {llx lly urx ury} {
-    box values {*}[lmap value [list $llx $lly $urx $ury] {format %sum [snap $value]}]
+    variable placement_limit
+    set corners [lmap value [list $llx $lly $urx $ury] {snap $value}]
+    foreach value $corners {
+        if {abs($value) > $placement_limit} {
+            error "place_box: $value um is past the $placement_limit um that Magic places exactly"
+        }
+    }
+    box values {*}[lmap value $corners {format %sum $value}]
 }
 
 proc pantile::gen::paint_box {layer llx lly urx ury} {
@@ -108,13 +119,17 @@ proc pantile::gen::paint_plan {plan {order {}}} {
     }
 }
 
-# select bbox answers in the units of the moment
+# magic prints um through a single-precision scale, a thousandth of a um off
+# past 8192 um, so the box is read in internal units and scaled here
 proc pantile::gen::selection_um {} {
     set saved [units]
-    units microns
+    units internal
     set found [select bbox]
     units {*}$saved
-    return $found
+    set unit [format %.6g [cif scale out]]
+    lmap value $found {
+        string trimright [string trimright [format %.6f [expr {$value * $unit}]] 0] .
+    }
 }
 
 # bounding box in um of one layer's paint inside a window, or empty

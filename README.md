@@ -119,6 +119,8 @@ The generators run inside Magic, loaded with the kit's magicrc. Each generator i
 
 A generator plans its raw-layer shapes in um before anything is painted, so the checks and the geometry are tested in tclsh without Magic. A plan is a dictionary with the keys `shapes` (a list of `layer llx lly urx ury`), `pins` (name to `layer llx lly urx ury`) and `uses` (name to the port use). Every coordinate is rounded to the 0.005 um grid where the shape is made. Only the procedures of gen/draw.tcl below touch Magic.
 
+Every box handed to Magic must lie within ±110000 um of the origin, and `place_box` stops on a corner past it. Magic converts um with a single-precision scale factor, which puts a coordinate past 111848.1 um one internal unit (0.005 um) out. For the same reason `probe` and `kit_device` read what Magic drew in internal units, because Magic prints a value in um past 8192 um a thousandth of a um off.
+
 | procedure | purpose |
 | --- | --- |
 | `shape layer llx lly urx ury` | one shape of a plan, on the grid |
