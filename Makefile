@@ -1,6 +1,8 @@
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 XSCHEM_HOME = $(CURDIR)/build/xschem-home
+# the distribution's python, which tools/setup gives numpy, pytest and matplotlib
+PYTHON = /usr/bin/python3
 
 DEMOS = switch_demo mimarray_demo guardring_demo resstring_demo pnparray_demo ccpair_demo
 GENERATORS = $(wildcard gen/*.tcl)
@@ -52,7 +54,7 @@ resistance:
 # offset model and its Monte Carlo, outside CI; the plot is committed
 study:
 	tclsh study/sweep.tcl -work build/study
-	python3 study/plot.py build/study doc/offset_study.png
+	$(PYTHON) study/plot.py build/study doc/offset_study.png
 
 unit:
 	tclsh tests/tcl/all.tcl

@@ -26,8 +26,7 @@ Run the tests:
 | Netgen, KLayout | LVS and DRC, called by `signoff` |
 | ngspice | simulation |
 | tclsh 8.6 with tcltest | the generators' parameter checks and their tests |
-| python3 with matplotlib | the offset study's plot, outside CI |
-| python3 with numpy and pytest | the numpy cross-check of the THD figure and its tests |
+| /usr/bin/python3 with numpy, pytest and matplotlib (Debian's packages, which tools/setup installs) | the numpy cross-check of the THD figure and its tests, and the offset study's plot outside CI |
 
 `PDK_ROOT` must name the folder that holds the sky130A kit.
 
@@ -346,7 +345,7 @@ The offset study chooses the hold capacitance and the switch width of the track-
 
     make study
 
-runs it outside CI in about 2.5 minutes on 8 cores. It needs matplotlib for python3 (`pip install matplotlib`) and writes its tables to build/study and the plot to doc/offset_study.png, which is committed. `make study-unit` runs only the study's tests, which `make test` also runs.
+runs it outside CI in about 2.5 minutes on 8 cores. It runs the plot with /usr/bin/python3, whose matplotlib tools/setup installs from the distribution's packages, and writes its tables to build/study and the plot to doc/offset_study.png, which is committed. `make study-unit` runs only the study's tests, which `make test` also runs.
 
 | file | contents |
 | --- | --- |
