@@ -2,7 +2,7 @@ namespace eval pantile::gen {
     variable ccpair_limits [dict create \
         w         {"" 10.0} \
         l         {0.15 4.0} \
-        fingers   {2 64} \
+        fingers   {4 64} \
         rows      {1 8} \
         dummies   {1 4} \
         tap_width {0.29 1.0}]

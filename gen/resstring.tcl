@@ -69,8 +69,23 @@ proc pantile::gen::resstring_check {params} {
     set spacing [resstring_length spacing [dict get $params spacing] "kit (poly.2)"]
     set tap_width [resstring_length tap_width [dict get $params tap_width] "kit"]
 
-    return [dict create width $matched length [um $length] segments [expr {$segments}] \
+    set checked [dict create width $matched length [um $length] segments [expr {$segments}] \
         spacing [um $spacing] tap_width [um $tap_width]]
+    resstring_opening $checked
+    return $checked
+}
+
+# the ring's opening, from the frame that the plan draws, must be within
+# the largest opening that guardring takes
+proc pantile::gen::resstring_opening {params} {
+    variable guardring_limits
+    lassign [dict get $guardring_limits opening] _ most
+    lassign [dict get [resstring_frame $params] box] llx _ urx _
+    set across [expr {$urx - $llx}]
+    if {$across > $most + 1e-9} {
+        dict with params {}
+        error "resstring: segments = $segments, width = $width um and spacing = $spacing um make the ring's opening [um $across] um wide, above the maximum $most um"
+    }
 }
 
 # the caller's values over the defaults, checked

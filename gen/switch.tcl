@@ -19,7 +19,7 @@ namespace eval pantile::gen {
         spread 5.0]
 }
 
-# dummy_w follows w when it is not given: half of w, rounded down to the step
+# dummy_w follows w when it is not given
 proc pantile::gen::switch_defaults {} {
     return [dict create \
         device nfet_01v8 \
@@ -40,9 +40,15 @@ proc pantile::gen::switch_length {name value min max {what ""}} {
     return $value
 }
 
-proc pantile::gen::switch_half {width} {
+# half of w rounded down to the step, but never under the model minimum
+proc pantile::gen::switch_dummy_width {device width} {
     variable switch_step
-    format %.2f [expr {floor($width / 2.0 / $switch_step + 1e-6) * $switch_step}]
+    variable model_wmin
+    set half [expr {floor($width / 2.0 / $switch_step + 1e-6) * $switch_step}]
+    if {[dict exists $model_wmin $device]} {
+        set half [expr {max($half, [dict get $model_wmin $device])}]
+    }
+    format %.2f $half
 }
 
 proc pantile::gen::switch_check {params} {
@@ -69,7 +75,8 @@ proc pantile::gen::switch_check {params} {
     }
     switch_length dummy_w $dummy_w "" ""
 
-    set tap_width [switch_length tap_width [dict get $params tap_width] \
+    # the ring is drawn from raw layers, so the grid is enough
+    set tap_width [length switch tap_width [dict get $params tap_width] \
         {*}[dict get $switch_limits tap_width]]
 
     return [dict create device $device w [um $w] l [um $l] nf [expr {$nf}] \
@@ -88,7 +95,7 @@ proc pantile::gen::switch_params {params} {
     set merged [merge switch [switch_defaults] $params]
     set w [dict get $merged w]
     if {![dict exists $params dummy_w] && [string is double -strict $w] && $w == $w} {
-        dict set merged dummy_w [switch_half $w]
+        dict set merged dummy_w [switch_dummy_width [dict get $merged device] $w]
     }
     return [switch_check $merged]
 }

@@ -243,7 +243,7 @@ test ccpair-fingers-3 {one pair over the most fingers stops} -body {
 } -result stopped
 
 test ccpair-fingers-4 {no finger stops} -body {
-    ccpair_stop {fingers 0} {ccpair: fingers = 0 is below the minimum 2}
+    ccpair_stop {fingers 0} {ccpair: fingers = 0 is below the minimum 4}
 } -result stopped
 
 test ccpair-fingers-5 {a fraction of a finger stops} -body {
@@ -328,8 +328,8 @@ test ccpair-centroid-2 {pairs that do not split over the rows stop} -body {
 } -result stopped
 
 test ccpair-centroid-3 {one pair of each device in one row cannot balance} -body {
-    ccpair_stop {fingers 2 rows 1} {ccpair: fingers = 2 over rows = 1 puts 1 finger pair(s) of each device in a row; with an odd row count every row must be common-centroid alone, which needs an even number of pairs a row}
-} -result stopped
+    list [catch {pantile::gen::ccpair_pattern_check 2 1} message] $message
+} -result {1 {ccpair: fingers = 2 over rows = 1 puts 1 finger pair(s) of each device in a row; with an odd row count every row must be common-centroid alone, which needs an even number of pairs a row}}
 
 test ccpair-centroid-4 {one pair a row over three rows cannot balance} -body {
     ccpair_stop {fingers 6 rows 3} {*fingers = 6 over rows = 3 puts 1 finger pair(s)*odd row count*}
@@ -344,8 +344,17 @@ test ccpair-centroid-6 {two pairs a row balance over three rows} -body {
 } -result {drawn 1}
 
 test ccpair-centroid-7 {one finger of each device a row stops} -body {
-    ccpair_stop {fingers 2 rows 2} {ccpair: fingers = 2 makes 1 finger pairs of each device, which do not split evenly over rows = 2}
-} -result stopped
+    list [catch {pantile::gen::ccpair_pattern_check 2 2} message] $message
+} -result {1 {ccpair: fingers = 2 makes 1 finger pairs of each device, which do not split evenly over rows = 2}}
+
+test ccpair-centroid-9 {two fingers fit no row count, so they stop at the range} -body {
+    list [ccpair_stop {fingers 2 rows 1} {ccpair: fingers = 2 is below the minimum 4}] \
+        [ccpair_stop {fingers 2 rows 2} {ccpair: fingers = 2 is below the minimum 4}]
+} -result {stopped stopped}
+
+test ccpair-centroid-10 {four fingers balance over one row and over two} -body {
+    list [ccpair_pass {fingers 4 rows 1}] [ccpair_pass {fingers 4 rows 2}]
+} -result {{drawn 1} {drawn 1}}
 
 test ccpair-centroid-8 {the check alone names the reason} -body {
     list [catch {pantile::gen::ccpair_pattern_check 10 1} message] $message

@@ -259,6 +259,21 @@ test resstring-tap-6 {a garbled tap width stops} -body {
     resstring_stop {tap_width 0.29.1} {resstring: tap_width = '0.29.1' is not a number}
 } -result stopped
 
+# the ring's opening, the one limit that combines parameters
+test resstring-opening-1 {the widest string whose ring fits passes} -body {
+    resstring_pass {width 5.73 length 50 segments 64 spacing 9.55 tap_width 5}
+} -result {drawn 1}
+
+test resstring-opening-2 {one grid step more spacing stops before the plan} -body {
+    resstring_stop {width 5.73 length 50 segments 64 spacing 9.555 tap_width 5} \
+        {resstring: segments = 64, width = 5.73 um and spacing = 9.555 um make the ring's opening 1000.215 um wide, above the maximum 1000.0 um}
+} -result stopped
+
+test resstring-opening-3 {the review's set stops in the check, not in the plan} -body {
+    resstring_stop {width 5.73 length 50 segments 64 spacing 10 tap_width 5} \
+        {resstring: segments = 64, width = 5.73 um and spacing = 10.000 um make the ring's opening 1029.140 um wide, above the maximum 1000.0 um}
+} -result stopped
+
 # keys and cell names
 test resstring-keys-1 {an unknown parameter stops} -body {
     resstring_stop {segments 4 pitch 0.83} {resstring: unknown parameter 'pitch' (accepted: width, length, segments, spacing, tap_width)}

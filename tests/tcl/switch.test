@@ -114,13 +114,17 @@ test switch-dummy-2 {half of 0.84 um keeps the model minimum} -body {
     switch_drawn {w 0.84} dummy_w
 } -result 0.420
 
-test switch-dummy-3 {half of 0.83 um falls under the model minimum} -body {
-    switch_stop {w 0.83} {*dummy_w = 0.41 um*model minimum 0.42 um*}
-} -result stopped
+test switch-dummy-3 {half of 0.83 um is raised to the model minimum} -body {
+    switch_drawn {w 0.83} dummy_w
+} -result 0.420
 
-test switch-dummy-4 {half of 0.6 um falls under the model minimum} -body {
-    switch_stop {w 0.6} {*dummy_w = 0.30 um*model minimum 0.42 um*}
-} -result stopped
+test switch-dummy-4 {half of 0.6 um is raised to the model minimum} -body {
+    switch_drawn {w 0.6} dummy_w
+} -result 0.420
+
+test switch-dummy-13 {half of 0.86 um is above the model minimum and kept} -body {
+    switch_drawn {w 0.86} dummy_w
+} -result 0.430
 
 test switch-dummy-5 {half of an odd step is rounded down} -body {
     switch_drawn {w 0.85} dummy_w
@@ -217,6 +221,19 @@ test switch-tap-3 {the widest tap passes} -body {
 test switch-tap-4 {a tap just over the widest stops} -body {
     switch_stop {tap_width 1.01} {*tap_width = 1.01 um*maximum 1.0 um*}
 } -result stopped
+
+test switch-tap-5 {tap widths between 0.01 um steps pass on the grid} -body {
+    list [switch_drawn {tap_width 0.785} tap_width] [switch_drawn {tap_width 0.305} tap_width]
+} -result {0.785 0.305}
+
+test switch-tap-6 {a tap off the 0.005 um grid stops} -body {
+    switch_stop {tap_width 0.787} {switch: tap_width = 0.787 um is off the 0.005 um grid}
+} -result stopped
+
+test switch-tap-7 {a tap one grid step past either end stops} -body {
+    list [switch_stop {tap_width 0.285} {switch: tap_width = 0.285 um is below the minimum 0.29 um}] \
+        [switch_stop {tap_width 1.005} {switch: tap_width = 1.005 um is above the maximum 1.0 um}]
+} -result {stopped stopped}
 
 test switch-input-1 {an unknown parameter stops} -body {
     switch_stop {width 1.0} {*unknown parameter 'width'*}

@@ -115,7 +115,7 @@ Every generator takes a dictionary of parameters, merges it with its defaults, c
     source gen/pantile.tcl
     lassign [pantile::gen::switch sw1 {device nfet_01v8 w 0.84 l 0.15 nf 1}] cell pins
 
-The generators run inside Magic, loaded with the kit's magicrc. Each generator is split as Magic's own sky130 device generators are, into `NAME_defaults`, `NAME_check` and `NAME_draw`, and `NAME_defaults` lists every accepted parameter. `NAME_params` merges the caller's values over the defaults and checks them, as the generator does before it draws, so a parameter file can be checked without Magic. `NAME_draw` refuses a cell that exists already. gen/pantile.tcl loads gen/common.tcl, gen/draw.tcl and one file for each generator, and stops with the path of any file that is missing.
+The generators run inside Magic, loaded with the kit's magicrc. Each generator is split as Magic's own sky130 device generators are, into `NAME_defaults`, `NAME_check` and `NAME_draw`, and `NAME_defaults` lists every accepted parameter. `NAME_params` merges the caller's values over the defaults and checks them, as the generator does before it draws, so a parameter file can be checked without Magic. The check includes every limit that combines parameters, such as the largest opening of a tap ring, and works it out with the plan's own arithmetic, so a set that `NAME_params` accepts is never refused by `NAME_draw`. `NAME_draw` refuses a cell that exists already. gen/pantile.tcl loads gen/common.tcl, gen/draw.tcl and one file for each generator, and stops with the path of any file that is missing.
 
 A generator plans its raw-layer shapes in um before anything is painted, so the checks and the geometry are tested in tclsh without Magic. A plan is a dictionary with the keys `shapes` (a list of `layer llx lly urx ury`), `pins` (name to `layer llx lly urx ury`) and `uses` (name to the port use). Every coordinate is rounded to the 0.005 um grid where the shape is made. Only the procedures of gen/draw.tcl below touch Magic.
 
@@ -140,10 +140,10 @@ One nfet_01v8 or pfet_01v8 switch with a dummy device on each side, inside a tap
 | w | 0.84 um | 0.42 to 10 um a finger, on a 0.01 um step |
 | l | 0.15 um | 0.15 to 2 um, on a 0.01 um step |
 | nf | 1 | 1 to 20 |
-| dummy_w | half of w, rounded down to 0.01 um | 0.42 um to w, a finger |
-| tap_width | 0.29 um | 0.29 to 1 um |
+| dummy_w | half of w, rounded down to 0.01 um, and at least 0.42 um | 0.42 um to w a finger, on a 0.01 um step |
+| tap_width | 0.29 um | 0.29 to 1 um, on the 0.005 um grid |
 
-The dummies have as many fingers as the switch. Every device width, dummies included, is checked against 0.42 um, the smallest width that the kit's models bin, because ngspice refuses a smaller device. The 0.01 um step exists because the kit's generator centres a device on its origin, so an odd multiple of the 0.005 um grid would be drawn 0.005 um off.
+The dummies have as many fingers as the switch. Every device width, dummies included, is checked against 0.42 um, the smallest width that the kit's models bin, because ngspice refuses a smaller device. A switch narrower than 0.86 um therefore has 0.42 um dummies by default. The 0.01 um step of w, l and dummy_w exists because the kit's generator centres a device on its origin, so an odd multiple of the 0.005 um grid would be drawn 0.005 um off. The tap ring is drawn from raw layers and needs only the grid.
 
 | pin | layer | net |
 | --- | --- | --- |
@@ -160,12 +160,12 @@ A grid of equal cap_mim_m3_1 units with a ring of dummy units and a grounded shi
 | --- | --- | --- |
 | w, l | 2.0 um | 2 to 30 um, on the 0.005 um grid |
 | rows, columns | 4 | 1 to 16 |
-| map | none | rows x columns net names, at most two nets |
+| map | none | rows x columns net names, at most two nets, neither of them the ground net, and not two names that differ only in case |
 | dummies | 1 | 1 for a ring of dummy units, 0 for none |
 | shield | metal2 | metal1, metal2 |
-| ground | VSS | a net name |
-| column_gap | 0.84 um | 0.84 to 10 um, the kit's MIM spacing at least |
-| row_gap | 1.61 um | 1.61 to 10 um, room for two metal4 tracks at least |
+| ground | VSS | a net name of letters, digits and underscores, not starting with a digit |
+| column_gap | 0.84 um | 0.84 to 10 um, on the grid, the kit's MIM spacing at least |
+| row_gap | 1.61 um | 1.61 to 10 um, on the grid, room for two metal4 tracks at least |
 
 The top plates are routed on metal4 only, which limits the map to two nets. A map that is not common-centroid is drawn, and a warning on stderr names the centroid of each net.
 
@@ -186,7 +186,7 @@ The other generators (ccpair, resstring, pnparray) plan their rings with `guardr
 | box | 0 0 2 2 | llx lly urx ury of the opening in um, on the 0.005 um grid, each within ±100000 um, 0.5 to 1000 um wide and high |
 | width | 0.29 um | 0.29 to 5 um, on the 0.005 um grid |
 | pitch | 0.5 um | 0.36 to 10 um, on the 0.005 um grid |
-| net | VSS | a net name |
+| net | VSS | a net name of letters, digits and underscores, not starting with a digit |
 
 The 0.36 um pitch is one cut and the 0.19 um mcon spacing. Contact centres are placed in whole grid steps, so the spacing between neighbours is exactly the pitch, and a strip whose centre falls between two grid steps has its contacts 0.0025 um off centre. A ring of any width has one row of contacts along its middle.
 
@@ -211,12 +211,13 @@ The wiring of A is the mirror image of that of B. DA and GA leave each row to sp
 | device | nfet_01v8 | nfet_01v8, pfet_01v8 |
 | w | 1.0 um | 0.42 to 10 um a finger, on the 0.005 um grid |
 | l | 0.5 um | 0.15 to 4 um, on the grid |
-| fingers | 4 | 2 to 64 fingers of each device, in pairs that can be common-centroid over the rows |
+| fingers | 4 | 4 to 64 fingers of each device, a multiple of 4, with fingers / 2 a multiple of rows, and fingers / 4 a multiple of rows when rows is odd |
 | rows | 2 | 1 to 8 |
 | dummies | 1 | 1 to 4 dummy fingers at each end of every row |
 | tap_width | 0.29 um | 0.29 to 1 um, on the grid |
+| w, l, fingers, rows, dummies | | every diffusion within 15 um of a contact of the ring (LU.2 for an nfet, LU.3 for a pfet) |
 
-Every diffusion must lie within 15 um of a contact of the ring (LU.2 for an nfet, LU.3 for a pfet). The contacts run along the middle of the ring, so a pair whose rows would reach further into the opening is refused before anything is drawn, with the advice to use fewer fingers a row or fewer rows.
+A finger count that is not a multiple of 4 gives an odd number of pairs, which no row count can balance, so 4 is the smallest count that can be drawn. The ring's contacts run along the middle of the ring, and the reach is counted from there. A pair whose rows would reach further into the opening is refused by `ccpair_params`, with the advice to use fewer fingers a row or fewer rows.
 
 | pin | layer | net |
 | --- | --- | --- |
@@ -238,8 +239,9 @@ A string of equal res_high_po segments with a tap at every node and a dummy segm
 | segments | 4 | 1 to 64 |
 | spacing | 0.48 um | 0.21 to 10 um between bodies, on the grid |
 | tap_width | 0.29 um | 0.29 to 5 um, on the grid |
+| segments, width, spacing | | a ring opening of at most 1000 um across, which is (segments + 2) x width + (segments + 1) x spacing + 0.96 um |
 
-length is the l of the kit's model. Magic extracts l as the drawn body plus 0.16 um, so the body between the two 2.16 um end contacts is drawn 0.16 um shorter than length. The shortest segment, 0.51 um, gives a body as long as the narrowest width (P+ poly.1a). The smallest spacing is the poly spacing of poly.2, and the default is the spacing that the kit's own device generator uses.
+length is the l of the kit's model. Magic extracts l as the drawn body plus 0.16 um, so the body between the two 2.16 um end contacts is drawn 0.16 um shorter than length. The shortest segment, 0.51 um, gives a body as long as the narrowest width (P+ poly.1a). The smallest spacing is the poly spacing of poly.2, and the default is the spacing that the kit's own device generator uses. The 0.96 um in the opening is the ring's 0.48 um space on both sides, and 1000 um is the largest opening of guardring. Only 5.73 um segments can reach the limit, at 63 or 64 segments and a wide spacing (64 of them fit up to a spacing of 9.55 um).
 
 | pin | layer | net |
 | --- | --- | --- |
@@ -282,8 +284,8 @@ Both kinds of ring are drawn by guardring. The n-well of each base ring is drawn
 | --- | --- | --- |
 | emitter | 0.68 um | 0.68 or 3.40 um |
 | spacing | 1.27 um | 1.27 to 10 um between neighbouring n-wells, on the 0.005 um grid |
-| ring_width | 0.36 um | 0.29 to 2 um, for the base rings and the collector ring alike |
-| pitch | 0.5 um | 0.36 to 10 um, contact pitch along every ring |
+| ring_width | 0.36 um | 0.29 to 2 um, on the grid, for the base rings and the collector ring alike |
+| pitch | 0.5 um | 0.36 to 10 um, on the grid, contact pitch along every ring |
 
 The emitter is contacted over its whole area and does not follow pitch. At the default pitch each base ring of a 0.68 um device has 12 contacts, as the kit's cell has.
 
