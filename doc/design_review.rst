@@ -9,7 +9,7 @@ with single kit devices and are listed after the first.
 
 A finding is closed only by the test or run in its last column. That column reads "open" until the part it
 exercises is built. The generators, their demo cells, the offset study, the schematic of the track-and-hold and
-its track, offset and stress benches exist so far. The layout of the track-and-hold and its other benches do not.
+its track, offset, thd, droop and stress benches exist so far. The layout of the track-and-hold does not.
 
 First review
 ------------

@@ -69,7 +69,7 @@ TRACK itself drives the precharge of G from VDD through MGPA and MGPB. At the tr
 
 ### Benches
 
-The testbenches are drawn in xschem (xschem/tb_track.sch, xschem/tb_offset.sch), netlisted by `make netlist` into ngspice decks and listed as [[bench]] entries in signoff/sampler.toml. They read vcm, fs, t_track, t_read, r_source and c_load from the corner parameters of the limits file, drive VDD from an ideal source and every other port through those values, and use 100 ps TRACK edges. Run one bench at one corner with
+The testbenches are drawn in xschem (xschem/tb_track.sch, tb_offset.sch, tb_thd.sch and tb_droop.sch), netlisted by `make netlist` into ngspice decks and listed as [[bench]] entries in signoff/sampler.toml. They read vcm, fs, t_track, t_read, r_source and c_load from the corner parameters of the limits file, drive VDD from an ideal source and every other port through those values, and use 100 ps TRACK edges. Run one bench at one corner with
 
     signoff sim signoff/sampler.toml track --corner ss_hot --schematic
 
