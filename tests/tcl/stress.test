@@ -249,6 +249,10 @@ test stress-netlist-1 {a two-level netlist gives every MOSFET with its nets} -bo
     stress::devices [stress::read_netlist [file join $stress_cases hierarchy.spice]] top xt {VDD 0 IN OUT}
 } -result {{xt.xi1.xn1 n {in out 0 0}} {xt.xi1.m2 n {out in xt.xi1.mid 0}} {xt.xi2.xn1 n {out in 0 vdd}} {xt.xi2.m2 n {in out xt.xi2.mid vdd}} {xt.xp1 p {out in vdd vdd}}}
 
+test stress-netlist-13 {a flat cell with wire resistance gives its devices on the split nets} -body {
+    stress::devices [stress::read_netlist [file join $stress_cases flat_rc.spice]] flat xt {d s g gd b}
+} -result {{xt.x0 n {xt.d__1 gd xt.d__1 b}} {xt.x2 n {s g xt.d__2 b}}}
+
 test stress-netlist-2 {every node pair of the two-level netlist is measured once} -body {
     llength [stress::node_pairs [stress::devices [stress::read_netlist [file join $stress_cases hierarchy.spice]] top xt {vdd 0 in out}]]
 } -result 12
