@@ -10,7 +10,7 @@ SAMPLER = xschem/sampler.sch xschem/sampler_half.sch xschem/sampler_clock.sch $(
 BENCHES = tb_track tb_offset tb_thd tb_droop
 XSCHEM = HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc -o build/netlist
 
-.PHONY: all layout netlist check signoff unit test mimcap resistance study study-unit clean
+.PHONY: all layout netlist check signoff unit test mimcap resistance study study-unit datasheet clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -58,6 +58,30 @@ study:
 
 unit:
 	tclsh tests/tcl/all.tcl
+
+# CACE in its own venv, at the version of cace/requirements.txt
+CACE_VENV = build/cace-venv
+CACE_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
+
+$(CACE_VENV)/bin/cace: cace/requirements.txt
+	/usr/bin/python3 -m venv $(CACE_VENV)
+	$(CACE_VENV)/bin/pip install -q -r cace/requirements.txt
+	touch $@
+
+# the schematic characterized over the five corners; CACE runs with --nofail so
+# that a missed row still reaches the datasheet, and datasheet.py fails the
+# target on any row or plot that has no figure
+datasheet: $(CACE_VENV)/bin/cace
+	rm -rf build/cace build/datasheet
+	@mkdir -p $(XSCHEM_HOME)/.xschem
+	$(PYTHON) cace/prepare.py signoff/sampler.limits.toml build/cace
+	start=$$(date +%s); \
+	HOME=$(XSCHEM_HOME) $(CACE_VENV)/bin/cace cace/sampler.yaml -s schematic -j $(CACE_JOBS) \
+	    --nofail --no-progress-bar > build/cace/cace.log 2>&1; \
+	status=$$?; seconds=$$(( $$(date +%s) - start )); \
+	tail -n 60 build/cace/cace.log; \
+	[ $$status -eq 0 ] || exit $$status; \
+	$(CACE_VENV)/bin/python cace/datasheet.py $$(ls -d build/cace/runs/RUN_* | tail -n 1) build/datasheet $$seconds $(CACE_JOBS)
 
 # the study's own tests, failing on any failed or skipped case
 study-unit:

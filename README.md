@@ -14,7 +14,7 @@ Run the tests:
 
     make test
 
-`tools/setup` installs the Debian packages that the project uses and stops with a message when a tool below is missing. `make test` runs the tcltest cases, builds every layout and netlist from source, runs the layout check, runs `signoff run signoff/sampler.toml` whole, runs the checks on the extracted views, and ends with a line of the form `N passed, N failed`. CI runs `.ci/run`, which runs `tools/setup` and then `make test`.
+`tools/setup` installs the Debian packages that the project uses and stops with a message when a tool below is missing. `make test` runs the tcltest cases, builds every layout and netlist from source, runs the layout check, runs `signoff run signoff/sampler.toml` whole, writes the CACE datasheet of the track-and-hold, runs the checks on the extracted views, and ends with a line of the form `N passed, N failed`. CI runs `.ci/run`, which runs `tools/setup` and then `make test`.
 
 ## Tools
 
@@ -27,6 +27,7 @@ Run the tests:
 | ngspice | simulation |
 | tclsh 8.6 with tcltest | the generators' parameter checks and their tests |
 | /usr/bin/python3 with numpy, pytest and matplotlib (Debian's packages, which tools/setup installs) | the numpy cross-check of the THD figure and its tests, and the offset study's plot outside CI |
+| CACE 2.13.0, from PyPI into build/cace-venv (tools/setup, or `make datasheet` when the venv is missing) | the datasheet of the track-and-hold |
 
 `PDK_ROOT` must name the folder that holds the sky130A kit.
 
@@ -106,6 +107,18 @@ Below the figures the bench lists the five devices with the largest voltages, on
 tests/tcl/stress.test runs the bench's reading and measuring on small netlists whose kit MOSFETs are stand-ins of high resistance, so that sources set every terminal. A peak on each of the six terminal pairs is read back with the device, the pair in the right order and the time. An RC-charged drain against a falling gate, an nfet body on a divider and a pfet well on a divider read within 2 mV and 1 mV of the hand values. Two devices with unequal peaks or body leads are compared in both orders, and so is the list of largest voltages, a peak 1 mV past each limit reads past it, and a terminal that the run did not save, a transient that cannot run and ten kinds of bad netlist stop the bench. The whole bench runs on a stand-in sampler whose only device sits between INP and INN, which reads 0.4 V in every segment, INP over INN at +0.4 V DC and INN over INP at -0.4 V DC.
 
 doc/schematic_results.rst gives the figures of the benches at every corner: 2.04 GHz at ss_hot, the worst corner, an offset sigma of 0.42 mV at tt, at most 1.946 V between two terminals of a device (ff_cold), and body leads of at most 0.185 V for the nfets and 0.083 V for the pfets.
+
+### Datasheet
+
+    make datasheet
+
+writes the datasheet of the track-and-hold at schematic level to build/datasheet/datasheet.md, with its plots of bandwidth, THD, supply current and droop against corner and of the 40 offset samples. CACE characterizes the block from cace/sampler.yaml, one CACE parameter for each bench, with the corner as the only condition (and the mismatch sample as a second one for the offset). The target starts from an empty build/cace, so it needs nothing that another target made. It runs at most four simulations at a time, or fewer on a smaller machine.
+
+cace/prepare.py writes what CACE reads under build/cace. For each corner of signoff/sampler.limits.toml it writes a header with the same model cards, temperature and parameters as the one that signoff writes, one with the kit's mismatch models for the offset samples, and the corner's parameters as `SIGNOFF_*` variables for the stress bench. For each bench it copies xschem/tb_NAME.sch into build/cace/templates/NAME.sch and adds the header of `CACE{corner}`, the netlist that CACE writes of xschem/sampler.sch, and a last control line that hands the figures to cace/figures.tcl. The offset samples take seeds 1 to 40, as in `signoff run`. The stress template only runs bench/stress.tcl. The figures are handed on through cace/figures.tcl because ngspice takes every `>` in a `shell` line as its own redirection. It runs the post script of the bench in the run folder, reads the lines `name = value`, and writes the data file that CACE reads, in base units (Hz, V, A), because CACE scales each limit by the prefix of its unit but draws the limit on its plots unscaled. A figure that is missing or not a number leaves no data file, so CACE reports an error for that parameter.
+
+CACE runs with `--nofail`, so that a missed row still reaches the datasheet. cace/datasheet.py then reads the data files of the run, writes the table of every row of the specification at every corner with its limit, adds the notes of cace/notes.md, and fails the target when any row, corner or plot has no figure. Area is the one row without a figure until the layout is drawn. CACE's own pages, sampler.md and sampler_schematic.md, are left beside it, and build/cace/runs holds every run folder with its deck and log.
+
+The datasheet run took about 260 s on 8 cores with four simulations at a time (14.7 minutes of processor time), so about 8 minutes on the two cores of CI. `make test` runs it after `signoff run`, because the whole of CI then stays near 20 minutes, well inside the hour, and the check that every row has a figure is only worth having when it runs on every change. The figures are the same as those of doc/schematic_results.rst.
 
 ## Generators
 
