@@ -118,7 +118,7 @@ cace/prepare.py writes what CACE reads under build/cace. For each corner of sign
 
 CACE runs with `--nofail`, so that a missed row still reaches the datasheet. cace/datasheet.py then reads the data files of the run, writes the table of every row of the specification at every corner with its limit, adds the notes of cace/notes.md, and fails the target when any row, corner or plot has no figure. Area is the one row without a figure until the layout is drawn. CACE's own pages, sampler.md and sampler_schematic.md, are left beside it, and build/cace/runs holds every run folder with its deck and log.
 
-The datasheet run took about 260 s on 8 cores with four simulations at a time (14.7 minutes of processor time), so about 8 minutes on the two cores of CI. `make test` runs it after `signoff run`, because the whole of CI then stays near 20 minutes, well inside the hour, and the check that every row has a figure is only worth having when it runs on every change. The figures are the same as those of doc/schematic_results.rst.
+Within `.ci/run` at commit b820e39, on a clean clone held to four cores, `make datasheet` took 326 s of the run's 14.6 minutes. A clean-build run on 8 cores used 17 minutes of processor time with the install of CACE, so the target adds about 9 minutes to the 12 minutes of CI on two cores. `make test` runs it after `signoff run`, because CI then stays near 21 minutes, well inside the hour, and the check that every row has a figure is only worth having when it runs on every change. Both runs gave the same figures, which are those of doc/schematic_results.rst.
 
 ## Generators
 
