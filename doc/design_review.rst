@@ -111,7 +111,8 @@ First review
        572 s (834 cases), of which the spec check took 451 s. With the thd and droop benches and the fault
        gate_delayed, the same command on a fresh clone of commit 1d66f40 took 705 s (864 cases), of which the spec
        check took 570 s and the faults 32 s. One run on one core at tt takes about 46 s for thd and 13 s for
-       droop. Open.
+       droop. With the CACE datasheet as well, the same command on a fresh clone of commit d2aa1b7 took 1193 s
+       (1085 cases), of which the spec check took 512 s and ``make datasheet`` 515 s. Open.
    * - R8
      - The offset study sizes a switch that is not the one drawn.
      - medium

@@ -118,7 +118,7 @@ cace/prepare.py writes what CACE reads under build/cace. For each corner of sign
 
 CACE runs with `--nofail`, so that a missed row still reaches the datasheet. cace/datasheet.py then reads the data files of the run, writes the table of every row of the specification at every corner with its limit, adds the notes of cace/notes.md, and fails the target when any row, corner or plot has no figure. Area is the one row without a figure until the layout is drawn. CACE's own pages, sampler.md and sampler_schematic.md, are left beside it, and build/cace/runs holds every run folder with its deck and log.
 
-Within `.ci/run` at commit b820e39, on a clean clone held to four cores, `make datasheet` took 326 s of the run's 14.6 minutes. A clean-build run on 8 cores used 17 minutes of processor time with the install of CACE, so the target adds about 9 minutes to the 12 minutes of CI on two cores. `make test` runs it after `signoff run`, because CI then stays near 21 minutes, well inside the hour, and the check that every row has a figure is only worth having when it runs on every change. Both runs gave the same figures, which are those of doc/schematic_results.rst.
+Within `.ci/run` at commit b820e39, on a clean clone held to four cores, `make datasheet` took 326 s of the run's 14.6 minutes. A clean-build run on 8 cores used 17 minutes of processor time with the install of CACE, and on two cores (taskset -c 0,1) at commit d2aa1b7 it took 515 s of the 1193 s of `.ci/run`. `make test` runs it after `signoff run`, because CI then stays near 20 minutes on two cores, well inside the hour, and the check that every row has a figure is only worth having when it runs on every change. Both runs gave the same figures, which are those of doc/schematic_results.rst.
 
 ## Generators
 
