@@ -3,6 +3,8 @@
 # script of a bench is run from here and its output kept in post.log; a missing
 # figure leaves no data file, so CACE stops on that run
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] bench spice.tcl]
+
 namespace eval figures {}
 
 proc figures::read_values {text values} {
@@ -12,16 +14,6 @@ proc figures::read_values {text values} {
         }
     }
     return $values
-}
-
-proc figures::text_of {path} {
-    if {![file readable $path]} {
-        error "no file $path"
-    }
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
 }
 
 proc figures::post {script} {
@@ -49,9 +41,9 @@ proc figures::main {arguments} {
     while {[string match -* [lindex $arguments 0]]} {
         set arguments [lassign $arguments option value]
         switch -- $option {
-            -file {set values [read_values [text_of $value] $values]}
+            -file {set values [read_values [spice::text_of $value] $values]}
             -env {
-                foreach line [split [text_of $value] \n] {
+                foreach line [split [spice::text_of $value] \n] {
                     if {[regexp {^export\s+(\w+)=(.*)$} $line -> name setting]} {
                         set ::env($name) $setting
                     }
