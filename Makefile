@@ -64,7 +64,7 @@ CACE_VENV = build/cace-venv
 CACE_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
 $(CACE_VENV)/bin/cace: cace/requirements.txt
-	/usr/bin/python3 -m venv $(CACE_VENV)
+	$(PYTHON) -m venv $(CACE_VENV)
 	$(CACE_VENV)/bin/pip install -q -r cace/requirements.txt
 	touch $@
 

@@ -1,5 +1,7 @@
 # harmonic distortion of the held samples that the thd deck writes, a post script
 
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
+
 namespace eval thd {
     variable samples thd_samples.txt
     variable harmonics {2 3 4 5 6 7 8 9}
@@ -8,12 +10,7 @@ namespace eval thd {
 
 # header and values of a sample file: points, fs, fin and the list of samples
 proc thd::read_record {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "cannot read $path"
-    }
-    set file [open $path]
-    set lines [split [string trimright [read $file]] \n]
-    close $file
+    set lines [split [string trimright [spice::text_of $path]] \n]
 
     set header [lindex $lines 0]
     if {![regexp {^#\s*points\s+(\S+)\s+fs\s+(\S+)\s+fin\s+(\S+)\s*$} $header -> points fs fin]} {
