@@ -36,9 +36,10 @@ build/netlist/sampler.spice: XSCHEM_TCL = set lvs_netlist 0; set top_is_subckt 1
 $(BENCHES:%=build/netlist/%.spice): XSCHEM_TCL = set lvs_netlist 0; set top_is_subckt 0
 build/netlist/sampler.spice $(BENCHES:%=build/netlist/%.spice): $(SAMPLER)
 
-# rings, dummies and shields against the feature list beside each GDS
+# rings, dummies and shields of each demo, against its parameters and the
+# feature list beside its GDS; each demo is named after its generator
 check: layout
-	tclsh check/layout.tcl $(DEMOS:%=build/gds/%.gds)
+	$(PYTHON) check/layout.py $(foreach demo,$(DEMOS),--cell build/gds/$(demo).gds $(demo:_demo=) layout/$(demo).params)
 
 signoff: layout netlist
 	signoff run signoff/sampler.toml

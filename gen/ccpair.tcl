@@ -551,8 +551,9 @@ proc pantile::gen::ccpair_ring {params frame} {
 proc pantile::gen::ccpair_features {ring channels tap} {
     set features {}
     foreach feature [dict get $ring features] {
-        lassign $feature kind type llx lly urx ury width
-        lappend features [ring_feature $type {*}[lrange [ccpair_shift [list ring $llx $lly $urx $ury] $tap] 1 end] $width]
+        lassign $feature kind type llx lly urx ury width pitch
+        lappend features [ring_feature $type {*}[lrange [ccpair_shift [list ring $llx $lly $urx $ury] $tap] 1 end] \
+            $width $pitch]
     }
     foreach channel $channels {
         lappend features [dummy_feature centroid {*}[lrange [ccpair_shift $channel $tap] 1 end]]

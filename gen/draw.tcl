@@ -215,10 +215,10 @@ proc pantile::gen::kit_device {instance device w l nf} {
 }
 
 # features of a plan, in um in the cell's own frame: a closed tap ring (p or
-# n) given by its outer box and width, the channel of a dummy finger or the
-# body of a dummy resistor, and the box of a MIM unit with the shield layer
-# under it and the shield's net
-proc pantile::gen::ring_feature {type llx lly urx ury width} {
+# n) given by its outer box, width and contact pitch, the channel of a dummy
+# finger or the body of a dummy resistor, and the box of a MIM unit with the
+# shield layer under it and the shield's net
+proc pantile::gen::ring_feature {type llx lly urx ury width pitch} {
     if {$type ni {p n}} {
         error "ring_feature: type '$type' is not p or n"
     }
@@ -228,7 +228,11 @@ proc pantile::gen::ring_feature {type llx lly urx ury width} {
     if {$width <= 0 || 2 * $width >= min($urx - $llx, $ury - $lly)} {
         error "ring_feature: width $width um does not fit a ring of [expr {$urx - $llx}] x [expr {$ury - $lly}] um"
     }
-    list ring $type {*}$box $width
+    set pitch [snap $pitch]
+    if {$pitch <= 0} {
+        error "ring_feature: contact pitch $pitch um is not positive"
+    }
+    list ring $type {*}$box $width $pitch
 }
 
 proc pantile::gen::dummy_feature {kind llx lly urx ury} {

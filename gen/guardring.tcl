@@ -156,7 +156,7 @@ proc pantile::gen::guardring_plan {params} {
         shapes $shapes \
         pins [dict create $net [shape metal1 {*}$bottom]] \
         uses [dict create $net [dict get $layers body]] \
-        features [list [ring_feature [dict get $params type] $x0 $y0 $x1 $y1 $width]] \
+        features [list [ring_feature [dict get $params type] $x0 $y0 $x1 $y1 $width $pitch]] \
         outline $outline \
         contacts [llength $cuts]]
 }

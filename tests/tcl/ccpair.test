@@ -535,7 +535,7 @@ test ccpair-pins-2 {the body of an nfet is ground and of a pfet power} -body {
 test ccpair-outline-1 {the demo outline is the ring} -body {
     set plan [ccpair_plan_of {fingers 4 rows 2}]
     list [dict get $plan outline] [lindex [dict get $plan features] 0]
-} -result {{0.000 0.000 8.530 7.000} {ring p 0.000 0.000 8.530 7.000 0.290}}
+} -result {{0.000 0.000 8.530 7.000} {ring p 0.000 0.000 8.530 7.000 0.290 0.360}}
 
 test ccpair-outline-2 {a pfet's ring is n tap in an n-well over everything} -body {
     set plan [ccpair_plan_of {device pfet_01v8}]

@@ -544,7 +544,7 @@ test guardring-pin-3 {the pin is one of the ring's metal1 strips} -body {
     expr {[lrange [dict get $plan pins VSS] 1 end] in [guardring_boxes $plan metal1]}
 } -result 1
 
-test guardring-feature-1 {the ring feature is the drawn outer box and width} -body {
+test guardring-feature-1 {the ring feature is the drawn outer box, width and contact pitch} -body {
     lmap {name params} $guardring_sets {
         set plan [guardring_planned $params]
         set tap [expr {[dict get $params type] eq "p" ? "psd" : "nsd"}]
@@ -554,7 +554,7 @@ test guardring-feature-1 {the ring feature is the drawn outer box and width} -bo
             [tcl::mathfunc::max {*}[lmap box $boxes {lindex $box 2}]] \
             [tcl::mathfunc::max {*}[lmap box $boxes {lindex $box 3}]]]
         set wanted [list ring [dict get $params type] {*}[lmap value $outer {format %.3f $value}] \
-            [format %.3f [dict get $params width]]]
+            [format %.3f [dict get $params width]] [format %.3f [dict get $params pitch]]]
         if {[dict get $plan features] eq [list $wanted]} continue
         list $name [dict get $plan features] $wanted
     }
