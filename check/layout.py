@@ -34,6 +34,11 @@ RING_CUT = 0.17
 RING_CUT_SPACE = 0.19
 
 ARITY = {"ring": 8, "dummy": 6, "shield": 7}
+DUMMY_COUNTS = {
+    "centroid": "dummy fingers of a centroid pair",
+    "switch": "dummy fingers of a switch",
+    "resistor": "dummy resistors",
+}
 DUMMY_KINDS = {
     "centroid": ("dummy finger of a centroid pair", ("poly", "diff")),
     "switch": ("dummy finger of a switch", ("poly", "diff")),
@@ -134,25 +139,24 @@ def expected(generator, values):
         nf = integer("nf")
         want["channels"] = nf + 2
         want["dummies"]["switch"] = 2
-        want["why"]["switch"] = "nf %d with one dummy each side" % nf
+        want["why"]["switch"] = "nf %d, one dummy each side" % nf
         want["rings"]["p" if values.get("device") == "nfet_01v8" else "n"] = 1
     elif generator == "ccpair":
         fingers, rows, dummies = integer("fingers"), integer("rows"), integer("dummies")
         want["channels"] = 2 * fingers + 2 * rows * dummies
         want["dummies"]["centroid"] = 2 * rows * dummies
-        want["why"]["centroid"] = "2 x %d fingers, %d rows with %d dummies at each end" % (fingers, rows, dummies)
+        want["why"]["centroid"] = "fingers %d, rows %d, dummies %d at each row end" % (fingers, rows, dummies)
         want["rings"]["p" if values.get("device") == "nfet_01v8" else "n"] = 1
     elif generator == "resstring":
         segments = integer("segments")
         want["bodies"] = segments + 2
         want["dummies"]["resistor"] = 2
-        want["why"]["resistor"] = "%d segments with one dummy each end" % segments
+        want["why"]["resistor"] = "segments %d, one dummy each end" % segments
         want["rings"]["p"] = 1
     elif generator == "mimarray":
         rows, columns, dummies = integer("rows"), integer("columns"), integer("dummies")
         want["plates"] = (rows + 2 * dummies) * (columns + 2 * dummies)
-        want["why"]["plates"] = "%d x %d units with %s" % (
-            rows, columns, "a ring of dummy units" if dummies else "no dummy units")
+        want["why"]["plates"] = "rows %d, columns %d, dummies %d" % (rows, columns, dummies)
     elif generator == "pnparray":
         want["emitters"] = 9
         want["rings"] = {"n": 9, "p": 1}
@@ -490,51 +494,40 @@ def check_listed_rings(cell, rings, openings):
 
 def check_counts(cell, want, features, drawn, openings):
     findings = []
-    name = cell.name
 
-    def compare(found, wanted, text):
+    def compare(text, found, wanted, verb="drawn", why=""):
         if found != wanted:
-            findings.append("%s: %s %d, the parameters give %d" % (name, text, found, wanted))
+            findings.append("%s: %s: %d %s, %d from the parameters%s" % (cell.name, text, found, verb, wanted, why))
 
+    # dummies are what is drawn beyond the active devices
     active = want["channels"] - sum(want["dummies"].get(kind, 0) for kind in ("switch", "centroid"))
     for kind in ("switch", "centroid"):
         if kind in want["dummies"]:
-            dummies = want["dummies"][kind]
-            found = drawn["channels"] - active
-            if found != dummies:
-                findings.append("%s: %d MOS channels are drawn, so %d dummy fingers of a %s beside %d active "
-                                "fingers, where the parameters (%s) give %d dummies"
-                                % (name, drawn["channels"], found, "centroid pair" if kind == "centroid" else kind,
-                                   active, want["why"][kind], dummies))
+            compare(DUMMY_COUNTS[kind], drawn["channels"] - active, want["dummies"][kind],
+                    "drawn beside %d active" % active, " (%s)" % want["why"][kind])
     if "switch" not in want["dummies"] and "centroid" not in want["dummies"]:
-        compare(drawn["channels"], want["channels"], "MOS channels drawn")
+        compare("MOS channels", drawn["channels"], want["channels"])
     if "resistor" in want["dummies"]:
         segments = want["bodies"] - want["dummies"]["resistor"]
-        found = drawn["bodies"] - segments
-        if found != want["dummies"]["resistor"]:
-            findings.append("%s: %d resistor bodies are drawn, so %d dummy resistors beside %d segments, where "
-                            "the parameters (%s) give %d dummies"
-                            % (name, drawn["bodies"], found, segments, want["why"]["resistor"],
-                               want["dummies"]["resistor"]))
+        compare(DUMMY_COUNTS["resistor"], drawn["bodies"] - segments, want["dummies"]["resistor"],
+                "drawn beside %d segments" % segments, " (%s)" % want["why"]["resistor"])
     else:
-        compare(drawn["bodies"], want["bodies"], "resistor bodies drawn")
-    compare(drawn["emitters"], want["emitters"], "pnp emitters drawn")
+        compare("resistor bodies", drawn["bodies"], want["bodies"])
+    compare("pnp emitters", drawn["emitters"], want["emitters"])
 
     for kind in ("p", "n"):
-        compare(openings[kind].count(), want["rings"][kind], "closed %s rings drawn" % kind)
+        compare("closed %s rings" % kind, openings[kind].count(), want["rings"][kind])
         listed = sum(1 for feature in features if feature["kind"] == "ring" and feature["type"] == kind)
-        compare(listed, want["rings"][kind], "%s rings listed" % kind)
-    for kind in DUMMY_KINDS:
+        compare("%s rings" % kind, listed, want["rings"][kind], "listed")
+    for kind, text in DUMMY_COUNTS.items():
         listed = sum(1 for feature in features if feature["kind"] == "dummy" and feature["of"] == kind)
-        compare(listed, want["dummies"].get(kind, 0), "%s dummies listed" % kind)
+        compare(text, listed, want["dummies"].get(kind, 0), "listed")
 
-    plates = cell.region("capm").merged().count()
+    plates = want["plates"] if want["plates"] is not None else 0
+    why = " (%s)" % want["why"]["plates"] if "plates" in want["why"] else ""
+    compare("MIM plates", cell.region("capm").merged().count(), plates, "drawn", why)
     units = sum(1 for feature in features if feature["kind"] == "shield")
-    wanted = want["plates"] if want["plates"] is not None else 0
-    if plates != wanted:
-        why = " (%s)" % want["why"]["plates"] if "plates" in want["why"] else ""
-        findings.append("%s: MIM plates drawn %d, the parameters%s give %d" % (name, plates, why, wanted))
-    compare(units, wanted, "MIM units listed")
+    compare("MIM units", units, plates, "listed", why)
     return findings
 
 

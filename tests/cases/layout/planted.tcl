@@ -16,6 +16,9 @@ proc planted_erase {layers llx lly urx ury} {
 set root [file normalize [file join [file dirname [info script]] .. .. ..]]
 set switch_params [pantile::gen::read_params switch [file join $root layout switch_demo.params]]
 set array_params {rows 2 columns 2 map {{A B} {B A}} dummies 0}
+set channel [open array.params w]
+puts $channel $array_params
+close $channel
 
 foreach {cell edit} {
     switch_clean {}
