@@ -10,7 +10,7 @@ SAMPLER = xschem/sampler.sch xschem/sampler_half.sch xschem/sampler_clock.sch $(
 BENCHES = tb_track tb_offset tb_thd tb_droop
 XSCHEM = HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc -o build/netlist
 
-.PHONY: all layout netlist check signoff unit test mimcap resistance study study-unit datasheet clean
+.PHONY: all layout netlist check check-bench signoff unit test mimcap resistance study study-unit datasheet clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -40,6 +40,11 @@ build/netlist/sampler.spice $(BENCHES:%=build/netlist/%.spice): $(SAMPLER)
 # feature list beside its GDS; each demo is named after its generator
 check: layout
 	$(PYTHON) check/layout.py $(foreach demo,$(DEMOS),--cell build/gds/$(demo).gds $(demo:_demo=) layout/$(demo).params)
+
+# the check's time on the largest MIM array that the generator takes, outside CI
+check-bench:
+	$(MAGIC) tests/cases/layout/array16.tcl </dev/null
+	time $(PYTHON) check/layout.py --cell build/bench/array16.gds mimarray tests/cases/layout/array16.params
 
 signoff: layout netlist
 	signoff run signoff/sampler.toml

@@ -325,7 +325,6 @@ class Nets:
             for number, polygon in enumerate(polygons):
                 shapes.insert(polygon, self.scratch.properties_id([[1, number]]))
             self.shapes[name] = shapes
-        self.plates = cell.region("capm")
         self.component = {}
         self.names = {}
         self.labels = self.read_labels()
@@ -380,7 +379,7 @@ class Nets:
             for number in self.touching(other, polygon.bbox()):
                 overlap = polygon & db.Region(self.polygons[other][number])
                 if off_plates:
-                    overlap -= self.plates
+                    overlap -= self.cell.region("capm", overlap.bbox())
                 if self.joined(overlap, cut):
                     found.append((other, number))
         return found

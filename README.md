@@ -26,7 +26,7 @@ Run the tests:
 | Netgen, KLayout | LVS and DRC, called by `signoff` |
 | ngspice | simulation |
 | tclsh 8.6 with tcltest | the generators' parameter checks and their tests |
-| /usr/bin/python3 with numpy, pytest and matplotlib (Debian's packages, which tools/setup installs) | the numpy cross-check of the THD figure and its tests, and the offset study's plot outside CI |
+| /usr/bin/python3 with numpy, pytest and matplotlib (Debian's packages, which tools/setup installs) and KLayout's module klayout.db, which the KLayout package installs with it | the layout check, the numpy cross-check of the THD figure, their tests, and the offset study's plot outside CI |
 | CACE 2.13.0, from PyPI into build/cace-venv (tools/setup, or `make datasheet` when the venv is missing) | the datasheet of the track-and-hold |
 
 `PDK_ROOT` must name the folder that holds the sky130A kit.
@@ -41,10 +41,13 @@ Run the tests:
 | --- | --- | --- |
 | guard_ring_cut | the right-hand side of the p ring of guardring_demo is erased after the ring is drawn | `make check`, with the open side named |
 | centroid_dummy_deleted | the poly of the lower-left dummy finger of ccpair_demo is erased after the pair is drawn | `make check`, with the missing dummy named |
+| ring_contacts_removed | the licon row along the top side of the p ring of ccpair_demo is erased after the pair is drawn, and the tap and li under it are painted back | `make check`, with the side and its missing row named |
+| resstring_dummy_omitted | the resistor string generator leaves its left-hand dummy out of both its paint and its feature list | `make check`, with the dummy count against the parameters |
+| ring_side_omitted | the switch generator leaves the left-hand side of its tap ring out, and the ring out of its feature list | `make check`, with the channels that lie in no closed ring |
 | threshold_mismatch_doubled | the threshold mismatch coefficient that the offset study measures is doubled | `make study-unit`, where the offset model no longer lies within 1.5 times of the committed Monte Carlo |
 | gate_delayed | MXE, the enable of the X pull-down in each half, is made 0.42 / 8 um, so the boost reaches the switch gate late in the track window (case S1 of the design review) | the step_memory row, run on the schematic |
 
-The two layout faults will be planted again on the track-and-hold when its layout exists.
+The layout faults will be planted again on the track-and-hold when its layout exists.
 
 ## Track-and-hold
 
@@ -340,19 +343,37 @@ Of the 25.4 fF of wiring on each output, 9.05 fF lies between OUTP and OUTN, mos
 
 ## Layout check
 
-`make check` runs check/layout.tcl on every built layout. RC extraction cannot see the features that it checks, because a dummy with shorted terminals and a tap ring with a gap leave the netlist unchanged. Each generator lists these features in its plan, and the layout script writes the list beside the GDS as build/gds/CELL.features, one feature a line in the cell's um. The check reads the GDS itself, flattens every subcell, and compares the geometry with the list.
+`make check` runs check/layout.py, a KLayout Python program, on every demo cell. RC extraction cannot see what it checks, because a dummy with shorted terminals and a tap ring with a gap or without contacts leave the netlist unchanged. Each cell is given with its generator and its parameter file:
 
-| feature | written by | the check finds a fault when |
+    /usr/bin/python3 check/layout.py --cell build/gds/switch_demo.gds switch layout/switch_demo.params
+
+The check reads the GDS with KLayout and flattens every subcell. The generator's plan also lists the rings, dummies and MIM units that it drew, and the layout script writes that list beside the GDS as build/gds/CELL.features, one feature a line in um. The list tells the check where each feature is meant to be, but what must be there is found from the drawing and from the parameters, so a generator that leaves a feature out of both its paint and its list is still caught.
+
+| requirement | derived from | a finding when |
 | --- | --- | --- |
-| `ring TYPE llx lly urx ury width` | every closed tap ring (switch, guardring and the rings that other generators draw through it) | tap, the ring's implant (psdm for p, nsdm for n) or, for an n ring, the n-well leaves any part of the ring's four sides uncovered, down to one 0.005 um grid step |
-| `dummy KIND llx lly urx ury` | every dummy finger of a centroid pair or a switch, as its channel box, and every dummy segment of a resistor string, as its body | poly or diffusion does not cover the whole channel box, or poly and the poly-resistor marker (66/13) do not cover the whole body |
-| `shield LAYER NET llx lly urx ury` | every MIM unit of mimarray | the shield layer does not cover the whole unit, or the shield under it is not connected, through metal and vias, to a label of NET |
+| every MOS channel (poly over diffusion), every res_high_po body (poly under the poly-resistor marker, 66/13) and every pnp emitter (p diffusion in an n-well that no poly crosses) lies inside a closed ring of the right type | the drawing: a closed ring is an opening of the merged p tap (tap and psdm outside any n-well) or n tap (tap, nsdm and n-well) | a device lies in no such opening; a channel, body or emitter in an n-well needs an n ring, and every other one a p ring |
+| every closed tap loop is a listed ring | the drawing and the list | an opening that is not the inside of a listed ring of its type, because the contacts of an unlisted loop would go unchecked |
+| each listed ring is closed | the list's box and width | tap, the ring's implant or, for an n ring, the n-well leaves any part of a side uncovered, down to one 0.005 um grid step |
+| each side of a listed ring carries li and metal1 straps | the list's box and width | li or metal1 leaves a gap in a 0.17 um band along the middle of the side, which runs from corner to corner |
+| each side of a listed ring carries licon and mcon at the ring's pitch | the pitch in the list, which the generator draws, and the guardring generator's 0.19 um margin at each end of a side | a side with room for a cut has no licon or no mcon, or the cuts leave a run of missing cuts longer than one pitch: between two neighbours, more than two pitches from centre to centre, and at an end, more than 0.275 um plus 1.5 pitches from the end to the first centre |
+| the number of devices and dummies | the parameters, through the generator's own parameter check (check/params.tcl) | the drawn count differs, as in the table below |
+| every listed dummy is drawn | the list | poly or diffusion does not cover the whole channel box of a dummy finger, or poly and the poly-resistor marker do not cover the whole body of a dummy resistor |
+| every MIM plate keeps its shield | the list, and every capm plate in the drawing | a plate is not a listed unit, the shield layer does not cover the whole unit, or the shield under it is not connected, through metal and vias, to a label of the listed net |
 
-Every MIM plate (capm) in the layout must also be a listed unit. In the connectivity of the shield, a via3 that lands on a MIM plate joins the plate and metal4, not metal3.
+| generator | MOS channels | resistor bodies | pnp emitters | MIM plates | closed rings |
+| --- | --- | --- | --- | --- | --- |
+| switch | nf + 2, of which 2 are dummies | 0 | 0 | 0 | 1, p for an nfet and n for a pfet |
+| ccpair | 2 fingers + 2 rows dummies, of which 2 rows dummies are dummies | 0 | 0 | 0 | 1, as for the switch |
+| resstring | 0 | segments + 2, of which 2 are dummies | 0 | 0 | 1 p |
+| mimarray | 0 | 0 | 0 | (rows + 2 dummies) x (columns + 2 dummies) | 0 |
+| pnparray | 0 | 0 | 9 | 0 | 9 n and 1 p |
+| guardring (its demo cell) | one for each ring of the parameters | 0 | 0 | 0 | the rings of the parameters, by type |
 
-The check prints one line per finding with the cell and the place in um, then a count for each cell. It exits with 1 on any finding, and with 2 when a layout or its feature list is missing, empty, unreadable or garbled, or when the GDS holds an element that the reader does not take (a path, a box record, a non-Manhattan polygon or a placement at other than 90 degree steps).
+The dummies are counted as what is drawn beyond the active devices, and the list must name the same numbers of rings, dummies and MIM units. In the connectivity of the shield, a via3 that lands on a MIM plate joins the plate and metal4, not metal3. Nets are traced from the shield through box queries on each cut layer, so that the time grows with the shapes and not with pairs of them. The check takes 1.7 s on tests/cases/layout/array16.params, a 16 x 16 array of 30 um units with its ring of dummy units (113 MB of GDS, 1.77 million via3 cuts), drawn by `make check-bench`.
 
-The check sees only the rings and dummies that a generator lists, so a generator that forgets to list one goes unchecked. The tests in tests/tcl/layout_check.test and tests/tcl/layout_magic.test draw each feature removed, a ring and an implant with a gap of one grid step, a shield one grid step short, a shield that floats or sits on another net, and missing, empty, cut and garbled files.
+The check prints one line per finding with the cell and the place in um, then a count for each cell. It exits with 1 on any finding, and with 2 when a layout, its feature list or its parameter file is missing, empty, unreadable or garbled, when the parameters fail the generator's own check, or when the generator is not one that the check can count for.
+
+The check allows one missing cut in a row, because a run of exactly one pitch is within the rule. A generator that lists a ring at a wider pitch than it draws is not caught either, because the pitch comes from the list.
 
 ## Offset study
 
@@ -379,7 +400,7 @@ Every ngspice run has its own folder under build/study and one thread, and `spic
 | layout/ | Magic scripts that draw the demo cells into build/gds/, and their parameter files |
 | xschem/ | schematics of the demo cells and the track-and-hold, and the track-and-hold's testbenches, netlisted into build/netlist/ |
 | bench/ | the track bench's line fit, the stress bench, and checks on extracted views |
-| check/ | the layout check and the GDS reader that it uses |
+| check/ | the layout check, and the reading of a cell's parameters through its generator |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
 | study/ | the offset study, and study/stress_variants.sh, the stress variants of the plan's review |
 | study/probes/ | small ngspice decks behind the second review of the plan and, in review3/, behind the review of the track-and-hold, described in doc/design_review.rst |
