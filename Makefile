@@ -10,7 +10,7 @@ SAMPLER = xschem/sampler.sch xschem/sampler_half.sch xschem/sampler_clock.sch $(
 BENCHES = tb_track tb_offset tb_thd tb_droop
 XSCHEM = HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc -o build/netlist
 
-.PHONY: all layout netlist check signoff unit test mimcap resistance study study-unit datasheet clean
+.PHONY: all layout netlist check signoff unit test mimcap resistance study study-unit datasheet fault-draw clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -56,6 +56,14 @@ resistance:
 study:
 	tclsh study/sweep.tcl -work build/study
 	$(PYTHON) study/plot.py build/study doc/offset_study.png
+
+# faults planted one at a time into copies of the demo layouts, outside CI;
+# CHECK replaces the check command, with {gds}, {cell}, {generator} and {params}
+COUNT ?= 24
+fault-draw: layout
+	@test -n "$(SEED)" || { echo "make fault-draw needs SEED=N" >&2; exit 2; }
+	$(PYTHON) study/fault_draw.py --seed $(SEED) --count $(COUNT) --work build/fault-draw \
+	    $(if $(CHECK),--check '$(CHECK)')
 
 unit:
 	tclsh tests/tcl/all.tcl

@@ -354,6 +354,33 @@ The check prints one line per finding with the cell and the place in um, then a 
 
 The check sees only the rings and dummies that a generator lists, so a generator that forgets to list one goes unchecked. The tests in tests/tcl/layout_check.test and tests/tcl/layout_magic.test draw each feature removed, a ring and an implant with a gap of one grid step, a shield one grid step short, a shield that floats or sits on another net, and missing, empty, cut and garbled files.
 
+## Fault draw
+
+The fault draw scores the layout check against faults that are planted at random in copies of the demo layouts. It is run by hand, outside `make test`:
+
+    make fault-draw SEED=20261221 COUNT=24
+
+study/fault_draw.py draws COUNT faults (24 by default) with Python's `random.Random(SEED)`, so the same seed draws the same faults from the same layouts. For each fault it picks a kind, then a demo cell that has the feature in question, then the feature, the variant and the place. Rings, dummies and MIM units are taken from CELL.features, and the cuts and straps of a ring from the layout. A slot, a strip or a moat is drawn on the 0.005 um grid, from one grid step up to the whole side or box, spread evenly over decades so that narrow faults are drawn as often as wide ones.
+
+| kind | what is planted |
+| --- | --- |
+| ring tap | a slot across one side of a tap ring, in tap (65/44) alone or together with the ring's implant (psdm 94/20 or nsdm 93/44) or, for an n ring, its n-well (64/20) |
+| ring contacts | a run of 1 to all consecutive licon (66/44) or mcon (67/44) cuts along one side of a ring, or of both, removed, or a slot cut across the li (67/20) or metal1 (68/20) strap of one side |
+| dummy | the poly (66/20) or diffusion (65/20) of a dummy finger, or the poly or the poly-resistor marker (66/13) of a dummy resistor, erased over the whole listed box or over a strip along one of its edges |
+| shield | part of the metal1 or metal2 shield under a MIM unit cut away, the vias that tie the shield removed, or a moat cut in the shield around one unit so that the part under it floats |
+
+Each fault is planted into its own copy, build/fault-draw/NNN/CELL.gds, with CELL.features copied beside it unchanged. The copy's top cell is flattened with KLayout first, because a shape erased in a subcell would otherwise be erased from every instance. Nothing in the generators or the check changes for a fault.
+
+The check is run on each copy alone, from the top folder of the repository. The command is `/usr/bin/python3 check/layout.py --cell {gds} {generator} {params}` by default and is replaced with `--check` (`CHECK=` for make), where `{gds}`, `{cell}`, `{generator}` and `{params}` are filled in for each copy. For example, a check under work in another clone is scored with `make fault-draw SEED=1 CHECK='/usr/bin/python3 ../other/check/layout.py --cell {gds} {generator} {params}'`. Every cell that has a fault is also copied flat without one into build/fault-draw/unplanted/ and checked first. A finding on that copy would pass for a catch, so the faults of a cell whose unplanted copy does not pass cleanly are reported as errors.
+
+| verdict | result of the check on the copy |
+| --- | --- |
+| caught | exit status 1, with at least one line that begins with `CELL: ` |
+| survived | exit status 0 |
+| error | anything else: exit status 2, exit status 1 without a finding, a crash, no output at all, or a command that cannot be started |
+
+build/fault-draw/report.txt has one tab-separated line per fault with its number, cell and kind, what was planted with its coordinates in um, the exit status, the verdict and the first finding (or the line that explains an error). A summary follows with the seed, the count, the numbers caught, survived and in error, the result of each unplanted copy, and the faults that survived or gave an error. The draw stops with exit status 2 and a message, before anything is checked, on a seed or count that is not a whole number (the count from 1), on an unknown cell given with `--cell`, and on a missing or unreadable layout or feature list. The tests in tests/python/test_fault_draw.py plant every kind into a small layout that they write with KLayout.
+
 ## Offset study
 
 The offset study chooses the hold capacitance and the switch width of the track-and-hold. It runs the hand offset model of the document's section 3.4.1 on kit values that ngspice measures from the kit's models, sizes the switch for 1 GHz at every corner, and checks the model against an ngspice Monte Carlo of the driven switch. doc/offset_study.rst gives the model, the measured kit values, the knees and the choice, 43 fF with the 0.84 um switch.
@@ -381,7 +408,7 @@ Every ngspice run has its own folder under build/study and one thread, and `spic
 | bench/ | the track bench's line fit, the stress bench, and checks on extracted views |
 | check/ | the layout check and the GDS reader that it uses |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
-| study/ | the offset study, and study/stress_variants.sh, the stress variants of the plan's review |
+| study/ | the offset study, study/stress_variants.sh, the stress variants of the plan's review, and study/fault_draw.py, the fault draw of the layout check |
 | study/probes/ | small ngspice decks behind the second review of the plan and, in review3/, behind the review of the track-and-hold, described in doc/design_review.rst |
 | doc/ | the design review, the offset study and the schematic results |
 | tests/ | tcltest cases, their inputs in tests/cases/, the list of kept misses, and the test runner |
