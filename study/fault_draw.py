@@ -530,6 +530,12 @@ def clear(work):
 def draw(arguments):
     cells = read_cells(arguments.gds_dir, arguments.cell or DEMOS)
     faults = plan(cells, arguments.seed, arguments.count)
+    if arguments.fault:
+        missing = sorted(set(arguments.fault) - {fault.index for fault in faults})
+        if missing:
+            raise DrawError(f"the draw of seed {arguments.seed} and count {arguments.count} has no fault "
+                            + ", ".join(str(number) for number in missing))
+        faults = [fault for fault in faults if fault.index in arguments.fault]
     work = arguments.work
     clear(work)
 
@@ -556,6 +562,10 @@ def draw(arguments):
     with open(report, "w", encoding="utf-8") as stream:
         stream.write(summary_text(arguments, rows, clean, width))
     print(f"report in {report}")
+
+    # a replayed fault is a test case, which passes only when it is caught
+    if arguments.fault and any(outcome.verdict != "caught" for _, outcome in rows):
+        return 1
     return 0
 
 
@@ -601,6 +611,8 @@ def main(argv):
     parser.add_argument("--work", default="build/fault-draw")
     parser.add_argument("--gds-dir", default="build/gds")
     parser.add_argument("--cell", action="append", help="a demo cell to draw from, all six by default")
+    parser.add_argument("--fault", type=count_value, action="append",
+                        help="plant only this numbered fault of the draw, and exit with 1 unless it is caught")
     parser.add_argument("--check", default=DEFAULT_CHECK,
                         help="the check command; {gds}, {cell}, {generator} and {params} are filled in")
     arguments = parser.parse_args(argv)

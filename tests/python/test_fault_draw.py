@@ -176,3 +176,23 @@ def test_check_outcomes(gds_dir, tmp_path, program, verdict):
     assert [row.split("\t")[5] for row in rows] == [verdict] * 4
     assert sorted(os.listdir(work)) == ["001", "002", "003", "004", "report.txt", "unplanted"]
     assert sorted(os.listdir(work / "002")) == ["switch_demo.features", "switch_demo.gds"]
+
+
+FINDS_NOTHING = "print('switch_demo: 0 findings')"
+
+
+@pytest.mark.parametrize("program, status", [(FINDS_PLANTED, 0), (FINDS_NOTHING, 1)])
+def test_replayed_fault_is_a_case(gds_dir, tmp_path, program, status):
+    check = f"{sys.executable} -c \"{program}\" {{gds}}"
+    work = tmp_path / "work"
+    result = run_draw("--seed", "3", "--count", "4", "--fault", "3", "--cell", "switch_demo",
+                      "--gds-dir", gds_dir, "--work", str(work), "--check", check)
+    assert result.returncode == status, result.stderr
+    assert sorted(os.listdir(work)) == ["003", "report.txt", "unplanted"]
+
+
+def test_replayed_fault_outside_the_draw_stops(gds_dir, tmp_path):
+    result = run_draw("--seed", "3", "--count", "4", "--fault", "5", "--cell", "switch_demo",
+                      "--gds-dir", gds_dir, "--work", str(tmp_path / "work"))
+    assert result.returncode == 2
+    assert "has no fault 5" in result.stderr

@@ -402,6 +402,8 @@ The check is run on each copy alone, from the top folder of the repository. The 
 
 build/fault-draw/report.txt has one tab-separated line per fault with its number, cell and kind, what was planted with its coordinates in um, the exit status, the verdict and the first finding (or the line that explains an error). A summary follows with the seed, the count, the numbers caught, survived and in error, the result of each unplanted copy, and the faults that survived or gave an error. The draw stops with exit status 2 and a message, before anything is checked, on a seed or count that is not a whole number (the count from 1), on an unknown cell given with `--cell`, and on a missing or unreadable layout or feature list. The tests in tests/python/test_fault_draw.py plant every kind into a small layout that they write with KLayout.
 
+`--fault N` plants only the numbered fault of the draw and exits with 1 unless the check catches it, so that a fault of a draw can stand as a test case. `make fault-draw SEED=20261221 COUNT=24` caught all 24 of its faults, and `study/fault_draw.py --seed 20261221 --count 300` caught 297 of 300. The three that survived, numbers 79, 114 and 213, each take one cut from a side of a ring, which the ring rule allows, and one of them also takes the neighbouring cut of the next side around the corner. `make test` replays them as draw-079, draw-114 and draw-213, which tests/misses lists.
+
 ## Offset study
 
 The offset study chooses the hold capacitance and the switch width of the track-and-hold. It runs the hand offset model of the document's section 3.4.1 on kit values that ngspice measures from the kit's models, sizes the switch for 1 GHz at every corner, and checks the model against an ngspice Monte Carlo of the driven switch. doc/offset_study.rst gives the model, the measured kit values, the knees and the choice, 43 fF with the 0.84 um switch.
