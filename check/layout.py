@@ -250,6 +250,7 @@ def check_ring(cell, feature):
         "right": db.Box(xn - half, ym, xn + half, yn),
     }
 
+    ends = {}
     for side, strip, axis in ring_sides(box, width):
         # tap, implant and well closed
         for layer in needs:
@@ -283,12 +284,24 @@ def check_ring(cell, feature):
             gaps = [(start, centres[0], centres[0] - start - allowed_end)]
             gaps += [(a, b, b - a - pitch) for a, b in zip(centres, centres[1:])]
             gaps.append((centres[-1], end, end - centres[-1] - allowed_end))
+            ends[side, layer] = (gaps[0][2], gaps[-1][2])
             for low, high, run in gaps:
                 if run > pitch:
                     findings.append("%s: %s side: %s missing from %s = %s to %s um, a run of %s um "
                                     "against a pitch of %s um"
                                     % (what, side, layer, axis, um(low, dbu), um(high, dbu),
                                        um(run, dbu), um(pitch, dbu)))
+
+    # the end runs of two sides add up around their corner
+    corners = [("lower left", "bottom", 0, "left", 0), ("lower right", "bottom", 1, "right", 0),
+               ("upper left", "top", 0, "left", 1), ("upper right", "top", 1, "right", 1)]
+    for layer in ("licon", "mcon"):
+        for corner, first, first_end, second, second_end in corners:
+            if (first, layer) in ends and (second, layer) in ends:
+                run = ends[first, layer][first_end] + ends[second, layer][second_end]
+                if run > pitch:
+                    findings.append("%s: %s corner: %s missing around the corner, a run of %s um against a "
+                                    "pitch of %s um" % (what, corner, layer, um(run, dbu), um(pitch, dbu)))
     return findings
 
 

@@ -355,7 +355,7 @@ The check reads the GDS with KLayout and flattens every subcell. The generator's
 | every closed tap loop is a listed ring | the drawing and the list | an opening that is not the inside of a listed ring of its type, because the contacts of an unlisted loop would go unchecked |
 | each listed ring is closed | the list's box and width | tap, the ring's implant or, for an n ring, the n-well leaves any part of a side uncovered, down to one 0.005 um grid step |
 | each side of a listed ring carries li and metal1 straps | the list's box and width | li or metal1 leaves a gap in a 0.17 um band along the middle of the side, which runs from corner to corner |
-| each side of a listed ring carries licon and mcon at the ring's pitch | the pitch in the list, which the generator draws, and the guardring generator's 0.19 um margin at each end of a side | a side with room for a cut has no licon or no mcon, or the cuts leave a run of missing cuts longer than one pitch: between two neighbours, more than two pitches from centre to centre, and at an end, more than 0.275 um plus 1.5 pitches from the end to the first centre |
+| each side of a listed ring carries licon and mcon at the ring's pitch | the pitch in the list, which the generator draws, and the guardring generator's 0.19 um margin at each end of a side | a side with room for a cut has no licon or no mcon, or the cuts leave a run of missing cuts longer than one pitch: between two neighbours, more than two pitches from centre to centre, at an end, more than 0.275 um plus 1.5 pitches from the end to the first centre, and around a corner, end runs of the two sides that add up to more than one pitch |
 | the number of devices and dummies | the parameters, through the generator's own parameter check (check/params.tcl) | the drawn count differs, as in the table below |
 | every listed dummy is drawn | the list | poly or diffusion does not cover the whole channel box of a dummy finger, or poly and the poly-resistor marker do not cover the whole body of a dummy resistor |
 | every MIM plate keeps its shield | the list, and every capm plate in the drawing | a plate is not a listed unit, the shield layer does not cover the whole unit, or the shield under it is not connected, through metal and vias, to a label of the listed net |
@@ -402,7 +402,7 @@ The check is run on each copy alone, from the top folder of the repository. The 
 
 build/fault-draw/report.txt has one tab-separated line per fault with its number, cell and kind, what was planted with its coordinates in um, the exit status, the verdict and the first finding (or the line that explains an error). A summary follows with the seed, the count, the numbers caught, survived and in error, the result of each unplanted copy, and the faults that survived or gave an error. The draw stops with exit status 2 and a message, before anything is checked, on a seed or count that is not a whole number (the count from 1), on an unknown cell given with `--cell`, and on a missing or unreadable layout or feature list. The tests in tests/python/test_fault_draw.py plant every kind into a small layout that they write with KLayout.
 
-`--fault N` plants only the numbered fault of the draw and exits with 1 unless the check catches it, so that a fault of a draw can stand as a test case. `make fault-draw SEED=20261221 COUNT=24` caught all 24 of its faults, and `study/fault_draw.py --seed 20261221 --count 300` caught 297 of 300. The three that survived, numbers 79, 114 and 213, each take one cut from a side of a ring, which the ring rule allows, and one of them also takes the neighbouring cut of the next side around the corner. `make test` replays them as draw-079, draw-114 and draw-213, which tests/misses lists.
+`--fault N` plants only the numbered fault of the draw and exits with 1 unless the check catches it, so that a fault of a draw can stand as a test case. `make fault-draw SEED=20261221 COUNT=24` caught all 24 of its faults, and `study/fault_draw.py --seed 20261221 --count 300` caught 298 of 300. The two that survived, numbers 79 and 213, each take one licon from a side of a ring, which the ring rule allows. A third, number 114, took one mcon from a side and the corner mcon of the next side beside it, and survived until the corner rule was added. `make test` replays all three as draw-079, draw-114 and draw-213, and tests/misses lists the two that survive.
 
 ## Offset study
 
