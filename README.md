@@ -352,7 +352,7 @@ Every MIM plate (capm) in the layout must also be a listed unit. In the connecti
 
 The check prints one line per finding with the cell and the place in um, then a count for each cell. It exits with 1 on any finding, and with 2 when a layout or its feature list is missing, empty, unreadable or garbled, or when the GDS holds an element that the reader does not take (a path, a box record, a non-Manhattan polygon or a placement at other than 90 degree steps).
 
-The check sees only the rings and dummies that a generator lists, so a generator that forgets to list one goes unchecked. The tests in tests/tcl/layout_check.test and tests/tcl/layout_magic.test draw each feature removed, a ring and an implant with a gap of one grid step, a shield one grid step short, a shield that floats or sits on another net, and missing, empty, cut and garbled files.
+The check sees only the rings and dummies that a generator lists, so a generator that forgets to list one goes unchecked. The tests in tests/python/test_layout_check.py and tests/tcl/layout_magic.test draw each feature removed, a ring and an implant with a gap of one grid step, contacts missing against the ring's pitch, a shield one grid step short, a shield that floats or sits on another net, counts that differ from the parameters, and missing, empty, cut and garbled files.
 
 ## Offset study
 
