@@ -375,6 +375,8 @@ The check prints one line per finding with the cell and the place in um, then a 
 
 The check allows one missing cut in a row, because a run of exactly one pitch is within the rule. A generator that lists a ring at a wider pitch than it draws is not caught either, because the pitch comes from the list.
 
+tests/python/test_layout_check.py draws small cells with KLayout, each clean for its generator's counts and then changed once, and runs the check on them. Its rings come from the guardring generator's own plan. It covers every feature removed, a ring and an implant with a gap of one grid step, contacts missing over exactly one pitch (which passes) and one pitch more (which fails) in the middle, at the ends and around the corners of a side, cut straps, devices outside their rings, unlisted loops, counts one above and one below the parameters, shields that are short, float, sit on another net or join two nets, subcells placed turned, mirrored and arrayed, and missing, empty, cut and garbled files. tests/tcl/layout_magic.test runs the check on cells that Magic draws through the generators, each clean and with one feature taken out.
+
 ## Fault draw
 
 The fault draw scores the layout check against faults that are planted at random in copies of the demo layouts. It is run by hand, outside `make test`:
