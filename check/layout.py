@@ -186,11 +186,22 @@ class Layout:
         top = self.layout.cell(self.name)
         if top is None:
             raise CheckError("%s: no structure named %s" % (path, self.name))
+
+        # KLayout reads a placed structure that the stream lacks as an empty cell
+        for index in top.each_child_cell():
+            self.refuse_ghosts(path, top, self.layout.cell(index))
         self.top = top
         self.dbu = self.layout.dbu
         self.whole = {}
         if all(self.region(name).is_empty() for name in LAYERS):
             raise CheckError("%s: %s holds no shapes" % (path, self.name))
+
+    def refuse_ghosts(self, path, parent, child, depth=0):
+        if child.is_ghost_cell():
+            raise CheckError("%s: %s places %s, which the stream does not hold" % (path, parent.name, child.name))
+        if depth < 50:
+            for index in child.each_child_cell():
+                self.refuse_ghosts(path, child, self.layout.cell(index), depth + 1)
 
     def index(self, name):
         number, datatype = LAYERS[name]
@@ -434,9 +445,9 @@ def check_shields(cell, features):
         for index in nets.touching(layer, box):
             if not (db.Region(nets.polygons[layer][index]) & db.Region(box)).is_empty():
                 names |= nets.net_of(layer, index)
-        if feature["net"] not in names:
-            seen = "on " + ", ".join(sorted(names)) if names else "on no labelled net"
-            findings.append("%s: the %s shield under it is %s, not on %s" % (what, layer, seen, feature["net"]))
+        if names != {feature["net"]}:
+            seen = "on " + " and ".join(sorted(names)) if names else "on no labelled net"
+            findings.append("%s: the %s shield under it is %s, not on %s alone" % (what, layer, seen, feature["net"]))
     return findings
 
 

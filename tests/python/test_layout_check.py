@@ -249,7 +249,7 @@ def test_ring_without_its_top_side_is_open(tmp_path):
     assert findings(cell.write(tmp_path, "no_top")) == (1, [
         "no_top: %s: top side: no tap over (-0.290, 2.000)-(3.290, 2.290), so the ring is open" % RING,
         "no_top: nfet channel at (1.400, 0.600)-(1.550, 1.020) lies in no closed p ring",
-        "no_top: closed p rings drawn 0, the parameters give 1",
+        "no_top: closed p rings: 0 drawn, 1 from the parameters",
     ])
 
 
@@ -259,7 +259,7 @@ def test_ring_with_a_gap_of_one_grid_step_is_open(tmp_path):
     assert findings(cell.write(tmp_path, "gap")) == (1, [
         "gap: %s: bottom side: no tap over (1.500, -0.290)-(1.505, 0.000), so the ring is open" % RING,
         "gap: nfet channel at (1.400, 0.600)-(1.550, 1.020) lies in no closed p ring",
-        "gap: closed p rings drawn 0, the parameters give 1",
+        "gap: closed p rings: 0 drawn, 1 from the parameters",
     ])
 
 
@@ -275,7 +275,7 @@ def test_implant_gap_of_one_grid_step_opens_a_p_ring(tmp_path):
     assert findings(cell.write(tmp_path, "no_implant")) == (1, [
         "no_implant: %s: left side: no psdm over (-0.290, 1.000)-(0.000, 1.005), so the ring is open" % RING,
         "no_implant: nfet channel at (1.400, 0.600)-(1.550, 1.020) lies in no closed p ring",
-        "no_implant: closed p rings drawn 0, the parameters give 1",
+        "no_implant: closed p rings: 0 drawn, 1 from the parameters",
     ])
 
 
@@ -292,7 +292,7 @@ def test_n_ring_needs_its_well(tmp_path):
         "n_no_well: %s: left side: no nwell over (-0.290, 0.000)-(0.000, 2.000), so the ring is open" % ring,
         "n_no_well: %s: right side: no nwell over (3.000, 0.000)-(3.290, 2.000), so the ring is open" % ring,
         "n_no_well: pfet channel at (1.400, 0.600)-(1.550, 1.020) lies in no closed n ring",
-        "n_no_well: closed n rings drawn 0, the parameters give 1",
+        "n_no_well: closed n rings: 0 drawn, 1 from the parameters",
     ])
 
 
@@ -303,8 +303,8 @@ def test_centroid_dummy_without_poly(tmp_path):
     cell.remove("poly", 0.5, 0.37, 1.0, 1.63)
     assert findings(cell.write(tmp_path, "no_poly")) == (1, [
         "no_poly: dummy finger of a centroid pair at (0.750, 1.000): no poly over (0.500, 0.500)-(1.000, 1.500)",
-        "no_poly: 9 MOS channels are drawn, so 1 dummy fingers of a centroid pair beside 8 active fingers, "
-        "where the parameters (2 x 4 fingers, 1 rows with 1 dummies at each end) give 2 dummies",
+        "no_poly: dummy fingers of a centroid pair: 1 drawn beside 8 active, 2 from the parameters "
+        "(fingers 4, rows 1, dummies 1 at each row end)",
     ])
 
 
@@ -313,8 +313,8 @@ def test_switch_dummy_without_diff(tmp_path):
     cell.remove("diff", 2.9, 0.5, 3.65, 0.92)
     assert findings(cell.write(tmp_path, "no_diff")) == (1, [
         "no_diff: dummy finger of a switch at (3.275, 0.710): no diff over (3.200, 0.500)-(3.350, 0.920)",
-        "no_diff: 2 MOS channels are drawn, so 1 dummy fingers of a switch beside 1 active fingers, "
-        "where the parameters (nf 1 with one dummy each side) give 2 dummies",
+        "no_diff: dummy fingers of a switch: 1 drawn beside 1 active, 2 from the parameters "
+        "(nf 1, one dummy each side)",
     ])
 
 
@@ -331,8 +331,8 @@ def test_dummy_resistor_without_poly(tmp_path):
     cell.remove("poly", 0.5, 0.3, 0.85, 5.0)
     assert findings(cell.write(tmp_path, "no_resistor_poly")) == (1, [
         "no_resistor_poly: dummy resistor at (0.675, 2.650): no poly over (0.500, 0.800)-(0.850, 4.500)",
-        "no_resistor_poly: 2 resistor bodies are drawn, so 1 dummy resistors beside 1 segments, where the "
-        "parameters (1 segments with one dummy each end) give 2 dummies",
+        "no_resistor_poly: dummy resistors: 1 drawn beside 1 segments, 2 from the parameters "
+        "(segments 1, one dummy each end)",
     ])
 
 
@@ -369,7 +369,7 @@ def test_shield_without_its_tie_floats(tmp_path):
     cell = mimarray_cell()
     cell.remove("via2", 0.1, 0.1, 0.4, 0.4)
     assert findings(cell.write(tmp_path, "floating")) == (1, [
-        "floating: %s: the metal2 shield under it is on no labelled net, not on VSS" % UNIT,
+        "floating: %s: the metal2 shield under it is on no labelled net, not on VSS alone" % UNIT,
     ])
 
 
@@ -377,7 +377,15 @@ def test_shield_on_another_net(tmp_path):
     cell = mimarray_cell()
     cell.labels = [("metal3", 3.5, 0.2, "OUTP")]
     assert findings(cell.write(tmp_path, "wrong_net")) == (1, [
-        "wrong_net: %s: the metal2 shield under it is on OUTP, not on VSS" % UNIT,
+        "wrong_net: %s: the metal2 shield under it is on OUTP, not on VSS alone" % UNIT,
+    ])
+
+
+def test_shield_joined_to_another_net(tmp_path):
+    cell = mimarray_cell()
+    cell.labels.append(("metal3", 3.5, 0.2, "OUTP"))
+    assert findings(cell.write(tmp_path, "short")) == (1, [
+        "short: %s: the metal2 shield under it is on OUTP and VSS, not on VSS alone" % UNIT,
     ])
 
 
@@ -388,7 +396,7 @@ def test_via3_on_a_plate_reaches_the_plate_not_the_metal3_under_it(tmp_path):
     cell.add("metal4", 1.3, 1.3, 2.7, 2.7)
     cell.label("metal4", 2.0, 2.0, "VSS")
     assert findings(cell.write(tmp_path, "plate_via")) == (1, [
-        "plate_via: %s: the metal2 shield under it is on no labelled net, not on VSS" % UNIT,
+        "plate_via: %s: the metal2 shield under it is on no labelled net, not on VSS alone" % UNIT,
     ])
 
 
@@ -406,7 +414,7 @@ def test_stray_mim_plate(tmp_path):
     cell.add("capm", 5, 1, 7, 3)
     assert findings(cell.write(tmp_path, "stray_plate")) == (1, [
         "stray_plate: MIM plate (5.000, 1.000)-(7.000, 3.000) is not a listed unit, so its shield is not known",
-        "stray_plate: MIM plates drawn 2, the parameters (1 x 1 units with no dummy units) give 1",
+        "stray_plate: MIM plates: 2 drawn, 1 from the parameters (rows 1, columns 1, dummies 0)",
     ])
 
 
@@ -548,37 +556,44 @@ def cut(cell, layer, x, y):
 
 
 # centre lines of the cut rows
-BOTTOM, TOP, LEFT = -0.145, 2.145, -0.145
+BOTTOM, TOP, LEFT, RIGHT = -0.145, 2.145, -0.145, 3.145
 
 
 # one missing cut is allowed, two are not
 CONTACTS = [
-    ("licon", [(1.5, BOTTOM)], None),
-    ("licon", [(1.14, BOTTOM), (1.5, BOTTOM)],
-     "bottom side: licon missing from x = 0.780 to 1.860 um, a run of 0.720 um against a pitch of 0.360 um"),
-    ("mcon", [(1.5, TOP)], None),
-    ("mcon", [(1.14, TOP), (1.5, TOP)],
-     "top side: mcon missing from x = 0.780 to 1.860 um, a run of 0.720 um against a pitch of 0.360 um"),
-    ("licon", [(LEFT, 0.28)], None),
-    ("licon", [(LEFT, 0.28), (LEFT, 0.64)],
-     "left side: licon missing from y = 0.000 to 1.000 um, a run of 0.545 um against a pitch of 0.360 um"),
-    ("mcon", [(2.94, TOP)], None),
-    ("mcon", [(2.58, TOP), (2.94, TOP)],
-     "top side: mcon missing from x = 2.220 to 3.290 um, a run of 0.615 um against a pitch of 0.360 um"),
-    ("licon", [(0.06 + 0.36 * index, TOP) for index in range(9)],
-     "top side: no licon along the side, so its contact row is missing"),
+    ("licon", [(1.5, BOTTOM)], []),
+    ("licon", [(1.14, BOTTOM), (1.5, BOTTOM)], [
+        "bottom side: licon missing from x = 0.780 to 1.860 um, a run of 0.720 um against a pitch of 0.360 um"]),
+    ("mcon", [(1.5, TOP)], []),
+    ("mcon", [(1.14, TOP), (1.5, TOP)], [
+        "top side: mcon missing from x = 0.780 to 1.860 um, a run of 0.720 um against a pitch of 0.360 um"]),
+    ("licon", [(LEFT, 0.28)], []),
+    ("licon", [(LEFT, 0.28), (LEFT, 0.64)], [
+        "left side: licon missing from y = 0.000 to 1.000 um, a run of 0.545 um against a pitch of 0.360 um",
+        "lower left corner: licon missing around the corner, a run of 0.440 um against a pitch of 0.360 um"]),
+    ("mcon", [(2.94, TOP)], []),
+    ("mcon", [(2.58, TOP), (2.94, TOP)], [
+        "top side: mcon missing from x = 2.220 to 3.290 um, a run of 0.615 um against a pitch of 0.360 um",
+        "upper right corner: mcon missing around the corner, a run of 0.440 um against a pitch of 0.360 um"]),
+    ("licon", [(0.06 + 0.36 * index, TOP) for index in range(9)], [
+        "top side: no licon along the side, so its contact row is missing"]),
+    ("mcon", [(2.94, TOP), (RIGHT, 1.72)], [
+        "upper right corner: mcon missing around the corner, a run of 0.440 um against a pitch of 0.360 um"]),
+    ("licon", [(0.06, BOTTOM), (LEFT, 0.28)], [
+        "lower left corner: licon missing around the corner, a run of 0.440 um against a pitch of 0.360 um"]),
 ]
 
 
+# one cut missing on each side next to a corner is a run of one pitch on each
+# side, but of more than one around the corner
 def test_ring_contacts_against_the_pitch(tmp_path):
     cells, expected = [], []
-    for number, (layer, removed, message) in enumerate(CONTACTS):
+    for number, (layer, removed, messages) in enumerate(CONTACTS):
         cell = guardring_cell()
         for x, y in removed:
             cut(cell, layer, x, y)
         cells.append(cell.write(tmp_path, "contacts%d" % number))
-        if message:
-            expected.append("contacts%d: %s: %s" % (number, RING, message))
+        expected += ["contacts%d: %s: %s" % (number, RING, message) for message in messages]
     assert findings(*cells) == (1, expected)
 
 
@@ -655,7 +670,7 @@ def test_closed_tap_loop_not_in_the_feature_list(tmp_path):
     assert findings(cell.write(tmp_path, "unlisted")) == (1, [
         "unlisted: the closed p tap loop around (4.000, 0.000)-(7.000, 2.000) is not a listed ring, "
         "so its contacts are not checked",
-        "unlisted: p rings listed 1, the parameters give 2",
+        "unlisted: p rings: 1 listed, 2 from the parameters",
     ])
 
 
@@ -709,43 +724,43 @@ def mimarray_pair():
     return mimarray_cell(columns=2)
 
 
-SWITCH_WHY = "where the parameters (nf 1 with one dummy each side) give 2 dummies"
-CCPAIR_WHY = "where the parameters (2 x 4 fingers, 1 rows with 1 dummies at each end) give 2 dummies"
-RESSTRING_WHY = "where the parameters (1 segments with one dummy each end) give 2 dummies"
+SWITCH_WHY = ", 2 from the parameters (nf 1, one dummy each side)"
+CCPAIR_WHY = ", 2 from the parameters (fingers 4, rows 1, dummies 1 at each row end)"
+RESSTRING_WHY = ", 2 from the parameters (segments 1, one dummy each end)"
 
 
 @pytest.mark.parametrize("make, change, messages", [
     (switch_cell, switch_dummy_omitted, [
-        "2 MOS channels are drawn, so 1 dummy fingers of a switch beside 1 active fingers, " + SWITCH_WHY,
-        "switch dummies listed 1, the parameters give 2",
+        "dummy fingers of a switch: 1 drawn beside 1 active" + SWITCH_WHY,
+        "dummy fingers of a switch: 1 listed, 2 from the parameters",
     ]),
     (switch_cell, switch_dummy_added, [
-        "4 MOS channels are drawn, so 3 dummy fingers of a switch beside 1 active fingers, " + SWITCH_WHY,
-        "switch dummies listed 3, the parameters give 2",
+        "dummy fingers of a switch: 3 drawn beside 1 active" + SWITCH_WHY,
+        "dummy fingers of a switch: 3 listed, 2 from the parameters",
     ]),
     (ccpair_cell, centroid_dummy_omitted, [
-        "9 MOS channels are drawn, so 1 dummy fingers of a centroid pair beside 8 active fingers, " + CCPAIR_WHY,
-        "centroid dummies listed 1, the parameters give 2",
+        "dummy fingers of a centroid pair: 1 drawn beside 8 active" + CCPAIR_WHY,
+        "dummy fingers of a centroid pair: 1 listed, 2 from the parameters",
     ]),
     (ccpair_cell, centroid_dummy_added, [
-        "11 MOS channels are drawn, so 3 dummy fingers of a centroid pair beside 8 active fingers, " + CCPAIR_WHY,
-        "centroid dummies listed 3, the parameters give 2",
+        "dummy fingers of a centroid pair: 3 drawn beside 8 active" + CCPAIR_WHY,
+        "dummy fingers of a centroid pair: 3 listed, 2 from the parameters",
     ]),
     (resstring_cell, resistor_dummy_omitted, [
-        "2 resistor bodies are drawn, so 1 dummy resistors beside 1 segments, " + RESSTRING_WHY,
-        "resistor dummies listed 1, the parameters give 2",
+        "dummy resistors: 1 drawn beside 1 segments" + RESSTRING_WHY,
+        "dummy resistors: 1 listed, 2 from the parameters",
     ]),
     (resstring_cell, resistor_dummy_added, [
-        "4 resistor bodies are drawn, so 3 dummy resistors beside 1 segments, " + RESSTRING_WHY,
-        "resistor dummies listed 3, the parameters give 2",
+        "dummy resistors: 3 drawn beside 1 segments" + RESSTRING_WHY,
+        "dummy resistors: 3 listed, 2 from the parameters",
     ]),
     (mimarray_pair, mim_unit_omitted, [
-        "MIM plates drawn 1, the parameters (1 x 2 units with no dummy units) give 2",
-        "MIM units listed 1, the parameters give 2",
+        "MIM plates: 1 drawn, 2 from the parameters (rows 1, columns 2, dummies 0)",
+        "MIM units: 1 listed, 2 from the parameters (rows 1, columns 2, dummies 0)",
     ]),
     (guardring_cell, ring_omitted, [
-        "closed p rings drawn 1, the parameters give 2",
-        "p rings listed 1, the parameters give 2",
+        "closed p rings: 1 drawn, 2 from the parameters",
+        "p rings: 1 listed, 2 from the parameters",
     ]),
 ])
 def test_counts_against_the_parameters(tmp_path, make, change, messages):
@@ -803,7 +818,7 @@ def test_subcells_placed_turned_and_mirrored(tmp_path, trans):
                     gap.write(tmp_path, "gap")) == (1, [
         "gap: %s: bottom side: no tap over (1.500, -0.290)-(1.505, 0.000), so the ring is open" % RING,
         "gap: nfet channel at (1.400, 0.600)-(1.550, 1.020) lies in no closed p ring",
-        "gap: closed p rings drawn 0, the parameters give 1",
+        "gap: closed p rings: 0 drawn, 1 from the parameters",
     ])
 
 
@@ -890,8 +905,6 @@ def test_ring_drawn_as_one_polygon_with_a_slit(tmp_path):
     assert findings(path) == (0, [])
 
 
-@pytest.mark.xfail(strict=True, reason="KLayout reads a placement of a structure that the stream does not hold "
-                                       "as an empty ghost cell, and the check does not look for ghost cells")
 def test_placement_of_a_missing_structure(tmp_path):
     cell = guardring_cell()
 

@@ -358,7 +358,7 @@ The check reads the GDS with KLayout and flattens every subcell. The generator's
 | each side of a listed ring carries licon and mcon at the ring's pitch | the pitch in the list, which the generator draws, and the guardring generator's 0.19 um margin at each end of a side | a side with room for a cut has no licon or no mcon, or the cuts leave a run of missing cuts longer than one pitch: between two neighbours, more than two pitches from centre to centre, at an end, more than 0.275 um plus 1.5 pitches from the end to the first centre, and around a corner, end runs of the two sides that add up to more than one pitch |
 | the number of devices and dummies | the parameters, through the generator's own parameter check (check/params.tcl) | the drawn count differs, as in the table below |
 | every listed dummy is drawn | the list | poly or diffusion does not cover the whole channel box of a dummy finger, or poly and the poly-resistor marker do not cover the whole body of a dummy resistor |
-| every MIM plate keeps its shield | the list, and every capm plate in the drawing | a plate is not a listed unit, the shield layer does not cover the whole unit, or the shield under it is not connected, through metal and vias, to a label of the listed net |
+| every MIM plate keeps its shield | the list, and every capm plate in the drawing | a plate is not a listed unit, the shield layer does not cover the whole unit, or the net of the shield under it, traced through metal and vias, carries no label of the listed net or also carries the label of another net |
 
 | generator | MOS channels | resistor bodies | pnp emitters | MIM plates | closed rings |
 | --- | --- | --- | --- | --- | --- |
@@ -371,11 +371,11 @@ The check reads the GDS with KLayout and flattens every subcell. The generator's
 
 The dummies are counted as what is drawn beyond the active devices, and the list must name the same numbers of rings, dummies and MIM units. In the connectivity of the shield, a via3 that lands on a MIM plate joins the plate and metal4, not metal3. Nets are traced from the shield through box queries on each cut layer, so that the time grows with the shapes and not with pairs of them. The check takes 1.7 s on tests/cases/layout/array16.params, a 16 x 16 array of 30 um units with its ring of dummy units (113 MB of GDS, 1.77 million via3 cuts), drawn by `make check-bench`.
 
-The check prints one line per finding with the cell and the place in um, then a count for each cell. It exits with 1 on any finding, and with 2 when a layout, its feature list or its parameter file is missing, empty, unreadable or garbled, when the parameters fail the generator's own check, or when the generator is not one that the check can count for.
+The check prints one line per finding with the cell and the place in um, then a count for each cell. It exits with 1 on any finding, and with 2 when a layout, its feature list or its parameter file is missing, empty, unreadable or garbled, when the GDS places a structure that it does not hold, when the parameters fail the generator's own check, or when the generator is not one that the check can count for.
 
 The check allows one missing cut in a row, because a run of exactly one pitch is within the rule. A generator that lists a ring at a wider pitch than it draws is not caught either, because the pitch comes from the list.
 
-tests/python/test_layout_check.py draws small cells with KLayout, each clean for its generator's counts and then changed once, and runs the check on them. Its rings come from the guardring generator's own plan. It covers every feature removed, a ring and an implant with a gap of one grid step, contacts missing over exactly one pitch (which passes) and one pitch more (which fails) in the middle, at the ends and around the corners of a side, cut straps, devices outside their rings, unlisted loops, counts one above and one below the parameters, shields that are short, float, sit on another net or join two nets, subcells placed turned, mirrored and arrayed, and missing, empty, cut and garbled files. tests/tcl/layout_magic.test runs the check on cells that Magic draws through the generators, each clean and with one feature taken out.
+tests/python/test_layout_check.py draws small cells with KLayout, each clean for its generator's counts and then changed once, and runs the check on them. Its rings come from the guardring generator's own plan. It covers every feature removed, a ring and an implant with a gap of one grid step, contacts missing over exactly one pitch (which passes) and one pitch more (which fails) in the middle, at the ends and around the corners of a side, cut straps, devices outside their rings, unlisted loops, counts one above and one below the parameters, shields that are short, float, sit on another net or join two nets, a placement of a structure that the stream lacks, subcells placed turned, mirrored and arrayed, and missing, empty, cut and garbled files. tests/tcl/layout_magic.test runs the check on cells that Magic draws through the generators, each clean and with one feature taken out.
 
 ## Fault draw
 
