@@ -562,7 +562,7 @@ test guardring-feature-1 {the ring feature is the drawn outer box, width and con
 
 test guardring-feature-2 {the demo ring feature} -body {
     dict get [guardring_planned [dict get $guardring_sets demo]] features
-} -result {{ring p -0.290 -0.290 1.690 2.690 0.290}}
+} -result {{ring p -0.290 -0.290 1.690 2.690 0.290 0.360}}
 
 rename pantile::gen::guardring_draw {}
 rename pantile::gen::guardring_draw_magic pantile::gen::guardring_draw

@@ -140,7 +140,7 @@ test guardring_magic-13 {the demo as committed draws its GDS and both ring featu
     set features [lsearch -all -inline -not -glob [split [string trim [read $channel]] \n] #*]
     close $channel
     list $code [file exists [file join $folder build gds guardring_demo.gds]] $features
-} -result {0 1 {{ring p -0.290 -0.290 1.690 2.690 0.290} {ring n 2.210 -0.290 4.190 2.690 0.290}}}
+} -result {0 1 {{ring p -0.290 -0.290 1.690 2.690 0.290 0.360} {ring n 2.210 -0.290 4.190 2.690 0.290 0.360}}}
 
 foreach name {guardring_magic guardring_scratch guardring_lines} {
     rename $name {}

@@ -91,7 +91,7 @@ test params-resstring-opening-2 {the widest string that fits is planned with its
     set plan [pantile::gen::resstring_plan [pantile::gen::resstring_params \
         {width 5.73 length 50 segments 64 spacing 9.55 tap_width 5}]]
     lindex [dict get $plan features] 0
-} -result {ring p 0.000 0.000 1009.890 65.120 5.000}
+} -result {ring p 0.000 0.000 1009.890 65.120 5.000 0.500}
 
 test params-resstring-opening-3 {every string of the narrowest width fits} -body {
     params_result resstring {width 0.35 segments 64 spacing 10}
