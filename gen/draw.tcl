@@ -160,11 +160,11 @@ proc pantile::gen::move_instance {instance dx dy} {
 # place a kit transistor at the box and read back what it drew: the centre of
 # its diffusion, and relative to it the contact columns left to right, the
 # heights of the poly contacts above and below (empty where none) and half the
-# diffusion length
-proc pantile::gen::kit_device {instance device w l nf} {
+# diffusion length; options go to the kit's generator, such as botc 0
+proc pantile::gen::kit_device {instance device w l nf args} {
     variable device_layers
     variable contact_size
-    magic::gencell sky130::sky130_fd_pr__$device $instance w [um $w] l $l nf $nf m 1 guard 0
+    magic::gencell sky130::sky130_fd_pr__$device $instance w [um $w] l $l nf $nf m 1 guard 0 {*}$args
 
     select cell $instance
     lassign [selection_um] llx lly urx ury
