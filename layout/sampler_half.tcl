@@ -112,37 +112,77 @@ if {[catch {
     }
 
     set saved [pantile::gen::open_cell sampler_half sampler_half]
+    set plan [dict create shapes {} pins {} uses {}]
 
-    # wells and rows: the switch and the BP row in a deep n-well, the copy and
-    # the VSS row beside it, the pfets on NW past the second channel
     set tap 0.29
     set pitch 0.36
-    set row_y 8.7
     set gap 0.6
+    set track_w 0.3
+    # tracks that cross the channel on metal4 need the wider pitch, because
+    # a via3 pad is wider than the metal4 line beside it
+    set track_pitches {bp 0.6 vss 0.64 nw 0.64}
+    set trunk_w 0.36
+    set trunk_pitch 0.66
+
+    # the tracks that each bus can need: one per net
+    set capacity [dict create]
+    dict for {region names} $rows {
+        set sd {}
+        set gates {}
+        foreach name $names {
+            lassign [dict get $half::devices $name] type w l drain gate source
+            lappend sd $drain $source
+            lappend gates $gate
+        }
+        dict set capacity $region.sd [llength [lsort -unique $sd]]
+        dict set capacity $region.gate [llength [lsort -unique $gates]]
+    }
+
+    # heights of a region: its ring, the source and drain tracks, the row, the
+    # gate tracks; the gate pad of the tallest device sets the row's height
+    proc half::heights {region bottom} {
+        upvar capacity capacity rows rows tap tap track_pitches track_pitches
+        set track_pitch [dict get $track_pitches $region]
+        set row_y [expr {$bottom + $tap + 0.25 + $track_pitch * [dict get $capacity $region.sd] + 0.25}]
+        set tallest 0
+        foreach name [dict get $rows $region] {
+            set tallest [expr {max($tallest, [lindex [dict get $half::devices $name] 1])}]
+        }
+        set gate_bottom [expr {$row_y + $tallest + 0.75}]
+        set top [expr {$gate_bottom + $track_pitch * [dict get $capacity $region.gate] + 0.1}]
+        return [list $row_y $gate_bottom $top]
+    }
+
+    # left of the channel: the switch and the BP row over it, in a deep n-well
     set ms_box [half::place_cell sampler_half_ms xms 0 0]
     set cell_w [expr {[lindex $ms_box 2] - [lindex $ms_box 0]}]
-    set bp_end [half::row [dict get $rows bp] 1.0 $row_y $gap]
-    set bp_right [expr {max($bp_end, [lindex $ms_box 2] - $tap) + $tap}]
+    set cell_h [expr {[lindex $ms_box 3] - [lindex $ms_box 1]}]
+    set region_bottom [expr {$cell_h - $tap}]
+    lassign [half::heights bp $region_bottom] row_y(bp) gate_bottom(bp) top(bp)
+    set bp_end [half::row [dict get $rows bp] 1.0 $row_y(bp) $gap]
+    set bp_right [expr {max($bp_end - $gap + 0.6, $cell_w - $tap) + $tap}]
+    lassign [list -1.38 -1.38 [expr {$bp_right + 1.38}] [expr {$top(bp) + $tap + 1.38}]] dx0 dy0 dx1 dy1
 
-    set dnwell [list -1.38 -1.38 [expr {$bp_right + 1.38}] 0]
-    set mc_x [expr {$bp_right + 2.3}]
-    set mc_box [half::place_cell sampler_half_mc xmc $mc_x 0 1]
-    set vss_end [half::row [dict get $rows vss] [expr {$mc_x + 1.0}] $row_y $gap]
-    set vss_right [expr {max($vss_end, [lindex $mc_box 2] - $tap) + $tap}]
-
-    set channel2_x [expr {$vss_right + 0.8}]
-    set channel2_nets {BP VSS VDD M HOLD BPG TRACK T NW G X VREF XEN}
-    set channel1_nets {TRACK XEN VDD M BP X HOLD G IN}
-    set nw_x [expr {$channel2_x + 0.8 * [llength $channel2_nets] + 1.0}]
-    set nw_end [half::row [dict get $rows nw] $nw_x $row_y $gap]
-
-    # gate tracks start above the highest gate pad
-    set pad_top 0
-    dict for {name device} $half::placed {
-        set pad_top [expr {max($pad_top, [dict get $device top] + 0.115)}]
+    # the channel of trunks, then the copy with the VSS row over it, and the
+    # pfet row over that
+    set trunk_nets {T BP IN M X G HOLD TRACK XEN VDD NW}
+    set x [expr {$dx1 + 0.4 + 0.6 + $trunk_w / 2.0}]
+    foreach net $trunk_nets {
+        set trunk($net) $x
+        set x [expr {$x + $trunk_pitch}]
     }
-    set sd_top [expr {$row_y - 0.3}]
-    set gate_bottom [expr {$pad_top + 0.3}]
+    set channel_right [expr {$x - $trunk_pitch + $trunk_w / 2.0}]
+    set mc_x [expr {$channel_right + 2.0}]
+    set mc_box [half::place_cell sampler_half_mc xmc $mc_x 0 1]
+    lassign [half::heights vss $region_bottom] row_y(vss) gate_bottom(vss) top(vss)
+    set vss_end [half::row [dict get $rows vss] [expr {$mc_x + 1.0}] $row_y(vss) $gap]
+    set vss_right [expr {max($vss_end - $gap + 0.6, [lindex $mc_box 2] - $tap) + $tap}]
+    set nw_bottom [expr {$top(vss) + $tap + 0.8}]
+    lassign [half::heights nw $nw_bottom] row_y(nw) gate_bottom(nw) top(nw)
+    set nw_end [half::row [dict get $rows nw] [expr {$mc_x + 1.0}] $row_y(nw) $gap]
+
+    # the ring ties that a track must reach
+    set ties [dict create vss.sd [list VSS [expr {$mc_x + $tap / 2.0}]]]
 
     # terminals of the rows
     dict for {region names} $rows {
@@ -155,23 +195,14 @@ if {[catch {
         }
     }
 
-    # trunks of each channel, 0.8 um apart
-    foreach {channel x0 step nets} [list 1 -2.4 -0.8 $channel1_nets 2 [expr {$channel2_x + 0.4}] 0.8 $channel2_nets] {
-        set x $x0
-        foreach net $nets {
-            set trunk($channel,$net) $x
-            set x [expr {$x + $step}]
-        }
-    }
-    set region_channel {bp 1 vss 2 nw 2}
-
-    # tracks: greedy over the spans of each bus's nets
-    set track_w 0.3
-    set track_pitch 0.6
+    # tracks: greedy over the spans of each bus's nets, each trunked net
+    # reaching over to its trunk; tracks from the right cross the channel on
+    # metal4, clear of the metal2 tracks from the left
     set bus_tracks [dict create]
-    dict for {bus entries} $half::requests {
+    foreach bus {bp.sd bp.gate vss.sd vss.gate nw.sd nw.gate} {
+        set entries [dict get $half::requests $bus]
         lassign [split $bus .] region side
-        set channel [dict get $region_channel $region]
+        set from_right [expr {$region ne "bp"}]
         set spans [dict create]
         foreach entry $entries {
             lassign $entry net x
@@ -182,15 +213,22 @@ if {[catch {
                 dict set spans $net [list $x $x]
             }
         }
+        if {[dict exists $ties $bus]} {
+            lassign [dict get $ties $bus] net x
+            lassign [dict get $spans $net] low high
+            dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        }
         dict for {net span} $spans {
             lassign $span low high
-            if {[info exists trunk($channel,$net)]} {
-                set low [expr {min($low, $trunk($channel,$net))}]
-                set high [expr {max($high, $trunk($channel,$net))}]
+            if {[info exists trunk($net)]} {
+                set reach [expr {$from_right ? $channel_right + 0.4 : $trunk($net)}]
+                set low [expr {min($low, $reach)}]
+                set high [expr {max($high, $reach)}]
             }
             dict set spans $net [list [expr {$low - 0.2}] [expr {$high + 0.2}]]
         }
         set order [lsort -real -index 1 [lmap {net span} $spans {list $net [lindex $span 0]}]]
+        set track_pitch [dict get $track_pitches $region]
         set ends {}
         foreach item $order {
             set net [lindex $item 0]
@@ -205,18 +243,31 @@ if {[catch {
                 lset ends $index $high
             }
             if {$side eq "sd"} {
-                set y [expr {$sd_top - $track_w / 2.0 - $track_pitch * $index}]
+                set y [expr {$row_y($region) - 0.25 - $track_w / 2.0 - $track_pitch * $index}]
             } else {
-                set y [expr {$gate_bottom + $track_w / 2.0 + $track_pitch * $index}]
+                set y [expr {$gate_bottom($region) + $track_w / 2.0 + $track_pitch * $index}]
             }
             dict set bus_tracks $bus $net [list $y $low $high]
             half::box metal2 $low [expr {$y - $track_w / 2.0}] $high [expr {$y + $track_w / 2.0}]
-            if {[info exists trunk($channel,$net)]} {
-                lappend trunk_stops($channel,$net) $y
-                half::square via2 $trunk($channel,$net) $y 0.28
+            if {[info exists trunk($net)]} {
+                if {$from_right} {
+                    set stack [expr {$channel_right + 0.6 + 0.8 * ($index % 2)}]
+                    half::square via2 $stack $y 0.28
+                    half::box metal3 [expr {$stack - 0.2}] [expr {$y - 0.3}] [expr {$stack + 0.2}] [expr {$y + 0.3}]
+                    half::square via3 $stack $y 0.32
+                    half::square metal4 $stack $y 0.34
+                    half::box metal4 [expr {$trunk($net) - 0.17}] [expr {$y - 0.15}] [expr {$stack + 0.17}] [expr {$y + 0.15}]
+                    half::square via3 $trunk($net) $y 0.32
+                    half::square metal4 $trunk($net) $y 0.34
+                } else {
+                    half::square via2 $trunk($net) $y 0.28
+                }
+                lappend trunk_stops($net) $y
             }
         }
-        dict set bus_count $bus [llength $ends]
+        if {[llength $ends] > [dict get $capacity $bus]} {
+            error "$bus needs [llength $ends] tracks, more than the [dict get $capacity $bus] set aside"
+        }
     }
 
     # stubs from each terminal to its track
@@ -233,28 +284,18 @@ if {[catch {
         }
     }
 
-    set sd_low [expr {$sd_top - $track_pitch * max([dict get $bus_count bp.sd], [dict get $bus_count vss.sd], \
-        [dict get $bus_count nw.sd])}]
-    if {$sd_low < 3.96 + 0.2} {
-        error "the source and drain tracks reach down to $sd_low um, into the switch below"
-    }
-    set region_top [expr {$gate_bottom + $track_pitch * max([dict get $bus_count bp.gate], \
-        [dict get $bus_count vss.gate], [dict get $bus_count nw.gate]) + 0.1}]
-
-    # tap rings of the rows, the lower side shared with the switch below
+    # tap rings of the rows; the lower sides of BP and VSS lie on the top
+    # sides of the switches below, whose contacts they keep
     set ring_boxes [list \
-        BP p [list $tap 3.96 [expr {$bp_right - $tap}] $region_top] \
-        VSS p [list [expr {$mc_x + $tap}] 3.96 [expr {$vss_right - $tap}] $region_top] \
-        NW n [list [expr {$nw_x - 0.6}] 3.96 [expr {$nw_end - $gap + 0.6}] $region_top]]
-    foreach {net type box} $ring_boxes {
+        BP p [list $tap $cell_h [expr {$bp_right - $tap}] $top(bp)] $cell_w \
+        VSS p [list [expr {$mc_x + $tap}] $cell_h [expr {$vss_right - $tap}] $top(vss)] [lindex $mc_box 2] \
+        NW n [list [expr {$mc_x + $tap}] [expr {$nw_bottom + $tap}] [expr {$nw_end - $gap + 0.6}] $top(nw)] -1e9]
+    foreach {net type box shared} $ring_boxes {
         set ring [pantile::gen::guardring_plan [pantile::gen::guardring_params \
             [dict create type $type box $box width $tap pitch $pitch net $net]]]
-        # the bottom side lies on the top side of the switch below, whose
-        # contacts it keeps
-        set shared [expr {$net eq "BP" ? [lindex $ms_box 2] : $net eq "VSS" ? [lindex $mc_box 2] : -1e9}]
         foreach shape [dict get $ring shapes] {
             lassign $shape layer llx lly urx ury
-            if {$layer in {psc nsc mcon} && $ury <= 3.96 && $llx < $shared + 0.2} {
+            if {$layer in {psc nsc mcon} && $ury <= $cell_h && $llx < $shared + 0.2} {
                 continue
             }
             half::box {*}$shape
@@ -268,19 +309,16 @@ if {[catch {
 
     # each ring joins its own track where the track crosses the ring's side
     # towards the channel
-    foreach {net bus side} {BP bp.sd left VSS vss.sd right NW nw.sd left} {
+    foreach {net bus x} [list BP bp.sd $ring_right(BP) VSS vss.sd $ring_left(VSS) NW nw.sd $ring_left(NW)] {
         if {![dict exists $bus_tracks $bus $net]} {
             error "no $net track in $bus to tie its ring to"
         }
-        lassign [dict get $bus_tracks $bus $net] y
-        set x [expr {$side eq "left" ? $ring_left($net) : $ring_right($net)}]
-        half::via1 $x $y
+        half::via1 $x [lindex [dict get $bus_tracks $bus $net] 0]
     }
 
     # deep n-well over the switch and the BP row, with its n-well ring and a
-    # VDD tap in the middle of that ring
-    lset dnwell 3 [expr {$region_top + $tap + 1.38}]
-    lassign $dnwell dx0 dy0 dx1 dy1
+    # VDD tap in the middle of that ring; the tap ring's own n-well would fill
+    # the deep n-well, so only the band is drawn
     half::box dnwell $dx0 $dy0 $dx1 $dy1
     foreach {llx lly urx ury} [list \
             [expr {$dx0 - 0.4}] [expr {$dy0 - 0.4}] [expr {$dx1 + 0.4}] [expr {$dy0 + 1.03}] \
@@ -292,109 +330,95 @@ if {[catch {
     set vdd_ring [pantile::gen::guardring_plan [pantile::gen::guardring_params [dict create type n \
         box [list [expr {$dx0 + 0.46}] [expr {$dy0 + 0.46}] [expr {$dx1 - 0.46}] [expr {$dy1 - 0.46}]] \
         width $tap pitch $pitch net VDD]]]
-    # the ring's own n-well would fill the deep n-well, so only the band is drawn
     foreach shape [dict get $vdd_ring shapes] {
         if {[lindex $shape 0] ne "nwell"} {
             half::box {*}$shape
         }
     }
-    lassign [dict get $bus_tracks bp.gate VDD] y
-    half::via1 [expr {$dx0 + 0.17 - $tap / 2.0 + 0.29}] $y
+    half::via1 [expr {$dx1 - 0.46 + $tap / 2.0}] [lindex [dict get $bus_tracks bp.gate VDD] 0]
 
-    # pins of the switch: IN leaves the drain bar on metal2, G and HOLD rise
-    # to metal3 over the switch's own metal2 and drop back to metal2 at its
-    # left side; the two outputs meet on the bar between the switches
-    foreach {net y0 y1 x_to} {IN 1.87 2.17 0.9 G 2.45 2.75 0.55 HOLD 3.25 3.55 0.55} {
-        set y [expr {($y0 + $y1) / 2.0}]
-        half::box metal2 [expr {$trunk(1,$net) - 0.2}] $y0 $x_to $y1
-        half::square via2 $trunk(1,$net) $y 0.28
-        lappend trunk_stops(1,$net) $y
-    }
-    foreach {x_bar y_bar y_up x_strip} {2.95 2.87 2.6 3.15 3.6 3.255 3.4 3.8} {
-        half::via1 $x_bar $y_bar 1
-        half::box metal2 [expr {$x_bar - 0.2}] [expr {min($y_bar - 0.13, $y_up - 0.15)}] \
-            [expr {$x_bar + 0.2}] [expr {max($y_bar + 0.13, $y_up + 0.15)}]
+    # pins of the switch: IN, G and HOLD rise to metal3 over the switch's own
+    # metal2 and drop back to metal2 right of it, on their way to the trunks;
+    # the two outputs meet on the bar between the switches
+    set drop [expr {$cell_w + 0.5}]
+    half::box metal2 0.73 1.95 1.5 2.35
+    foreach {net x_bar y_bar y_up} {IN 1.1 {} 2.15 G 2.95 2.87 2.85 HOLD 3.6 3.255 3.55} {
+        if {$y_bar ne ""} {
+            half::via1 $x_bar $y_bar 1
+            half::box metal2 [expr {$x_bar - 0.2}] [expr {min($y_bar - 0.13, $y_up - 0.2)}] \
+                [expr {$x_bar + 0.2}] [expr {max($y_bar + 0.13, $y_up + 0.2)}]
+        }
         half::square via2 $x_bar $y_up 0.28
-        half::box metal3 0.15 [expr {$y_up - 0.2}] $x_strip [expr {$y_up + 0.2}]
-        half::square via2 0.35 $y_up 0.28
+        half::box metal3 [expr {$x_bar - 0.2}] [expr {$y_up - 0.2}] [expr {$drop + 0.2}] [expr {$y_up + 0.2}]
+        half::square via2 $drop $y_up 0.28
+        half::box metal2 [expr {$drop - 0.2}] [expr {$y_up - 0.15}] [expr {$trunk($net) + 0.2}] [expr {$y_up + 0.15}]
+        half::square via2 $trunk($net) $y_up 0.28
+        lappend trunk_stops($net) $y_up
     }
-    half::box metal2 3.92 0.29 [expr {$mc_x + $cell_w - 3.92}] 0.59
-    dict set plan pins OUT [pantile::gen::shape metal2 [expr {3.92 + 0.5}] 0.29 [expr {3.92 + 1.0}] 0.59]
+    set mirror [expr {$mc_x + $cell_w}]
+    half::box metal2 3.92 0.29 [expr {$mirror - 3.92}] 0.59
+    dict set plan pins OUT [pantile::gen::shape metal2 [expr {$cell_w + 0.2}] 0.29 [expr {$cell_w + 0.7}] 0.59]
 
     # the copy's gate and dummy gates on its ring, which is VSS
-    set mirror [expr {$mc_x + $cell_w}]
     half::box metal1 [expr {$mirror - 3.08}] 3.0 [expr {$mirror - 2.9}] 3.14
     half::box metal1 [expr {$mc_x + 0.2}] 3.14 [expr {$mirror - 4.29 + 0.05}] 3.37
     dict set plan pins INX [pantile::gen::shape metal2 [expr {$mirror - 2.27}] 3.37 [expr {$mirror - 1.27}] 3.67]
 
-    # trunks up to the links between the channels, then the links on metal4
-    set link_y [expr {$region_top + $tap + 1.38 + 0.4 + 0.6}]
-    set links {}
-    foreach net $channel1_nets {
-        if {[info exists trunk(2,$net)]} {
-            lappend links $net
-        }
-    }
-    set index 0
-    foreach net $links {
-        set y [expr {$link_y + 0.8 * $index}]
-        half::box metal4 [expr {$trunk(1,$net) - 0.2}] [expr {$y - 0.2}] [expr {$trunk(2,$net) + 0.2}] [expr {$y + 0.2}]
-        foreach channel {1 2} {
-            half::square via3 $trunk($channel,$net) $y 0.32
-            lappend trunk_stops($channel,$net) $y
-        }
-        incr index
-    }
-    set top_y [expr {$link_y + 0.8 * $index}]
-
-    # bootstrap and well capacitors above the pfet row, one over the other so
-    # that each one's top-plate pin leaves to the left clear of the other
-    set mim_x [expr {$nw_x + 1.0}]
-    set mim_y [expr {$region_top + 2.0}]
-    set cb_box [half::place_cell sampler_half_cb xcb $mim_x $mim_y]
-    set cw_box [half::place_cell sampler_half_cw xcw $mim_x [expr {[lindex $cb_box 3] + 2.5}]]
-    foreach {cell box} [list sampler_half_cb $cb_box sampler_half_cw $cw_box] {
-        lassign $box llx lly
+    # bootstrap capacitor over the deep n-well, turned so that its pins face
+    # the channel, and the well capacitor over the pfet row
+    set cb_box [half::place_cell sampler_half_cb xcb 0 [expr {$dy1 + 0.4 + 1.0}] 1]
+    set cw_box [half::place_cell sampler_half_cw xcw [expr {$mc_x + 0.6}] [expr {$top(nw) + $tap + 1.0}]]
+    foreach {cell box flip} [list sampler_half_cb $cb_box 1 sampler_half_cw $cw_box 0] {
+        lassign $box llx lly urx ury
         dict for {net pin} $mim_pins($cell) {
             lassign $pin layer px0 py0 px1 py1
-            set px0 [expr {$px0 + $llx + 0.305}]
-            set px1 [expr {$px1 + $llx + 0.305}]
+            if {$flip} {
+                lassign [list [expr {$urx - ($px1 + 0.305)}] [expr {$urx - ($px0 + 0.305)}]] px0 px1
+            } else {
+                lassign [list [expr {$llx + $px0 + 0.305}] [expr {$llx + $px1 + 0.305}]] px0 px1
+            }
             set py0 [expr {$py0 + $lly}]
             set py1 [expr {$py1 + $lly}]
-            set y [expr {($py0 + $py1) / 2.0}]
             if {$layer eq "metal4"} {
-                half::box metal4 [expr {$trunk(2,$net) - 0.2}] [expr {$y - 0.2}] $px1 [expr {$y + 0.2}]
-                half::square via3 $trunk(2,$net) $y 0.32
+                set y [expr {($py0 + $py1) / 2.0}]
+                set far [expr {$flip ? $px0 : $px1}]
+                half::box metal4 [expr {min($far, $trunk($net)) - 0.2}] [expr {$y - 0.2}] \
+                    [expr {max($far, $trunk($net)) + 0.2}] [expr {$y + 0.2}]
+                half::square via3 $trunk($net) $y 0.32
             } else {
                 set y [expr {$py0 - 0.6}]
-                half::box metal3 [expr {$px0 + 0.5}] [expr {$y - 0.2}] [expr {$px0 + 0.9}] [expr {$py0 + 0.5}]
-                half::box metal2 [expr {$trunk(2,$net) - 0.2}] [expr {$y - 0.15}] [expr {$px0 + 0.9}] [expr {$y + 0.15}]
-                half::square via2 [expr {$px0 + 0.7}] $y 0.28
-                half::square via2 $trunk(2,$net) $y 0.28
+                set xm [expr {$flip ? $px1 - 0.7 : $px0 + 0.7}]
+                half::box metal3 [expr {$xm - 0.2}] [expr {$y - 0.2}] [expr {$xm + 0.2}] [expr {$py0 + 0.5}]
+                half::box metal2 [expr {min($xm, $trunk($net)) - 0.2}] [expr {$y - 0.15}] \
+                    [expr {max($xm, $trunk($net)) + 0.2}] [expr {$y + 0.15}]
+                half::square via2 $xm $y 0.28
+                half::square via2 $trunk($net) $y 0.28
             }
-            lappend trunk_stops(2,$net) $y
+            lappend trunk_stops($net) $y
         }
     }
 
     # the trunks themselves, from their lowest to their highest stop
-    foreach key [array names trunk_stops] {
-        lassign [split $key ,] channel net
-        set stops [lsort -real $trunk_stops($key)]
-        set x $trunk($channel,$net)
+    foreach net $trunk_nets {
+        set stops [lsort -real $trunk_stops($net)]
+        set x $trunk($net)
         set low [expr {[lindex $stops 0] - 0.2}]
         set high [expr {max([lindex $stops end] + 0.2, $low + 0.8)}]
-        half::box metal3 [expr {$x - 0.2}] $low [expr {$x + 0.2}] $high
+        half::box metal3 [expr {$x - $trunk_w / 2.0}] $low [expr {$x + $trunk_w / 2.0}] $high
     }
 
-    # ports on the trunks
-    foreach {net channel} {IN 1 VDD 2 VSS 2 TRACK 2 HOLD 2 XEN 2 BPG 2 VREF 2} {
-        set x $trunk($channel,$net)
-        set y [lindex [lsort -real $trunk_stops($channel,$net)] 0]
-        dict set plan pins $net [pantile::gen::shape metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]]
+    # ports on the trunks, or on the one track of a net without a trunk
+    foreach net {IN VDD TRACK HOLD XEN} {
+        set x $trunk($net)
+        set y [lindex [lsort -real $trunk_stops($net)] 0]
+        dict set plan pins $net [pantile::gen::shape metal3 [expr {$x - 0.18}] [expr {$y - 0.2}] [expr {$x + 0.18}] [expr {$y + 0.2}]]
     }
-    set ports {VDD VSS IN INX OUT TRACK HOLD XEN BPG VREF}
+    foreach {net bus} {VSS vss.sd BPG vss.gate VREF nw.gate} {
+        lassign [dict get $bus_tracks $bus $net] y low high
+        dict set plan pins $net [pantile::gen::shape metal2 $low [expr {$y - 0.15}] [expr {$low + 0.5}] [expr {$y + 0.15}]]
+    }
     set ordered [dict create]
-    foreach net $ports {
+    foreach net {VDD VSS IN INX OUT TRACK HOLD XEN BPG VREF} {
         dict set ordered $net [dict get $plan pins $net]
         dict set plan uses $net [expr {$net eq "VDD" ? "power" : $net eq "VSS" ? "ground" : "signal"}]
     }
