@@ -91,6 +91,17 @@ if {[catch {
         return $x
     }
 
+    # move a placed row up by dy
+    proc half::lift {names dy} {
+        variable placed
+        foreach name $names {
+            pantile::gen::move_instance x$name 0 $dy
+            foreach key {bottom top} {
+                dict set placed $name $key [expr {[dict get $placed $name $key] + $dy}]
+            }
+        }
+    }
+
     # a terminal that the bus router joins to its net's track
     proc half::request {bus net x kind {from 0}} {
         variable requests
@@ -124,20 +135,6 @@ if {[catch {
     set trunk_w 0.36
     set trunk_pitch 0.66
 
-    # the tracks that each bus can need: one per net
-    set capacity [dict create]
-    dict for {region names} $rows {
-        set sd {}
-        set gates {}
-        foreach name $names {
-            lassign [dict get $half::devices $name] type w l drain gate source
-            lappend sd $drain $source
-            lappend gates $gate
-        }
-        dict set capacity $region.sd [llength [lsort -unique $sd]]
-        dict set capacity $region.gate [llength [lsort -unique $gates]]
-    }
-
     # heights of a region: its ring, the source and drain tracks, the row, the
     # gate tracks; the gate pad of the tallest device sets the row's height
     proc half::heights {region bottom} {
@@ -153,15 +150,17 @@ if {[catch {
         return [list $row_y $gate_bottom $top]
     }
 
-    # left of the channel: the switch and the BP row over it, in a deep n-well
+    # rows first at a height of their own, so that the tracks can be counted
+    # from the columns alone; each row is lifted into place afterwards
+    set parked 200.0
     set ms_box [half::place_cell sampler_half_ms xms 0 0]
     set cell_w [expr {[lindex $ms_box 2] - [lindex $ms_box 0]}]
     set cell_h [expr {[lindex $ms_box 3] - [lindex $ms_box 1]}]
     set region_bottom [expr {$cell_h - $tap}]
-    lassign [half::heights bp $region_bottom] row_y(bp) gate_bottom(bp) top(bp)
-    set bp_end [half::row [dict get $rows bp] 1.0 $row_y(bp) $gap]
+    set bp_end [half::row [dict get $rows bp] 1.0 $parked $gap]
     set bp_right [expr {max($bp_end - $gap + 0.6, $cell_w - $tap) + $tap}]
-    lassign [list -1.38 -1.38 [expr {$bp_right + 1.38}] [expr {$top(bp) + $tap + 1.38}]] dx0 dy0 dx1 dy1
+    set dx0 -1.38
+    set dx1 [expr {$bp_right + 1.38}]
 
     # the channel of trunks, then the copy with the VSS row over it, and the
     # pfet row over that
@@ -174,31 +173,28 @@ if {[catch {
     set channel_right [expr {$x - $trunk_pitch + $trunk_w / 2.0}]
     set mc_x [expr {$channel_right + 2.0}]
     set mc_box [half::place_cell sampler_half_mc xmc $mc_x 0 1]
-    lassign [half::heights vss $region_bottom] row_y(vss) gate_bottom(vss) top(vss)
-    set vss_end [half::row [dict get $rows vss] [expr {$mc_x + 1.0}] $row_y(vss) $gap]
+    set vss_end [half::row [dict get $rows vss] [expr {$mc_x + 1.0}] $parked $gap]
     set vss_right [expr {max($vss_end - $gap + 0.6, [lindex $mc_box 2] - $tap) + $tap}]
-    set nw_bottom [expr {$top(vss) + $tap + 0.8}]
-    lassign [half::heights nw $nw_bottom] row_y(nw) gate_bottom(nw) top(nw)
-    set nw_end [half::row [dict get $rows nw] [expr {$mc_x + 1.0}] $row_y(nw) $gap]
+    set nw_end [half::row [dict get $rows nw] [expr {$mc_x + 1.0}] $parked $gap]
 
     # the ring ties that a track must reach
     set ties [dict create vss.sd [list VSS [expr {$mc_x + $tap / 2.0}]]]
 
-    # terminals of the rows
+    # terminals of the rows, by column
     dict for {region names} $rows {
         foreach name $names {
             lassign [dict get $half::devices $name] type w l drain gate source
             set device [dict get $half::placed $name]
-            half::request $region.sd $drain [dict get $device left] down [dict get $device bottom]
-            half::request $region.sd $source [dict get $device right] down [dict get $device bottom]
-            half::request $region.gate $gate [dict get $device gate] up [dict get $device top]
+            half::request $region.sd $drain [dict get $device left] down $name
+            half::request $region.sd $source [dict get $device right] down $name
+            half::request $region.gate $gate [dict get $device gate] up $name
         }
     }
 
     # tracks: greedy over the spans of each bus's nets, each trunked net
     # reaching over to its trunk; tracks from the right cross the channel on
     # metal4, clear of the metal2 tracks from the left
-    set bus_tracks [dict create]
+    set assigned [dict create]
     foreach bus {bp.sd bp.gate vss.sd vss.gate nw.sd nw.gate} {
         set entries [dict get $half::requests $bus]
         lassign [split $bus .] region side
@@ -242,6 +238,30 @@ if {[catch {
             } else {
                 lset ends $index $high
             }
+            dict set assigned $bus $net [list $index $low $high]
+        }
+        dict set capacity $bus [llength $ends]
+    }
+
+    # heights of the regions from the counted tracks, and the rows lifted
+    lassign [half::heights bp $region_bottom] row_y(bp) gate_bottom(bp) top(bp)
+    lassign [half::heights vss $region_bottom] row_y(vss) gate_bottom(vss) top(vss)
+    set nw_bottom [expr {$top(vss) + $tap + 0.8}]
+    lassign [half::heights nw $nw_bottom] row_y(nw) gate_bottom(nw) top(nw)
+    dict for {region names} $rows {
+        half::lift $names [expr {$row_y($region) - $parked}]
+    }
+    set dy0 -1.38
+    set dy1 [expr {$top(bp) + $tap + 1.38}]
+
+    # the tracks drawn
+    set bus_tracks [dict create]
+    dict for {bus nets} $assigned {
+        lassign [split $bus .] region side
+        set from_right [expr {$region ne "bp"}]
+        set track_pitch [dict get $track_pitches $region]
+        dict for {net placement} $nets {
+            lassign $placement index low high
             if {$side eq "sd"} {
                 set y [expr {$row_y($region) - 0.25 - $track_w / 2.0 - $track_pitch * $index}]
             } else {
@@ -265,16 +285,14 @@ if {[catch {
                 lappend trunk_stops($net) $y
             }
         }
-        if {[llength $ends] > [dict get $capacity $bus]} {
-            error "$bus needs [llength $ends] tracks, more than the [dict get $capacity $bus] set aside"
-        }
     }
 
     # stubs from each terminal to its track
     dict for {bus entries} $half::requests {
         foreach entry $entries {
-            lassign $entry net x kind from
+            lassign $entry net x kind name
             lassign [dict get $bus_tracks $bus $net] y
+            set from [dict get $half::placed $name [expr {$kind eq "down" ? "bottom" : "top"}]]
             if {$kind eq "down"} {
                 half::box metal1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$from + 0.1}]
             } else {
