@@ -177,8 +177,18 @@ if {[catch {
     set vss_right [expr {max($vss_end - $gap + 0.6, [lindex $mc_box 2] - $tap) + $tap}]
     set nw_end [half::row [dict get $rows nw] [expr {$mc_x + 1.0}] $parked $gap]
 
-    # the ring ties that a track must reach
-    set ties [dict create vss.sd [list VSS [expr {$mc_x + $tap / 2.0}]]]
+    # points that a track must reach besides its devices: the VSS ring's tie,
+    # and the risers from the switch's drain, gate and dummy gate bars
+    lassign [lrange [dict get $ms_pins D] 1 end] d_x0 d_y0 d_x1 d_y1
+    lassign [lrange [dict get $ms_pins G] 1 end] g_x0 g_y0 g_x1 g_y1
+    lassign [lrange [dict get $ms_pins GD] 1 end] gd_x0 gd_y0 gd_x1 gd_y1
+    set riser(IN) [list [expr {$d_x0 + 0.3}] [expr {($d_y0 + $d_y1) / 2.0}] {}]
+    set riser(G) [list [expr {$g_x1 - 0.13}] [expr {$g_y1 - 0.13}] G]
+    set riser(HOLD) [list [expr {$g_x1 + 0.52}] [expr {($gd_y0 + $gd_y1) / 2.0}] GD]
+    set ties [dict create \
+        vss.sd [list [list VSS [expr {$mc_x + $tap / 2.0}]]] \
+        bp.sd [list [list IN [lindex $riser(IN) 0]] [list G [lindex $riser(G) 0]]] \
+        bp.gate [list [list HOLD [lindex $riser(HOLD) 0]]]]
 
     # terminals of the rows, by column
     dict for {region names} $rows {
@@ -210,9 +220,11 @@ if {[catch {
             }
         }
         if {[dict exists $ties $bus]} {
-            lassign [dict get $ties $bus] net x
-            lassign [dict get $spans $net] low high
-            dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+            foreach tie [dict get $ties $bus] {
+                lassign $tie net x
+                lassign [dict get $spans $net] low high
+                dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+            }
         }
         dict for {net span} $spans {
             lassign $span low high
@@ -355,32 +367,29 @@ if {[catch {
     }
     half::via1 [expr {$dx1 - 0.46 + $tap / 2.0}] [lindex [dict get $bus_tracks bp.gate VDD] 0]
 
-    # pins of the switch: IN, G and HOLD rise to metal3 over the switch's own
-    # metal2 and drop back to metal2 right of it, on their way to the trunks;
-    # the two outputs meet on the bar between the switches
-    set drop [expr {$cell_w + 0.5}]
-    half::box metal2 0.73 1.95 1.5 2.35
-    foreach {net x_bar y_bar y_up} {IN 1.1 {} 2.15 G 2.95 2.87 2.85 HOLD 3.6 3.255 3.55} {
-        if {$y_bar ne ""} {
-            half::via1 $x_bar $y_bar 1
-            half::box metal2 [expr {$x_bar - 0.2}] [expr {min($y_bar - 0.13, $y_up - 0.2)}] \
-                [expr {$x_bar + 0.2}] [expr {max($y_bar + 0.13, $y_up + 0.2)}]
+    # pins of the switch: IN, G and HOLD rise on metal3, over the switch's own
+    # metal2, to their tracks over it; the two outputs meet on the bar
+    # between the switches
+    foreach {net bus} {IN bp.sd G bp.sd HOLD bp.gate} {
+        lassign $riser($net) x y bar
+        if {$bar ne ""} {
+            half::via1 $x $y 1
+            half::box metal2 [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
         }
-        half::square via2 $x_bar $y_up 0.28
-        half::box metal3 [expr {$x_bar - 0.2}] [expr {$y_up - 0.2}] [expr {$drop + 0.2}] [expr {$y_up + 0.2}]
-        half::square via2 $drop $y_up 0.28
-        half::box metal2 [expr {$drop - 0.2}] [expr {$y_up - 0.15}] [expr {$trunk($net) + 0.2}] [expr {$y_up + 0.15}]
-        half::square via2 $trunk($net) $y_up 0.28
-        lappend trunk_stops($net) $y_up
+        half::square via2 $x $y 0.28
+        set track_y [lindex [dict get $bus_tracks $bus $net] 0]
+        half::box metal3 [expr {$x - 0.17}] [expr {$y - 0.2}] [expr {$x + 0.17}] [expr {$track_y + 0.2}]
+        half::square via2 $x $track_y 0.28
     }
     set mirror [expr {$mc_x + $cell_w}]
-    half::box metal2 3.92 0.29 [expr {$mirror - 3.92}] 0.59
-    dict set plan pins OUT [pantile::gen::shape metal2 [expr {$cell_w + 0.2}] 0.29 [expr {$cell_w + 0.7}] 0.59]
+    lassign [lrange [dict get $ms_pins S] 1 end] s_x0 s_y0 s_x1 s_y1
+    half::box metal2 $s_x1 $s_y0 [expr {$mirror - $s_x1}] $s_y1
+    dict set plan pins OUT [pantile::gen::shape metal2 [expr {$cell_w + 0.2}] $s_y0 [expr {$cell_w + 0.7}] $s_y1]
 
     # the copy's gate and dummy gates on its ring, which is VSS
-    half::box metal1 [expr {$mirror - 3.08}] 3.0 [expr {$mirror - 2.9}] 3.14
-    half::box metal1 [expr {$mc_x + 0.2}] 3.14 [expr {$mirror - 4.29 + 0.05}] 3.37
-    dict set plan pins INX [pantile::gen::shape metal2 [expr {$mirror - 2.27}] 3.37 [expr {$mirror - 1.27}] 3.67]
+    half::box metal1 [expr {$mirror - $g_x1}] $g_y1 [expr {$mirror - $g_x1 + 0.3}] $gd_y0
+    half::box metal1 [expr {$mc_x + 0.2}] $gd_y0 [expr {$mirror - $gd_x1 + 0.05}] $gd_y1
+    dict set plan pins INX [pantile::gen::shape metal2 [expr {$mirror - $d_x1}] $d_y0 [expr {$mirror - $d_x1 + 1.0}] $d_y1]
 
     # bootstrap capacitor over the deep n-well, turned so that its pins face
     # the channel, and the well capacitor over the pfet row
