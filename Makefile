@@ -5,6 +5,7 @@ XSCHEM_HOME = $(CURDIR)/build/xschem-home
 PYTHON = /usr/bin/python3
 
 DEMOS = switch_demo mimarray_demo guardring_demo resstring_demo pnparray_demo ccpair_demo
+LAYOUTS = $(DEMOS) sampler_half
 GENERATORS = $(wildcard gen/*.tcl)
 SAMPLER = xschem/sampler.sch xschem/sampler_half.sch xschem/sampler_clock.sch $(wildcard xschem/sampler*.sym)
 BENCHES = tb_track tb_offset tb_thd tb_droop
@@ -15,13 +16,13 @@ XSCHEM = HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc -o buil
 
 all: signoff
 
-layout: $(DEMOS:%=build/gds/%.gds)
+layout: $(LAYOUTS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.tcl layout/%.params $(GENERATORS)
 	@mkdir -p build/gds
 	$(MAGIC) $< </dev/null
 
-netlist: $(DEMOS:%=build/netlist/%.spice) build/netlist/sampler.spice $(BENCHES:%=build/netlist/%.spice)
+netlist: $(LAYOUTS:%=build/netlist/%.spice) build/netlist/sampler.spice $(BENCHES:%=build/netlist/%.spice)
 
 # xschem wants a .xschem folder in HOME, which CI leaves empty
 XSCHEM_TCL = set lvs_netlist 1
