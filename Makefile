@@ -10,7 +10,7 @@ SAMPLER = xschem/sampler.sch xschem/sampler_half.sch xschem/sampler_clock.sch $(
 BENCHES = tb_track tb_offset tb_thd tb_droop
 XSCHEM = HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc -o build/netlist
 
-.PHONY: all layout netlist check check-bench signoff unit test mimcap resistance study study-unit datasheet fault-draw clean
+.PHONY: all layout netlist check check-bench signoff unit test mimcap resistance study study-unit datasheet fault-draw extracted-benches clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -61,6 +61,16 @@ resistance:
 study:
 	tclsh study/sweep.tcl -work build/study
 	$(PYTHON) study/plot.py build/study doc/offset_study.png
+
+# the benches on both halves as extracted, beside the schematic at the same
+# corners, outside CI
+EXTRACTED_JOBS ?= $(shell nproc)
+
+build/extracted/sampler_half.spice:
+	signoff extract signoff/sampler.toml sampler_half
+
+extracted-benches: build/extracted/sampler_half.spice build/netlist/sampler.spice build/netlist/tb_track.spice build/netlist/tb_droop.spice
+	tclsh bench/extracted_half.tcl -work build/extracted-benches -cores $(EXTRACTED_JOBS) $<
 
 # faults planted one at a time into copies of the demo layouts, outside CI;
 # CHECK replaces the check command, with {gds}, {cell}, {generator} and {params}

@@ -123,6 +123,40 @@ CACE runs with `--nofail`, so that a missed row still reaches the datasheet. cac
 
 Within `.ci/run` at commit b820e39, on a clean clone held to four cores, `make datasheet` took 326 s of the run's 14.6 minutes. A clean-build run on 8 cores used 17 minutes of processor time with the install of CACE, and on two cores (taskset -c 0,1) at commit d2aa1b7 it took 515 s of the 1193 s of `.ci/run`. `make test` runs it after `signoff run`, because CI then stays near 20 minutes on two cores, well inside the hour, and the check that every row has a figure is only worth having when it runs on every change. Both runs gave the same figures, which are those of doc/schematic_results.rst.
 
+### Extracted half
+
+    make extracted-benches
+
+runs the track, droop and stress benches on the block with both halves (xhp and xhn) taken from the extracted netlist of `sampler_half`, and the same benches on the schematic, at ff_cold, ff_hot and ss_hot. The clock chain, the hold capacitors and the testbenches stay those of the schematic. The target is outside CI. It depends on build/extracted/sampler_half.spice, which make writes with `signoff extract signoff/sampler.toml sampler_half` when the file is missing. An existing file is not extracted again, so it must be removed after the layout changes.
+
+bench/extracted_half.tcl reads the extracted netlist, which must hold exactly one `.subckt sampler_half` with the schematic's ports in the schematic's order (VDD VSS IN INX OUT TRACK HOLD XEN BPG VREF) and nothing outside it but comments, `.global` and `.end`. It writes the following into build/extracted-benches:
+
+| file | contents |
+| --- | --- |
+| sampler.spice | build/netlist/sampler.spice with its `sampler_half` replaced by the extracted one |
+| tb_track.spice, tb_droop.spice | the netlisted decks with the same replacement, and nothing else changed |
+| sampler_extracted.toml | a configuration that includes signoff/sampler.limits.toml, takes sampler.spice as the schematic of `sampler`, and copies the track, droop and stress entries of signoff/sampler.toml with the decks above |
+| runs/VIEW/BENCH-CORNER | the run folder of `signoff sim` for each bench and corner, VIEW being extracted or schematic, with its printed output beside it in BENCH-CORNER.out |
+| table.md | the coupling capacitances, and each figure on the extracted half and on the schematic with their difference |
+
+The schematic of `sampler` is replaced as well as the decks, because signoff places the cell's schematic netlist ahead of the deck and ngspice keeps the first definition of a subcircuit, so a deck's own copy of `sampler_half` would be ignored. The stress bench, a command bench, reads the same netlist through $SIGNOFF_NETLIST. After the runs, the `sampler_half` in the cells.spice of every extracted run must hold as many capacitors, with the same total, as the extracted netlist, and no table is written otherwise.
+
+Each of the 18 runs (nine on the extracted half, nine with `signoff sim signoff/sampler.toml BENCH --corner C --schematic`) is one `signoff sim` with `-j 1`, one ngspice thread and its own `--out` folder. At most as many run at once as the machine has cores (`EXTRACTED_JOBS=N` for make, `-cores N` for the script). The figures are read from the line that `signoff sim` prints for the run (`BENCH CORNER: name=value, ...`), to five significant digits. A run that misses a row of the specification still gives its figures. A run that fails or lacks a figure leaves no table, and the script then lists every such run and exits with 1.
+
+| bench | figures |
+| --- | --- |
+| track | bw_ghz |
+| droop | droop_mv, step_error_mv, switched_mv |
+| stress | vmax_v, vbody_fwd_v, vbody_fwd_p_v |
+
+The script also prints the coupling capacitance of the half from IN to OUT, from INX to OUT and from IN to INX, each the sum of every C card of `sampler_half` between the two nets in either order. A node `NET__N`, which extraction with resistance writes for a piece of a net, counts as NET. A C card must read `name node node value`, with the value a number or a number with an engineering suffix (5e-16, 0.5f).
+
+The script stops with status 2 and a message before anything is run when the netlist is missing or unreadable, holds no `sampler_half` or more than one, gives it other ports, has a card outside it, has a C card that it cannot read, or lacks a net that a deck probes inside a half (G and BP of xhp, for the boost of the track bench). With `-simulate 0` it writes the decks and the configuration, prints the coupling and stops.
+
+tests/tcl/extracted_half.test sums the coupling of a small netlist with capacitors in both orders of their terminals, pieces of an RC net, engineering suffixes and capacitors to other nets that must not count. It stops the script on each netlist above, and checks that every written deck holds exactly one `sampler_half`, the extracted one, with the schematic's text around it unchanged. It reads figures from the printed lines of good and failed runs, and refuses an extracted run whose cells.spice holds the schematic's half. It runs no simulation.
+
+On a stand-in for the extracted netlist (the schematic's `sampler_half` with 0.5 fF from IN to OUT and 0.3 fF from INX to OUT), the target took 4 minutes on 8 cores.
+
 ## Generators
 
 Every generator takes a dictionary of parameters, merges it with its defaults, checks each value against its range, the kit's drawing rules and the smallest width that the kit's models accept, and only then draws. A bad value stops the generator with a message that names the parameter, the value and the bound, and nothing is drawn. Each generator returns the cell name and a dictionary of its pins.
@@ -430,7 +464,7 @@ Every ngspice run has its own folder under build/study and one thread, and `spic
 | gen/ | the generators, loaded by gen/pantile.tcl |
 | layout/ | Magic scripts that draw the demo cells into build/gds/, and their parameter files |
 | xschem/ | schematics of the demo cells and the track-and-hold, and the track-and-hold's testbenches, netlisted into build/netlist/ |
-| bench/ | the track bench's line fit, the stress bench, and checks on extracted views |
+| bench/ | the track bench's line fit, the stress bench, the benches on the extracted half, and checks on extracted views |
 | check/ | the layout check, and the reading of a cell's parameters through its generator |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
 | study/ | the offset study, study/stress_variants.sh, the stress variants of the plan's review, and study/fault_draw.py, the fault draw of the layout check |
