@@ -67,7 +67,7 @@ study:
 # corners, outside CI
 EXTRACTED_JOBS ?= $(shell nproc)
 
-build/extracted/sampler_half.spice:
+build/extracted/sampler_half.spice: build/gds/sampler_half.gds build/netlist/sampler_half.spice
 	signoff extract signoff/sampler.toml sampler_half
 
 extracted-benches: build/extracted/sampler_half.spice build/netlist/sampler.spice build/netlist/tb_track.spice build/netlist/tb_droop.spice
