@@ -2,7 +2,7 @@
 
 pantile-sampler is the sampling front of one slice of a 1-bit, 32-way interleaved receiver ADC on SKY130 at 1.8 V. Each slice samples at 60 MS/s, so the bank reaches 1.92 GS/s, with a tracking bandwidth of 1 GHz. The design follows *A Baseband, Impulse Ultra-Wideband Transceiver Front-end for Low Power Applications*, section 3.4.
 
-The project has two products. The first is a Tcl library of Magic layout generators for the primitives of a slice, in the namespace `pantile::gen`. The second is a differential bootstrapped track-and-hold, `sampler`, built from those generators. This release carries the six generators (`switch`, `mimarray`, `guardring`, `ccpair`, `resstring` and `pnparray`), their demo cells and the layout check through sign-off, the offset study that sizes the track-and-hold's switch and hold capacitor, and the schematic of the track-and-hold with its track, offset, thd, droop and stress benches. The track-and-hold is not laid out yet.
+The project has two products. The first is a Tcl library of Magic layout generators for the primitives of a slice, in the namespace `pantile::gen`. The second is a differential bootstrapped track-and-hold, `sampler`, built from those generators. This release carries the six generators (`switch`, `mimarray`, `guardring`, `ccpair`, `resstring` and `pnparray`), their demo cells and the layout check through sign-off, the offset study that sizes the track-and-hold's switch and hold capacitor, the schematic of the track-and-hold with its track, offset, thd, droop and stress benches, and the layout of one half of the track-and-hold, `sampler_half`, through drc, lvs and pex. The whole track-and-hold is not laid out yet.
 
 ## Commands
 
@@ -123,11 +123,49 @@ CACE runs with `--nofail`, so that a missed row still reaches the datasheet. cac
 
 Within `.ci/run` at commit b820e39, on a clean clone held to four cores, `make datasheet` took 326 s of the run's 14.6 minutes. A clean-build run on 8 cores used 17 minutes of processor time with the install of CACE, and on two cores (taskset -c 0,1) at commit d2aa1b7 it took 515 s of the 1193 s of `.ci/run`. `make test` runs it after `signoff run`, because CI then stays near 20 minutes on two cores, well inside the hour, and the check that every row has a figure is only worth having when it runs on every change. Both runs gave the same figures, which are those of doc/schematic_results.rst.
 
+### Layout of the half
+
+    make layout
+
+draws `sampler_half` from layout/sampler_half.tcl into build/gds/sampler_half.gds, in about 2 s. The script places generator cells and kit transistors, draws the wells, rings and routing, and labels every port on metal in the top cell. `signoff run` checks it as a cell of its own against build/netlist/sampler_half.spice, the LVS netlist of xschem/sampler_half.sch.
+
+| parameter | committed value | what it sets |
+| --- | --- | --- |
+| switch_w | 1.26 um | the width of MS and of its copy MC, drawn by the switch generator with half-width dummies |
+| cb_side | 5.5 um | the side of the bootstrap capacitor CB, a one-unit mimarray |
+| cw_side | 4.0 um | the side of the n-well capacitor CW, a one-unit mimarray |
+
+Any switch width and capacitor sides that the generators take draw clean in drc. LVS then differs from the schematic only in the sizes until the schematic follows.
+
+| part | drawn by | placed |
+| --- | --- | --- |
+| MS with MDI and MDO | the switch generator, its ring on BP | lower left, in the deep n-well |
+| MC with MCI and MCO | the switch generator, its ring on VSS | lower right, turned so that it mirrors MS about the channel between them |
+| MXC, MXE, MXT, MBI, MGC, MGT | kit nfets in a row, in a p ring on BP | over MS, in the deep n-well |
+| MBH, MBG, MGPA, MGPB | kit nfets in a row, in a p ring on VSS | over MC |
+| MPC, MW1, MW2, MPT, MX1, MXP | kit pfets in a row, in an n ring and n-well on NW | over the VSS row |
+| CB | mimarray, one unit, bottom plate and shield on BP, turned so that its pin faces the channel | over the deep n-well |
+| CW | mimarray, one unit, bottom plate and shield on BP | over the pfet row |
+
+The deep n-well holds MS and the BP row, so that their isolated p-well is the net BP, which the two BP rings tap. An n-well ring overlaps its edge by 0.4 um outside and 1.03 um inside, with an n tap on VDD in the middle of the ring. The rings of the two rows lie on the top sides of the switches' own rings, whose contacts they keep. The NW well lies more than 4.5 um from the deep n-well, as the kit's rules require.
+
+Every row has its source and drain tracks below it and its gate tracks above it, metal2 at a 0.6 um pitch inside its ring (0.64 um right of the channel), each net on one track that runs from its leftmost to its rightmost terminal. Kit transistors are drawn with the gate contact on top only (`kit_device ... botc 0`), so that metal1 stubs run straight down from the drain and source and up from the gate, each to its track through a via1. Tracks of nets that leave a row run to a trunk, a metal3 line in the channel between the deep n-well and the right-hand column. Tracks from the left enter the channel on metal2, and tracks from the right on metal4, so that the two never meet. The drain, gate and dummy-gate bars of MS rise on metal3 to the IN, G and HOLD tracks of the BP row. The outputs of MS and MC meet on a metal2 bar between the two switches. Each ring is tied to its own track where the track crosses the ring's side toward the channel.
+
+| port | label |
+| --- | --- |
+| IN, VDD, TRACK, HOLD, XEN | their trunks (metal3) |
+| VSS | its track in the VSS row (metal2) |
+| BPG, VREF | their gate tracks (metal2) |
+| OUT | the bar between the switches (metal2) |
+| INX | the drain bar of MC (metal2) |
+
+tests/tcl/sampler_half_magic.test draws the half from the committed parameters and from a wider switch with larger capacitors, and refuses a missing size, a switch below the model's width, a side off the 0.005 um grid and a parameter file that is not a dictionary. doc/layout_notes.rst gives the area, the parasitics, the benches on the extracted half and the projection of the whole block.
+
 ### Extracted half
 
     make extracted-benches
 
-runs the track, droop and stress benches on the block with both halves (xhp and xhn) taken from the extracted netlist of `sampler_half`, and the same benches on the schematic, at ff_cold, ff_hot and ss_hot. The clock chain, the hold capacitors and the testbenches stay those of the schematic. The target is outside CI. It depends on build/extracted/sampler_half.spice, which make writes with `signoff extract signoff/sampler.toml sampler_half` when the file is missing. An existing file is not extracted again, so it must be removed after the layout changes.
+runs the track, droop and stress benches on the block with both halves (xhp and xhn) taken from the extracted netlist of `sampler_half`, and the same benches on the schematic, at ff_cold, ff_hot and ss_hot. The clock chain, the hold capacitors and the testbenches stay those of the schematic. The target is outside CI. It depends on build/extracted/sampler_half.spice, which make writes with `signoff extract signoff/sampler.toml sampler_half` whenever the half's GDS or its LVS netlist is newer.
 
 bench/extracted_half.tcl reads the extracted netlist, which must hold exactly one `.subckt sampler_half` with the schematic's ports in the schematic's order (VDD VSS IN INX OUT TRACK HOLD XEN BPG VREF) and nothing outside it but comments, `.global` and `.end`. It writes the following into build/extracted-benches:
 
