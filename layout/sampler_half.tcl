@@ -109,17 +109,20 @@ if {[catch {
     }
 
     # name {type w l drain gate source} for every transistor outside the switches
+    # name {type w l left gate right}: drain and source are interchangeable,
+    # so each device's terminals are listed in the order that lets the
+    # neighbours in its row share a net
     set half::devices [dict create \
-        MXC {nfet 0.84 0.15 X VDD N} MXE {nfet 0.84 0.15 N XEN NX} MXT {nfet 0.84 0.15 NX TRACK BP} \
-        MBI {nfet 0.42 0.5 IN G BP} MGC {nfet 1.26 0.15 G VDD M} MGT {nfet 0.84 0.15 M HOLD BP} \
-        MBH {nfet 0.5 0.15 BP HOLD VSS} MBG {nfet 1.68 0.15 BP BPG VSS} \
+        MBI {nfet 0.42 0.5 IN G BP} MXT {nfet 0.84 0.15 BP TRACK NX} MXE {nfet 0.84 0.15 NX XEN N} \
+        MXC {nfet 0.84 0.15 N VDD X} MGT {nfet 0.84 0.15 BP HOLD M} MGC {nfet 1.26 0.15 M VDD G} \
+        MBH {nfet 0.5 0.15 VSS HOLD BP} MBG {nfet 1.68 0.15 BP BPG VSS} \
         MGPA {nfet 0.84 0.15 VDD TRACK PM} MGPB {nfet 0.84 0.15 PM TRACK M} \
-        MPC {pfet 0.42 0.5 T G VDD} MW1 {pfet 0.84 0.15 NW G VDD} MW2 {pfet 1.0 0.15 NW VREF T} \
-        MPT {pfet 0.84 0.15 G X T} MX1 {pfet 0.42 0.15 X G T} MXP {pfet 0.42 0.15 X XEN VDD}]
+        MPC {pfet 0.42 0.5 T G VDD} MW1 {pfet 0.84 0.15 VDD G NW} MW2 {pfet 1.0 0.15 NW VREF T} \
+        MX1 {pfet 0.42 0.15 T G X} MXP {pfet 0.42 0.15 X XEN VDD} MPT {pfet 0.84 0.15 G X T}]
     set rows {
-        bp {MXC MXE MXT MBI MGC MGT}
+        bp {MBI MXT MXE MXC MGT MGC}
         vss {MBH MBG MGPA MGPB}
-        nw {MPC MW1 MW2 MPT MX1 MXP}
+        nw {MPC MW1 MW2 MX1 MXP MPT}
     }
 
     set saved [pantile::gen::open_cell sampler_half sampler_half]
@@ -131,7 +134,7 @@ if {[catch {
     set track_w 0.3
     # tracks that cross the channel on metal4 need the wider pitch, because
     # a via3 pad is wider than the metal4 line beside it
-    set track_pitches {bp 0.6 vss 0.64 nw 0.64}
+    set track_pitches {bp 0.44 vss 0.64 nw 0.64}
     set trunk_w 0.36
     set trunk_pitch 0.66
 
@@ -164,14 +167,14 @@ if {[catch {
 
     # the channel of trunks, then the copy with the VSS row over it, and the
     # pfet row over that
-    set trunk_nets {T BP IN M X G HOLD TRACK XEN VDD NW}
+    set trunk_nets {T NW BP M X G HOLD TRACK XEN VDD}
     set x [expr {$dx1 + 0.4 + 0.6 + $trunk_w / 2.0}]
     foreach net $trunk_nets {
         set trunk($net) $x
         set x [expr {$x + $trunk_pitch}]
     }
     set channel_right [expr {$x - $trunk_pitch + $trunk_w / 2.0}]
-    set mc_x [expr {$channel_right + 2.0}]
+    set mc_x [expr {$channel_right + 1.8}]
     set mc_box [half::place_cell sampler_half_mc xmc $mc_x 0 1]
     set vss_end [half::row [dict get $rows vss] [expr {$mc_x + 1.0}] $parked $gap]
     set vss_right [expr {max($vss_end - $gap + 0.6, [lindex $mc_box 2] - $tap) + $tap}]
@@ -190,15 +193,43 @@ if {[catch {
         bp.sd [list [list IN [lindex $riser(IN) 0]] [list G [lindex $riser(G) 0]]] \
         bp.gate [list [list HOLD [lindex $riser(HOLD) 0]]]]
 
-    # terminals of the rows, by column
+    # terminals of the rows, by column; neighbours that share a net are
+    # joined under the row on metal1, and such a pair needs a track only when
+    # its net goes further
+    set joined {}
     dict for {region names} $rows {
+        set previous {}
         foreach name $names {
-            lassign [dict get $half::devices $name] type w l drain gate source
+            lassign [dict get $half::devices $name] type w l left gate right
             set device [dict get $half::placed $name]
-            half::request $region.sd $drain [dict get $device left] down $name
-            half::request $region.sd $source [dict get $device right] down $name
+            if {$previous ne "" && [lindex [dict get $half::devices $previous] end] eq $left} {
+                lappend joined [list $previous $name]
+            } else {
+                half::request $region.sd $left [dict get $device left] down $name
+            }
+            half::request $region.sd $right [dict get $device right] down $name
             half::request $region.gate $gate [dict get $device gate] up $name
+            set previous $name
         }
+    }
+    dict for {bus entries} $half::requests {
+        set kept {}
+        foreach entry $entries {
+            set net [lindex $entry 0]
+            set others [llength [lsearch -all -index 0 $entries $net]]
+            set wanted [expr {$others > 1 || [info exists trunk($net)] || [string match *.gate $bus]}]
+            if {[dict exists $ties $bus]} {
+                foreach tie [dict get $ties $bus] {
+                    if {[lindex $tie 0] eq $net} {
+                        set wanted 1
+                    }
+                }
+            }
+            if {$wanted} {
+                lappend kept $entry
+            }
+        }
+        dict set half::requests $bus $kept
     }
 
     # tracks: greedy over the spans of each bus's nets, each trunked net
@@ -266,6 +297,17 @@ if {[catch {
     set dy0 -1.38
     set dy1 [expr {$top(bp) + $tap + 1.38}]
 
+    foreach pair $joined {
+        lassign $pair first second
+        set x0 [dict get $half::placed $first right]
+        set x1 [dict get $half::placed $second left]
+        set bottom [dict get $half::placed $first bottom]
+        half::box metal1 [expr {$x0 - 0.115}] [expr {$bottom - 0.45}] [expr {$x1 + 0.115}] [expr {$bottom - 0.22}]
+        foreach x [list $x0 $x1] {
+            half::box metal1 [expr {$x - 0.115}] [expr {$bottom - 0.45}] [expr {$x + 0.115}] [expr {$bottom + 0.1}]
+        }
+    }
+
     # the tracks drawn
     set bus_tracks [dict create]
     dict for {bus nets} $assigned {
@@ -310,7 +352,7 @@ if {[catch {
             } else {
                 half::box metal1 [expr {$x - 0.13}] $from [expr {$x + 0.13}] [expr {$y + 0.13}]
             }
-            half::via1 $x $y
+            half::via1 $x $y 1
         }
     }
 
@@ -343,7 +385,7 @@ if {[catch {
         if {![dict exists $bus_tracks $bus $net]} {
             error "no $net track in $bus to tie its ring to"
         }
-        half::via1 $x [lindex [dict get $bus_tracks $bus $net] 0]
+        half::via1 $x [lindex [dict get $bus_tracks $bus $net] 0] 1
     }
 
     # deep n-well over the switch and the BP row, with its n-well ring and a
@@ -365,7 +407,7 @@ if {[catch {
             half::box {*}$shape
         }
     }
-    half::via1 [expr {$dx1 - 0.46 + $tap / 2.0}] [lindex [dict get $bus_tracks bp.gate VDD] 0]
+    half::via1 [expr {$dx1 - 0.46 + $tap / 2.0}] [lindex [dict get $bus_tracks bp.gate VDD] 0] 1
 
     # pins of the switch: IN, G and HOLD rise on metal3, over the switch's own
     # metal2, to their tracks over it; the two outputs meet on the bar
@@ -391,11 +433,16 @@ if {[catch {
     half::box metal1 [expr {$mc_x + 0.2}] $gd_y0 [expr {$mirror - $gd_x1 + 0.05}] $gd_y1
     dict set plan pins INX [pantile::gen::shape metal2 [expr {$mirror - $d_x1}] $d_y0 [expr {$mirror - $d_x1 + 1.0}] $d_y1]
 
-    # bootstrap capacitor over the deep n-well, turned so that its pins face
-    # the channel, and the well capacitor over the pfet row
-    set cb_box [half::place_cell sampler_half_cb xcb 0 [expr {$dy1 + 0.4 + 1.0}] 1]
-    set cw_box [half::place_cell sampler_half_cw xcw [expr {$mc_x + 0.6}] [expr {$top(nw) + $tap + 1.0}]]
-    foreach {cell box flip} [list sampler_half_cb $cb_box 1 sampler_half_cw $cw_box 0] {
+    # both capacitors over the deep n-well, turned so that their pins face the
+    # channel; the bootstrap capacitor is the taller, so its pin passes over
+    # the well capacitor
+    set mim_y [expr {$dy1 + 0.4 + 1.0}]
+    set cb_box [half::place_cell sampler_half_cb xcb [expr {$dx0 - 0.4}] $mim_y 1]
+    set cw_box [half::place_cell sampler_half_cw xcw [expr {[lindex $cb_box 2] + 1.0}] $mim_y 1]
+    if {[lindex $cw_box 3] + 0.6 > [lindex $cb_box 1] + [lindex [dict get $mim_pins(sampler_half_cb) T] 2]} {
+        error "the well capacitor reaches up to the bootstrap capacitor's pin, which must pass over it"
+    }
+    foreach {cell box flip} [list sampler_half_cb $cb_box 1 sampler_half_cw $cw_box 1] {
         lassign $box llx lly urx ury
         dict for {net pin} $mim_pins($cell) {
             lassign $pin layer px0 py0 px1 py1
@@ -409,8 +456,8 @@ if {[catch {
             if {$layer eq "metal4"} {
                 set y [expr {($py0 + $py1) / 2.0}]
                 set far [expr {$flip ? $px0 : $px1}]
-                half::box metal4 [expr {min($far, $trunk($net)) - 0.2}] [expr {$y - 0.2}] \
-                    [expr {max($far, $trunk($net)) + 0.2}] [expr {$y + 0.2}]
+                half::box metal4 [expr {min($far, $trunk($net)) - 0.17}] [expr {$y - 0.2}] \
+                    [expr {max($far, $trunk($net)) + 0.17}] [expr {$y + 0.2}]
                 half::square via3 $trunk($net) $y 0.32
             } else {
                 set y [expr {$py0 - 0.6}]
@@ -435,7 +482,9 @@ if {[catch {
     }
 
     # ports on the trunks, or on the one track of a net without a trunk
-    foreach net {IN VDD TRACK HOLD XEN} {
+    lassign $riser(IN) x y
+    dict set plan pins IN [pantile::gen::shape metal3 [expr {$x - 0.17}] [expr {$y + 0.2}] [expr {$x + 0.17}] [expr {$y + 0.6}]]
+    foreach net {VDD TRACK HOLD XEN} {
         set x $trunk($net)
         set y [lindex [lsort -real $trunk_stops($net)] 0]
         dict set plan pins $net [pantile::gen::shape metal3 [expr {$x - 0.18}] [expr {$y - 0.2}] [expr {$x + 0.18}] [expr {$y + 0.2}]]
