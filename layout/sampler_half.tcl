@@ -29,6 +29,11 @@ if {[catch {
         lassign [pantile::gen::mimarray $cell [list w $side l $side rows 1 columns 1 \
             map [list [list $net]] dummies 0 ground BP shield metal2]] _ pins
         set mim_pins($cell) $pins
+        load $cell
+        select top cell
+        lassign [pantile::gen::selection_um] llx lly urx ury
+        select clear
+        set mim_width($cell) [expr {$urx - $llx}]
     }
 
     proc half::box {layer llx lly urx ury} {
@@ -168,17 +173,20 @@ if {[catch {
     # the channel of trunks, then the copy with the VSS row over it, and the
     # pfet row over that
     set trunk_nets {T NW BP M X G HOLD TRACK XEN VDD}
-    set x [expr {$dx1 + 0.4 + 0.6 + $trunk_w / 2.0}]
+    # the channel starts past the deep n-well's ring and past the two
+    # capacitors that sit over it
+    set mim_right [expr {$dx0 - 0.4 + $mim_width(sampler_half_cb) + 0.5 + $mim_width(sampler_half_cw)}]
+    set x [expr {max($dx1 + 0.4 + 0.6, $mim_right + 1.0) + $trunk_w / 2.0}]
     foreach net $trunk_nets {
         set trunk($net) $x
         set x [expr {$x + $trunk_pitch}]
     }
     set channel_right [expr {$x - $trunk_pitch + $trunk_w / 2.0}]
-    set mc_x [expr {$channel_right + 1.8}]
+    set mc_x [expr {$channel_right + 1.4}]
     set mc_box [half::place_cell sampler_half_mc xmc $mc_x 0 1]
     set vss_end [half::row [dict get $rows vss] [expr {$mc_x + 1.0}] $parked $gap]
     set vss_right [expr {max($vss_end - $gap + 0.6, [lindex $mc_box 2] - $tap) + $tap}]
-    set nw_end [half::row [dict get $rows nw] [expr {$mc_x + 1.0}] $parked $gap]
+    set nw_end [half::row [dict get $rows nw] [expr {$mc_x + 1.0}] $parked 0.35]
 
     # points that a track must reach besides its devices: the VSS ring's tie,
     # and the risers from the switch's drain, gate and dummy gate bars
@@ -260,7 +268,7 @@ if {[catch {
         dict for {net span} $spans {
             lassign $span low high
             if {[info exists trunk($net)]} {
-                set reach [expr {$from_right ? $channel_right + 0.4 : $trunk($net)}]
+                set reach [expr {$from_right ? $channel_right + 0.5 : $trunk($net)}]
                 set low [expr {min($low, $reach)}]
                 set high [expr {max($high, $reach)}]
             }
@@ -325,7 +333,7 @@ if {[catch {
             half::box metal2 $low [expr {$y - $track_w / 2.0}] $high [expr {$y + $track_w / 2.0}]
             if {[info exists trunk($net)]} {
                 if {$from_right} {
-                    set stack [expr {$channel_right + 0.6 + 0.8 * ($index % 2)}]
+                    set stack [expr {$channel_right + 0.5 + 0.7 * ($index % 2)}]
                     half::square via2 $stack $y 0.28
                     half::box metal3 [expr {$stack - 0.2}] [expr {$y - 0.3}] [expr {$stack + 0.2}] [expr {$y + 0.3}]
                     half::square via3 $stack $y 0.32
@@ -361,7 +369,7 @@ if {[catch {
     set ring_boxes [list \
         BP p [list $tap $cell_h [expr {$bp_right - $tap}] $top(bp)] $cell_w \
         VSS p [list [expr {$mc_x + $tap}] $cell_h [expr {$vss_right - $tap}] $top(vss)] [lindex $mc_box 2] \
-        NW n [list [expr {$mc_x + $tap}] [expr {$nw_bottom + $tap}] [expr {$nw_end - $gap + 0.6}] $top(nw)] -1e9]
+        NW n [list [expr {$mc_x + $tap}] [expr {$nw_bottom + $tap}] [expr {$nw_end - 0.35 + 0.6}] $top(nw)] -1e9]
     foreach {net type box shared} $ring_boxes {
         set ring [pantile::gen::guardring_plan [pantile::gen::guardring_params \
             [dict create type $type box $box width $tap pitch $pitch net $net]]]
@@ -436,9 +444,9 @@ if {[catch {
     # both capacitors over the deep n-well, turned so that their pins face the
     # channel; the bootstrap capacitor is the taller, so its pin passes over
     # the well capacitor
-    set mim_y [expr {$dy1 + 0.4 + 1.0}]
+    set mim_y [expr {$dy1 + 0.4 + 0.5}]
     set cb_box [half::place_cell sampler_half_cb xcb [expr {$dx0 - 0.4}] $mim_y 1]
-    set cw_box [half::place_cell sampler_half_cw xcw [expr {[lindex $cb_box 2] + 1.0}] $mim_y 1]
+    set cw_box [half::place_cell sampler_half_cw xcw [expr {[lindex $cb_box 2] + 0.5}] $mim_y 1]
     if {[lindex $cw_box 3] + 0.6 > [lindex $cb_box 1] + [lindex [dict get $mim_pins(sampler_half_cb) T] 2]} {
         error "the well capacitor reaches up to the bootstrap capacitor's pin, which must pass over it"
     }
