@@ -4,75 +4,83 @@ Layout notes
 The half of the track-and-hold, ``sampler_half``, is drawn by layout/sampler_half.tcl from the switch and mimarray
 generators, the guardring generator's ring plans and kit transistors. Its floorplan is described in the README under
 Layout of the half. This note gives what the drawn half measures, how the extracted half compares with the schematic,
-and what the whole block would take.
+and what the whole block would take. Every figure below comes from commit 5d0a322.
 
 Area
 ----
 
-``signoff run build/half.toml --only lvs,drc,pex`` on the half at commit ccde459 (a configuration that lists only
-``sampler_half``, with the limits file included) gave drc, lvs and pex PASS and ``sampler_half.area_um2 = 1026.8``.
-The bounding box is 34.70 um by 29.59 um. The area goes, roughly, to four parts:
+``signoff run build/half.toml --only lvs,drc,pex`` (a configuration that includes the limits file and lists only
+``sampler_half``) gave drc, lvs and pex PASS and ``sampler_half.area_um2 = 726.85``, a bounding box of 32.19 um by
+22.58 um. The area goes to three columns:
 
 .. list-table::
    :header-rows: 1
 
-   * - part
-     - size
-     - note
-   * - deep n-well column
-     - 13.4 um by 19.3 um
-     - MS, the BP row with its tracks, the n-well ring around the deep n-well (1.78 um on each side)
+   * - column
+     - width
+     - contents
+   * - left
+     - 13.3 um
+     - the deep n-well with MS and the BP row, its n-well ring (1.78 um on each side), and CB and CW side by side over it
    * - channel
-     - 11 trunks at 0.66 um, 1 um of margin on the left and 2 um on the right
+     - 10 trunks at 0.66 um, 1.0 um of margin on the left and 1.4 um on the right
      - the right-hand margin holds the metal2 to metal4 stacks of the tracks from the right
-   * - right-hand column
-     - 11.4 um wide
-     - MC, the VSS row and the pfet row stacked, each row with a ring and its tracks
-   * - capacitors
-     - CB 6.7 um by 7.7 um, CW 5.2 um by 6.2 um
-     - over the deep n-well and over the pfet row
+   * - right
+     - 11.5 um
+     - MC, the VSS row and the pfet row stacked, each row in its ring with its tracks
 
-Most of the height of each row is tracks: the BP row has 7 net tracks below and 5 above a row of devices
-1.3 um tall.
+Most of the height of each row is tracks. The BP row has 5 tracks at 0.44 um below a row of devices 1.3 um tall and
+5 above it, the VSS row 4 and 2 at 0.64 um, and the pfet row 5 and 4 at 0.64 um. Neighbours that share a net (N, NX,
+PM, and BP, M, VDD, NW, T and X where two devices meet) are joined under their row on metal1, so that a net of only
+two neighbouring terminals needs no track.
+
+The drawing took 2 s. Switch widths of 0.84 um and 2.52 um, and capacitor sides of 8.0 um and 6.0 um, redraw clean
+in drc with no edit, and differ from the schematic in lvs only by the sizes.
 
 Projection of the block
 -----------------------
 
 The block holds two halves, mirrored, the hold capacitor array and the clock chain. The hold array of the schematic,
 eight 2.17 um units in common centroid with a ring of dummy units, drawn by mimarray as two rows of four
-(``mimarray harr {w 2.17 l 2.17 rows 2 columns 4 ... dummies 1 shield metal2}``), is 20.07 um by 16.96 um, or 340 um².
-The clock chain is not drawn. Its 22 transistors, of which MRS is 18 um long, and the 4 um MIM capacitor CREF are
-estimated at 150 um² with their rings.
+(``mimarray harr {w 2.17 l 2.17 rows 2 columns 4 ... dummies 1 shield metal2}``), is 20.07 um by 16.96 um. The
+clock chain is not drawn. From the sizes of its 22 transistors (MRS alone is 0.42 um by 18 um) and of CREF, a 4 um
+MIM unit in a 5.2 um by 6.2 um cell, it is estimated at about 120 um² with its rings.
+
+The floorplan places the hold array between the two halves, so that each output reaches its half's OUT bar
+directly, and the clock chain in a strip 20 um wide under the array, with its phases running out to both halves
+through their channels.
 
 .. list-table::
    :header-rows: 1
 
    * - part
-     - area
-   * - two halves as drawn
-     - 2054 um²
-   * - hold array
-     - 340 um²
-   * - clock chain, estimated
-     - 150 um²
-   * - total before routing between the parts
-     - 2544 um²
+     - width
+     - height
+   * - half, OUTP side
+     - 32.19 um
+     - 22.58 um
+   * - hold array over the clock strip
+     - 20.07 um
+     - 16.96 um plus at most 5.6 um
+   * - half, OUTN side, mirrored
+     - 32.19 um
+     - 22.58 um
+   * - block
+     - 84.45 um
+     - 22.58 um
 
-The projection is over the 2000 um² of the area row by about a quarter, before the routing between the parts, so
-the half's floorplan must shrink, and not the limit. The half would have to come to about 700 um². The
-largest savings in sight are in the tracks and the deep n-well:
-
-- local nets (N, NX, PM and the drains and sources that two neighbouring devices share) joined on li or metal1
-  between the devices instead of on tracks, which would take two or three tracks off the BP row;
-- the BP row drawn as two shorter rows, or beside MS in the deep n-well, where the space to the right of MS now holds
-  no device;
-- CW and CB placed side by side over the deep n-well and the pfet row at the same height.
+The projected bounding box is 84.45 um by 22.58 um, or 1907 um², against the 2000 um² of the area row. That leaves
+93 um² for the wiring between the parts, and it holds only if the clock chain fits a strip of 20 um by 5.6 um. CREF,
+a 4 um MIM unit in a cell of 5.2 um by 6.2 um, does not fit that strip as drawn by mimarray, so it must go beside
+the array or into the halves' empty corners, such as the one over the copy's row. The projection is therefore at
+the limit, not under it with margin, and the next drawing should look for area in the tracks first: most remaining
+tracks are nets that leave their row.
 
 Parasitics
 ----------
 
-``signoff extract signoff/sampler.toml sampler_half`` at commit ccde459 gives a flat netlist with the schematic's net
-names. The total capacitance on each internal net, from summing every C card at the net:
+``signoff extract signoff/sampler.toml sampler_half`` gives a flat netlist with the schematic's net names. The total
+capacitance on each internal net, from summing every C card at the net:
 
 .. list-table::
    :header-rows: 1
@@ -81,86 +89,86 @@ names. The total capacitance on each internal net, from summing every C card at 
      - total
      - largest part
    * - BP
-     - 49.7 fF
-     - 22.5 fF to VDD, the junction of the isolated p-well with the deep n-well and its ring
+     - 42.7 fF
+     - 20.3 fF to VDD, the junction of the isolated p-well with the deep n-well and its ring
    * - NW
-     - 28.6 fF
-     - 17.8 fF to VSS, the junction of the NW well with the substrate
+     - 26.4 fF
+     - 15.5 fF to VSS, the junction of the NW well with the substrate
    * - G
-     - 16.6 fF
-     - 4.0 fF to X
+     - 17.0 fF
+     - 3.8 fF to X
    * - X
-     - 12.7 fF
-     - 4.0 fF to G
+     - 11.4 fF
+     - 3.8 fF to G
    * - T
      - 9.9 fF
-     - 4.3 fF to BP
+     - 3.8 fF to BP
 
 The two well junctions are in the layout only, because the schematic has no deep n-well and no well of its own for
-NW. Both grow with the area of their wells, so a smaller deep n-well and a smaller pfet row also take capacitance off
-BP and NW.
+NW. Both grow with the area of their wells.
 
 Extracted half against the schematic
 ------------------------------------
 
-``make extracted-benches`` at commit ccde459 ran the track, droop and stress benches on the block with both halves
-taken from the extraction above, and on the schematic, at ff_cold, ff_hot and ss_hot, 18 runs in 292 s on 8 cores.
-The coupling from each input to the output is 0.2645 fF from IN and 0.2644 fF from INX, so the mirrored switches cancel
-their feedthrough to within 0.1 aF. IN to INX is below the extraction's threshold.
+``make extracted-benches`` ran the track, droop and stress benches on the block with both halves taken from the
+extraction above, and on the schematic, at ff_cold, ff_hot and ss_hot: 18 runs in 228 s on 8 cores. The coupling from
+each input to the output is 0.2644 fF from IN and 0.2644 fF from INX, so the mirrored switches cancel their
+feedthrough to the extraction's last digit. IN to INX is below the extraction's threshold.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - figure
-     - corner
-     - extracted
-     - schematic
+     - row
+     - extracted, ff_cold / ff_hot / ss_hot
+     - schematic, ff_cold / ff_hot / ss_hot
    * - track
      - bandwidth (GHz)
-     - ff_cold / ff_hot / ss_hot
-     - 3.729 / 3.081 / 1.663
+     - at least 1
+     - 3.709 / 3.040 / 1.639
      - 3.916 / 3.774 / 2.039
    * - droop
      - droop (mV)
-     - ff_cold / ff_hot / ss_hot
-     - 16.72 / 13.24 / 2.851
+     - at most 1
+     - 18.37 / 14.95 / 3.806
      - 0.047 / 0.174 / 0.042
    * - droop
      - step error (mV)
-     - ff_cold / ff_hot / ss_hot
-     - 0.107 / 0.121 / 88.61
+     - at most 1
+     - 0.188 / 0.149 / 97.14
      - 0.033 / 0.041 / 0.028
    * - droop
      - switched droop (mV)
-     - ff_cold / ff_hot / ss_hot
-     - 16.88 / 13.77 / 3.684
+     - at most 1
+     - 18.56 / 15.75 / 5.526
      - 0.049 / 0.181 / 0.034
    * - stress
      - largest voltage (V)
-     - ff_cold / ff_hot / ss_hot
-     - 2.012 / 2.007 / 1.855
+     - at most 1.95
+     - 2.029 / 2.025 / 1.876
      - 1.946 / 1.941 / 1.775
    * - stress
      - nfet body lead (V)
-     - ff_cold / ff_hot / ss_hot
-     - 0.210 / 0.201 / 0.291
+     - at most 0.3
+     - 0.271 / 0.247 / 0.322
      - 0.097 / 0.091 / 0.124
    * - stress
      - pfet well lead (V)
-     - ff_cold / ff_hot / ss_hot
-     - 0.122 / 0.129 / 0.145
+     - at most 0.1
+     - 0.139 / 0.135 / 0.166
      - 0.083 / 0.072 / 0.066
 
-The bandwidth keeps its margin over 1 GHz at ss_hot, and the nfet body lead stays just under its 0.3 V row
-(0.291 V at ss_hot). The rest do not hold: the droop and the switched droop are far over their 1 mV rows at every
-corner, the step error is 88.6 mV at ss_hot against its 1 mV row, the largest voltage passes the 1.95 V row at all
-three corners, and the pfet well lead passes its 0.1 V row at all three. The pattern fits the 50 fF on BP. MBH, 0.5 um wide,
-grounds BP at the hold edge, and with four times the schematic's load BP is still falling during the droop
-bench's read window, and couples into OUT through the junctions of MS and MDO. In track, MBI has to carry the same
-load up to the input, which at ss_hot it does not finish, so the next sample starts from the wrong body bias. The
-load on NW likewise slows the lift of the n-well and lets T lead it, which the pfet well lead shows. These rows are
-judged on the layout only when the whole block is drawn, and until then they stay on signoff/pending with their
-schematic figures. The next drawing of the
-half must cut the BP and NW junctions with the area, and the design review must decide whether MBH and MBI, or
-CW, are sized again for the layout's loads.
+The bandwidth keeps its margin over 1 GHz at ss_hot. Every other row is missed on the extracted half: the droop and
+the switched droop by more than ten times at the fast corners, the step error by 97 times at ss_hot, the largest
+voltage at both fast corners, the nfet body lead at ss_hot and the pfet well lead at all three corners.
+
+The pattern fits the load on BP, four times what the schematic's devices give it. MBH, 0.5 um wide, grounds BP at
+the hold edge, and with this load BP is still falling during the droop bench's read window and couples into OUT
+through the junctions of MS and MDO. In track, MBI (0.42 / 0.5 um) has to carry the same load up to the input,
+which at ss_hot it does not finish, so each sample starts from the previous sample's body bias. The load on NW
+likewise slows the lift of the n-well and lets T lead it, which the pfet well lead shows. These rows are judged on
+the layout only when the whole block is drawn, and until then they stay on signoff/pending with their schematic
+figures. Before the block is drawn, the design review has to decide whether MBH, MBI and CW are sized again for the
+layout's loads, or the wells made smaller, and the schematic should carry the two well junctions so that its
+figures keep their meaning.
