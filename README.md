@@ -141,15 +141,15 @@ Any switch width and capacitor sides that the generators take draw clean in drc.
 | --- | --- | --- |
 | MS with MDI and MDO | the switch generator, its ring on BP | lower left, in the deep n-well |
 | MC with MCI and MCO | the switch generator, its ring on VSS | lower right, turned so that it mirrors MS about the channel between them |
-| MXC, MXE, MXT, MBI, MGC, MGT | kit nfets in a row, in a p ring on BP | over MS, in the deep n-well |
+| MBI, MXT, MXE, MXC, MGT, MGC | kit nfets in a row, in a p ring on BP | over MS, in the deep n-well |
 | MBH, MBG, MGPA, MGPB | kit nfets in a row, in a p ring on VSS | over MC |
-| MPC, MW1, MW2, MPT, MX1, MXP | kit pfets in a row, in an n ring and n-well on NW | over the VSS row |
-| CB | mimarray, one unit, bottom plate and shield on BP, turned so that its pin faces the channel | over the deep n-well |
-| CW | mimarray, one unit, bottom plate and shield on BP | over the pfet row |
+| MPC, MW1, MW2, MX1, MXP, MPT | kit pfets in a row, in an n ring and n-well on NW | over the VSS row |
+| CB | mimarray, one unit, bottom plate and shield on BP, turned so that its pin faces the channel | over the deep n-well, on the left |
+| CW | mimarray, one unit, bottom plate and shield on BP, turned the same way | over the deep n-well, beside CB and lower than CB's pin, which passes over it |
 
 The deep n-well holds MS and the BP row, so that their isolated p-well is the net BP, which the two BP rings tap. An n-well ring overlaps its edge by 0.4 um outside and 1.03 um inside, with an n tap on VDD in the middle of the ring. The rings of the two rows lie on the top sides of the switches' own rings, whose contacts they keep. The NW well lies more than 4.5 um from the deep n-well, as the kit's rules require.
 
-Every row has its source and drain tracks below it and its gate tracks above it, metal2 at a 0.6 um pitch inside its ring (0.64 um right of the channel), each net on one track that runs from its leftmost to its rightmost terminal. Kit transistors are drawn with the gate contact on top only (`kit_device ... botc 0`), so that metal1 stubs run straight down from the drain and source and up from the gate, each to its track through a via1. Tracks of nets that leave a row run to a trunk, a metal3 line in the channel between the deep n-well and the right-hand column. Tracks from the left enter the channel on metal2, and tracks from the right on metal4, so that the two never meet. The drain, gate and dummy-gate bars of MS rise on metal3 to the IN, G and HOLD tracks of the BP row. The outputs of MS and MC meet on a metal2 bar between the two switches. Each ring is tied to its own track where the track crosses the ring's side toward the channel.
+Every row has its source and drain tracks below it and its gate tracks above it, metal2 inside its ring at a 0.44 um pitch in the BP row and 0.64 um right of the channel, each net on one track that runs from its leftmost to its rightmost terminal. Drain and source are interchangeable, so each device is turned to share a net with its neighbour where it can, and two such terminals are joined under the row on metal1. A net that only joins two neighbours needs no track. Kit transistors are drawn with the gate contact on top only (`kit_device ... botc 0`), so that metal1 stubs run straight down from the drain and source and up from the gate, each to its track through a via1. Tracks of nets that leave a row run to a trunk, a metal3 line in the channel between the deep n-well and the right-hand column. Tracks from the left enter the channel on metal2, and tracks from the right on metal4, so that the two never meet. The drain, gate and dummy-gate bars of MS rise on metal3 to the IN, G and HOLD tracks of the BP row. The outputs of MS and MC meet on a metal2 bar between the two switches. Each ring is tied to its own track where the track crosses the ring's side toward the channel.
 
 | port | label |
 | --- | --- |
