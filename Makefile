@@ -38,9 +38,11 @@ $(BENCHES:%=build/netlist/%.spice): XSCHEM_TCL = set lvs_netlist 0; set top_is_s
 build/netlist/sampler.spice $(BENCHES:%=build/netlist/%.spice): $(SAMPLER)
 
 # rings, dummies and shields of each demo, against its parameters and the
-# feature list beside its GDS; each demo is named after its generator
-check: layout
-	$(PYTHON) check/layout.py $(foreach demo,$(DEMOS),--cell build/gds/$(demo).gds $(demo:_demo=) layout/$(demo).params)
+# feature list beside its GDS, each demo named after its generator; the half
+# of the track-and-hold against its LVS netlist
+check: layout build/netlist/sampler_half.spice
+	$(PYTHON) check/layout.py $(foreach demo,$(DEMOS),--cell build/gds/$(demo).gds $(demo:_demo=) layout/$(demo).params) \
+	    --cell build/gds/sampler_half.gds schematic build/netlist/sampler_half.spice
 
 # the check's time on the largest MIM array that the generator takes, outside CI
 check-bench:

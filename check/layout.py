@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 # usage: layout.py --cell GDS GENERATOR PARAMS [--cell ...]
+# GENERATOR may be "schematic", with the cell's LVS netlist in place of PARAMS
 # each GDS is read with the CELL.features list beside it
 
 import argparse
@@ -125,6 +126,64 @@ def read_counts(generator, params):
     return values
 
 
+def schematic_counts(path, cell):
+    """devices of one subcircuit of an LVS netlist: MOS fingers, the shorted
+    fingers whose body is another net (dummies), MIM units, resistors, pnps"""
+    if not os.path.isfile(path) or not os.access(path, os.R_OK):
+        raise CheckError("%s: no readable schematic netlist" % path)
+    with open(path, encoding="utf-8", errors="replace") as stream:
+        text = stream.read()
+    cards = []
+    for line in text.split("\n"):
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            cards.append(line.strip())
+    counts = {"channels": 0, "dummies": 0, "plates": 0, "bodies": 0, "emitters": 0}
+    inside = False
+    found = False
+    for number, card in enumerate(cards, 1):
+        words = card.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            found = found or inside
+            continue
+        if head == ".ends":
+            inside = False
+            continue
+        if not inside or not head.startswith("x"):
+            continue
+        nodes = [word for word in words[1:] if "=" not in word]
+        values = {}
+        for word in words[1:]:
+            key, _, value = word.partition("=")
+            if value:
+                values[key.lower()] = value
+        model = nodes[-1] if nodes else ""
+        try:
+            multiple = int(float(values.get("m", "1"))) * int(float(values.get("mf", "1")))
+            fingers = int(float(values.get("nf", "1")))
+        except ValueError:
+            raise CheckError("%s: %s has an m, mf or nf that is not a number" % (path, words[0]))
+        if "fet" in model:
+            if len(nodes) != 5:
+                raise CheckError("%s: %s is a MOSFET without four nets" % (path, words[0]))
+            drain, gate, source, body = nodes[:4]
+            counts["channels"] += fingers * multiple
+            if drain == source and body != source:
+                counts["dummies"] += fingers * multiple
+        elif "cap_mim" in model:
+            counts["plates"] += multiple
+        elif "res_high_po" in model:
+            counts["bodies"] += multiple
+        elif "pnp" in model:
+            counts["emitters"] += multiple
+    if not found:
+        raise CheckError("%s: no subcircuit named %s" % (path, cell))
+    return counts
+
+
 def expected(generator, values):
     """the devices, dummies, rings and MIM units that the parameters give"""
     def integer(key):
@@ -160,6 +219,15 @@ def expected(generator, values):
     elif generator == "pnparray":
         want["emitters"] = 9
         want["rings"] = {"n": 9, "p": 1}
+    elif generator == "schematic":
+        want["channels"] = values["channels"]
+        want["dummies"]["switch"] = values["dummies"]
+        want["why"]["switch"] = "the schematic's fingers with drain on source and body on another net"
+        want["bodies"] = values["bodies"]
+        want["emitters"] = values["emitters"]
+        want["plates"] = values["plates"]
+        want["why"]["plates"] = "the schematic's MIM units"
+        want["rings"] = None
     elif generator == "guardring":
         rings = values.get("rings", [])
         want["channels"] = len(rings)
@@ -366,9 +434,10 @@ class Nets:
                     shape = iterator.shape()
                     if shape.is_text():
                         point = iterator.trans() * shape.text.trans.disp.to_p()
+                        depth = 0 if iterator.cell().cell_index() == self.cell.top.cell_index() else 1
                         for index in self.touching(name, db.Box(point, point)):
                             if self.polygons[name][index].inside(point):
-                                labels.setdefault((name, index), set()).add(shape.text_string)
+                                labels.setdefault((name, index), set()).add((depth, shape.text_string))
                     iterator.next()
         return labels
 
@@ -419,11 +488,14 @@ class Nets:
                     if neighbour not in members:
                         members.add(neighbour)
                         waiting.append(neighbour)
-            names = set()
+            # a net is named by the labels of the top cell where it has any,
+            # because a subcell's port labels name only its own piece
+            found = set()
             for member in members:
-                names |= self.labels.get(member, set())
+                found |= self.labels.get(member, set())
                 self.component[member] = key
-            self.names[key] = names
+            top = {text for depth, text in found if depth == 0}
+            self.names[key] = top or {text for depth, text in found}
         return self.names[self.component[key]]
 
 
@@ -538,7 +610,7 @@ def check_counts(cell, want, features, drawn, openings):
         compare("resistor bodies", drawn["bodies"], want["bodies"])
     compare("pnp emitters", drawn["emitters"], want["emitters"])
 
-    for kind in ("p", "n"):
+    for kind in ("p", "n") if want["rings"] is not None else ():
         compare("closed %s rings" % kind, openings[kind].count(), want["rings"][kind])
         listed = sum(1 for feature in features if feature["kind"] == "ring" and feature["type"] == kind)
         compare("%s rings" % kind, listed, want["rings"][kind], "listed")
@@ -556,7 +628,11 @@ def check_counts(cell, want, features, drawn, openings):
 
 def check(path, generator, params):
     cell = Layout(path)
-    want = expected(generator, read_counts(generator, params))
+    if generator == "schematic":
+        values = schematic_counts(params, cell.name)
+    else:
+        values = read_counts(generator, params)
+    want = expected(generator, values)
     features = read_features(os.path.splitext(path)[0] + ".features", cell.dbu)
     rings = [feature for feature in features if feature["kind"] == "ring"]
     dummies = [feature for feature in features if feature["kind"] == "dummy"]

@@ -34,6 +34,7 @@ if {[catch {
         lassign [pantile::gen::selection_um] llx lly urx ury
         select clear
         set mim_width($cell) [expr {$urx - $llx}]
+        set own($cell) [list $llx $lly $urx $ury]
     }
 
     proc half::box {layer llx lly urx ury} {
@@ -68,6 +69,28 @@ if {[catch {
         select clear
         pantile::gen::move_instance $instance [expr {$x - $llx}] [expr {$y - $lly}]
         return [list $x $y [expr {$x + $urx - $llx}] [expr {$y + $ury - $lly}]]
+    }
+
+    # a subcell's features in the top cell's frame, the subcell placed with its
+    # own box at llx lly and turned left for right when flip is set
+    proc half::moved_features {cell own llx lly flip} {
+        lassign $own own_llx own_lly own_urx own_ury
+        set moved {}
+        foreach feature [dict get $pantile::gen::features $cell] {
+            set kind [lindex $feature 0]
+            set at [expr {$kind eq "shield" ? 3 : 2}]
+            lassign [lrange $feature $at [expr {$at + 3}]] x0 y0 x1 y1
+            if {$flip} {
+                lassign [list [expr {$llx + $own_urx - $x1}] [expr {$llx + $own_urx - $x0}]] x0 x1
+            } else {
+                lassign [list [expr {$llx + $x0 - $own_llx}] [expr {$llx + $x1 - $own_llx}]] x0 x1
+            }
+            set y0 [expr {$lly + $y0 - $own_lly}]
+            set y1 [expr {$lly + $y1 - $own_lly}]
+            lappend moved [lreplace $feature $at [expr {$at + 3}] \
+                {*}[lmap value [list $x0 $y0 $x1 $y1] {pantile::gen::snap $value}]]
+        }
+        return $moved
     }
 
     # kit transistors in a row, diffusions bottom-aligned; returns the x after
@@ -373,9 +396,13 @@ if {[catch {
     foreach {net type box shared} $ring_boxes {
         set ring [pantile::gen::guardring_plan [pantile::gen::guardring_params \
             [dict create type $type box $box width $tap pitch $pitch net $net]]]
+        dict lappend plan features {*}[dict get $ring features]
+        # the lower side keeps the contacts of the switch's top side under it
+        # and starts its own one pitch past the switch's last
+        set last [expr {$shared - $cell_w + [lindex [pantile::gen::guardring_cuts 0 $cell_w $pitch] end]}]
         foreach shape [dict get $ring shapes] {
             lassign $shape layer llx lly urx ury
-            if {$layer in {psc nsc mcon} && $ury <= $cell_h && $llx < $shared + 0.2} {
+            if {$layer in {psc nsc mcon} && $ury <= $cell_h && ($llx + $urx) / 2.0 < $last + $pitch - 0.001} {
                 continue
             }
             half::box {*}$shape
@@ -410,6 +437,7 @@ if {[catch {
     set vdd_ring [pantile::gen::guardring_plan [pantile::gen::guardring_params [dict create type n \
         box [list [expr {$dx0 + 0.46}] [expr {$dy0 + 0.46}] [expr {$dx1 - 0.46}] [expr {$dy1 - 0.46}]] \
         width $tap pitch $pitch net VDD]]]
+    dict lappend plan features {*}[dict get $vdd_ring features]
     foreach shape [dict get $vdd_ring shapes] {
         if {[lindex $shape 0] ne "nwell"} {
             half::box {*}$shape
@@ -507,8 +535,19 @@ if {[catch {
         dict set plan uses $net [expr {$net eq "VDD" ? "power" : $net eq "VSS" ? "ground" : "signal"}]
     }
     dict set plan pins $ordered
+    # the features of the subcells, for the layout check, and a label on BP,
+    # whose shields the check follows to it
+    set switch_own [list 0 0 $cell_w $cell_h]
+    dict lappend plan features {*}[half::moved_features sampler_half_ms $switch_own 0 0 0] \
+        {*}[half::moved_features sampler_half_mc $switch_own $mc_x 0 1]
+    foreach {cell box} [list sampler_half_cb $cb_box sampler_half_cw $cw_box] {
+        dict lappend plan features {*}[half::moved_features $cell $own($cell) {*}[lrange $box 0 1] 1]
+    }
     dict set plan shapes $half::shapes
     pantile::gen::paint_plan $plan {dnwell nwell psd nsd locali metal1 metal2 metal3 metal4 psc nsc mcon via1 via2 via3}
+    set y [lindex [lsort -real $trunk_stops(BP)] 0]
+    pantile::gen::place_box [expr {$trunk(BP) - 0.18}] [expr {$y - 0.2}] [expr {$trunk(BP) + 0.18}] [expr {$y + 0.2}]
+    label BP center metal3
 
     pantile::gen::finish_cell $saved
     load sampler_half
@@ -516,6 +555,7 @@ if {[catch {
     puts "sampler_half: bbox [pantile::gen::selection_um]"
     file mkdir build/gds
     gds write build/gds/sampler_half.gds
+    pantile::gen::write_features sampler_half build/gds/sampler_half.features
 } message]} {
     puts stderr "sampler_half: $message"
     exit 1

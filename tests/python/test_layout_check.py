@@ -917,3 +917,89 @@ def test_placement_of_a_missing_structure(tmp_path):
     status, lines = findings(path)
     assert status == 2
     assert len(lines) == 1 and lines[0].startswith("error: %s: " % path[0]) and "absent" in lines[0]
+
+
+# counts from the cell's LVS netlist
+
+def schematic_cell(name, cards):
+    cell = switch_cell()
+    cell.generator = "schematic"
+    cell.params = ".subckt %s D S G GD B\n%s\n.ends\n" % (name, "\n".join(cards))
+    return cell
+
+
+SWITCH_CARDS = [
+    "XMS D G S B sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 m=1",
+    "XMDD D GD D B sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1",
+    "XMDS S GD S B sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1",
+    "+ m=1",
+]
+
+
+def test_schematic_counts_a_switch_with_its_dummies(tmp_path):
+    assert findings(schematic_cell("sch", SWITCH_CARDS).write(tmp_path, "sch")) == (0, [])
+
+
+def test_a_shorted_finger_on_its_own_body_is_no_dummy(tmp_path):
+    cards = SWITCH_CARDS[:2] + ["XMDS S GD S S sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1"]
+    assert findings(schematic_cell("cap", cards).write(tmp_path, "cap")) == (1, [
+        "cap: dummy fingers of a switch: 2 listed, 1 from the parameters",
+    ])
+
+
+def test_fingers_and_multipliers_count(tmp_path):
+    cards = ["XMS D G S B sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=2 m=1"] + SWITCH_CARDS[1:]
+    assert findings(schematic_cell("fingers", cards).write(tmp_path, "fingers")) == (1, [
+        "fingers: dummy fingers of a switch: 1 drawn beside 2 active, 2 from the parameters "
+        "(the schematic's fingers with drain on source and body on another net)",
+    ])
+
+
+@pytest.mark.parametrize("cards, message", [
+    (None, "no subcircuit named bad"),
+    (["XMS D G S sky130_fd_pr__nfet_01v8 L=0.15 W=0.84"], "XMS is a MOSFET without four nets"),
+    (["XMS D G S B sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 m=two"], "XMS has an m, mf or nf that is not a number"),
+])
+def test_a_bad_schematic_is_refused(tmp_path, cards, message):
+    cell = schematic_cell("other" if cards is None else "bad", cards or SWITCH_CARDS)
+    status, lines = findings(cell.write(tmp_path, "bad"))
+    assert status == 2
+    assert len(lines) == 1 and lines[0].startswith("error: ") and message in lines[0]
+
+
+def test_a_missing_schematic_is_refused(tmp_path):
+    gds, _, params = schematic_cell("gone", SWITCH_CARDS).write(tmp_path, "gone")
+    os.remove(params)
+    status, lines = findings([gds, "schematic", params])
+    assert status == 2 and "no readable schematic netlist" in lines[0]
+
+
+def subcell_label(text):
+    def edit(layout, top):
+        sub = layout.create_cell("sub")
+        sub.shapes(layout.layer(*LAYERS["metal3"])).insert(db.Box(dbu(3.2), dbu(3.2), dbu(3.8), dbu(3.8)))
+        sub.shapes(layout.layer(LAYERS["metal3"][0], LABEL)).insert(
+            db.Text(text, db.Trans(db.Vector(dbu(3.5), dbu(3.5)))))
+        top.insert(db.CellInstArray(sub.cell_index(), db.Trans()))
+    return edit
+
+
+def test_a_subcell_port_label_does_not_rename_a_labelled_net(tmp_path):
+    cell = mimarray_cell()
+    cell.edits.append(subcell_label("B"))
+    assert findings(cell.write(tmp_path, "sublabel")) == (0, [])
+
+
+def test_a_net_named_only_in_a_subcell_takes_that_name(tmp_path):
+    cell = mimarray_cell()
+    cell.labels = []
+    cell.edits.append(subcell_label("VSS"))
+    assert findings(cell.write(tmp_path, "subname")) == (0, [])
+
+
+def test_a_second_label_in_the_top_cell_is_a_short(tmp_path):
+    cell = mimarray_cell()
+    cell.label("metal3", 3.5, 3.5, "B")
+    assert findings(cell.write(tmp_path, "toplabel")) == (1, [
+        "toplabel: %s: the metal2 shield under it is on B and VSS, not on VSS alone" % UNIT,
+    ])

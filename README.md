@@ -159,6 +159,8 @@ Every row has its source and drain tracks below it and its gate tracks above it,
 | OUT | the bar between the switches (metal2) |
 | INX | the drain bar of MC (metal2) |
 
+The script also writes build/gds/sampler_half.features for the layout check: its own four rings (BP, VSS, NW and the VDD tap), and the rings, dummies and MIM units of its subcells moved into the top cell's frame. BP is labelled on its trunk, so that the check can follow the capacitors' shields to it.
+
 tests/tcl/sampler_half_magic.test draws the half from the committed parameters and from a wider switch with larger capacitors, and refuses a missing size, a switch below the model's width, a side off the 0.005 um grid and a parameter file that is not a dictionary. doc/layout_notes.rst gives the area, the parasitics, the benches on the extracted half and the projection of the whole block.
 
 ### Extracted half
@@ -440,8 +442,9 @@ The check reads the GDS with KLayout and flattens every subcell. The generator's
 | mimarray | 0 | 0 | 0 | (rows + 2 dummies) x (columns + 2 dummies) | 0 |
 | pnparray | 0 | 0 | 9 | 0 | 9 n and 1 p |
 | guardring (its demo cell) | one for each ring of the parameters | 0 | 0 | 0 | the rings of the parameters, by type |
+| schematic (the half of the track-and-hold) | nf times m of every MOSFET of the cell's subcircuit in its LVS netlist, of which those with drain on source and body on another net are dummies | res_high_po instances | pnp instances | MIM units (m times mf) | not counted, but every closed loop must be listed |
 
-The dummies are counted as what is drawn beyond the active devices, and the list must name the same numbers of rings, dummies and MIM units. In the connectivity of the shield, a via3 that lands on a MIM plate joins the plate and metal4, not metal3. Nets are traced from the shield through box queries on each cut layer, so that the time grows with the shapes and not with pairs of them. The check takes 1.7 s on tests/cases/layout/array16.params, a 16 x 16 array of 30 um units with its ring of dummy units (113 MB of GDS, 1.77 million via3 cuts), drawn by `make check-bench`.
+The dummies are counted as what is drawn beyond the active devices, and the list must name the same numbers of rings, dummies and MIM units. `sampler_half` is checked with `schematic` in place of a generator and build/netlist/sampler_half.spice in place of a parameter file. A MOS capacitor, whose drain, source and body are one net, is an active device there, not a dummy. In the connectivity of the shield, a via3 that lands on a MIM plate joins the plate and metal4, not metal3. A net is named by the labels of the top cell where it has any, and otherwise by those of its subcells, because a subcell's port label names only its own piece of the net (the switch's ring B is BP in the half). Nets are traced from the shield through box queries on each cut layer, so that the time grows with the shapes and not with pairs of them. The check takes 1.7 s on tests/cases/layout/array16.params, a 16 x 16 array of 30 um units with its ring of dummy units (113 MB of GDS, 1.77 million via3 cuts), drawn by `make check-bench`.
 
 The check prints one line per finding with the cell and the place in um, then a count for each cell. It exits with 1 on any finding, and with 2 when a layout, its feature list or its parameter file is missing, empty, unreadable or garbled, when the GDS places a structure that it does not hold, when the parameters fail the generator's own check, or when the generator is not one that the check can count for.
 
