@@ -33,7 +33,7 @@ From the root of a clone at commit 955f3a8:
     make build/extracted/sampler_half.spice
     tclsh study/probes/layout1/probe.tcl VARIANT ...
 
-probe.tcl writes each variant's half into its folder here, and the block netlist, droop deck and configuration into build/probe-layout1/VARIANT. The configuration includes the limits file, takes the variant's netlist as the schematic of `sampler`, and copies the droop and stress entries of the sign-off configuration. Every run is one `signoff sim CONFIG BENCH --corner C --schematic -j 1` with OMP_NUM_THREADS=1 and its own folder under build/probe-layout1/runs, at most `nproc` at a time (`-cores N` lowers it). The figures are read from the line that signoff prints for the run and written to `VARIANT/results.txt`. A run that exits with a status other than 0 or 1, lacks a figure, or whose cells.spice holds a `sampler_half` other than the variant's, is listed as failed, its figures are written as `missing`, and the script exits with 1. No run failed.
+probe.tcl writes each variant's half into its folder here (not committed, because some are copies of extraction output, and all are rewritten by the script), and the block netlist, droop deck and configuration into build/probe-layout1/VARIANT. The configuration includes the limits file, takes the variant's netlist as the schematic of `sampler`, and copies the droop and stress entries of the sign-off configuration. Every run is one `signoff sim CONFIG BENCH --corner C --schematic -j 1` with OMP_NUM_THREADS=1 and its own folder under build/probe-layout1/runs, at most `nproc` at a time (`-cores N` lowers it). The figures are read from the line that signoff prints for the run and written to `VARIANT/results.txt`. A run that exits with a status other than 0 or 1, lacks a figure, or whose cells.spice holds a `sampler_half` other than the variant's, is listed as failed, its figures are written as `missing`, and the script exits with 1. No run failed.
 
 The droop and stress benches were run at ff_cold and ss_hot for every variant: 56 runs of `signoff sim` in three batches on 8 cores (32 runs in 452 s, 16 in 214 s, 8 in 131 s). The stress bench needs no seed, and the droop bench has no random input.
 
