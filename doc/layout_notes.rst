@@ -163,12 +163,17 @@ The bandwidth keeps its margin over 1 GHz at ss_hot. Every other row is missed o
 the switched droop by more than ten times at the fast corners, the step error by 97 times at ss_hot, the largest
 voltage at both fast corners, the nfet body lead at ss_hot and the pfet well lead at all three corners.
 
-The pattern fits the load on BP, four times what the schematic's devices give it. MBH, 0.5 um wide, grounds BP at
-the hold edge, and with this load BP is still falling during the droop bench's read window and couples into OUT
-through the junctions of MS and MDO. In track, MBI (0.42 / 0.5 um) has to carry the same load up to the input,
-which at ss_hot it does not finish, so each sample starts from the previous sample's body bias. The load on NW
-likewise slows the lift of the n-well and lets T lead it, which the pfet well lead shows. These rows are judged on
-the layout only when the whole block is drawn, and until then they stay on signoff/pending with their schematic
-figures. Before the block is drawn, the design review has to decide whether MBH, MBI and CW are sized again for the
-layout's loads, or the wells made smaller, and the schematic should carry the two well junctions so that its
-figures keep their meaning.
+The probes of the first layout of the half (their own README under study/probes) add the extracted well loads to
+the schematic as linear capacitors, 56 droop and stress runs at ff_cold and ss_hot. The load on BP alone reproduces
+the droop at ss_hot (6.0 mV against 3.8 mV) and the nfet body lead, because MBH (0.5 um) then grounds BP too slowly
+after the hold edge. It does not reproduce the droop at the fast corners (0.04 mV against 18.4 mV), the step error at
+ss_hot (0.03 mV against 97 mV) or the pfet well lead, which the load on NW lowers rather than raises. The extracted
+devices with every extracted capacitor removed meet every row, so those figures need the extracted devices and their
+capacitances together. The junctions of the drawn devices and the wiring on G, X and T (17.0, 11.4 and 9.9 fF) are
+not tested yet. A wider MBH (2.0 um) brings the extracted half's droop under 1 mV at both corners but leaves the
+97 mV step error and takes the largest voltage to 2.067 V, so it is not the remedy alone.
+
+These rows are judged on the layout only when the whole block is drawn, and until then they stay on signoff/pending
+with their schematic figures. Before the block is drawn, the cause of the step error and of the fast-corner droop
+must be found on the extracted half, and the design review must decide on MBH and on the wells. The schematic
+should carry the two well junctions so that its figures keep their meaning.
