@@ -170,7 +170,10 @@ after the hold edge. It does not reproduce the droop at the fast corners (0.04 m
 ss_hot (0.03 mV against 97 mV) or the pfet well lead, which the load on NW lowers rather than raises. The extracted
 devices with every extracted capacitor removed meet every row, so those figures need the extracted devices and their
 capacitances together. The junctions of the drawn devices and the wiring on G, X and T (17.0, 11.4 and 9.9 fF) are
-not tested yet. A wider MBH (2.0 um) brings the extracted half's droop under 1 mV at both corners but leaves the
+not tested yet. One lead is in the device cards: the extraction gives MDO, whose body is BP, a source junction of
+1.46 um² and 13.6 um on OUT, where the schematic gives it 0.18 um². The extraction hands the whole diffusion of a
+net to one of its devices, here including the part of OUT on MC in the substrate, so OUT's junction to BP is
+overstated, and a falling BP then drags OUT in hold. Whether this accounts for the fast-corner droop is not tested. A wider MBH (2.0 um) brings the extracted half's droop under 1 mV at both corners but leaves the
 97 mV step error and takes the largest voltage to 2.067 V, so it is not the remedy alone.
 
 These rows are judged on the layout only when the whole block is drawn, and until then they stay on signoff/pending
