@@ -97,12 +97,9 @@ proc extracted::net_of {node} {
     return $net
 }
 
-# capacitance in farads between each pair of nets, over every C card of the half
-proc extracted::coupling {half pairs path} {
-    set sums [dict create]
-    foreach pair $pairs {
-        dict set sums $pair 0.0
-    }
+# every C card of the half as {net net farads}, its nets read as whole nets
+proc extracted::capacitors {half path} {
+    set found {}
     foreach card [dict get $half cards] {
         lassign $card number line
         if {![regexp -nocase {^c} $line]} {
@@ -112,9 +109,21 @@ proc extracted::coupling {half pairs path} {
         if {[llength $words] != 4 || [catch {spice::number [lindex $words 3]} farads]} {
             error "$path:$number: cannot read the capacitor '$line'"
         }
-        set ends [list [net_of [lindex $words 1]] [net_of [lindex $words 2]]]
+        lappend found [list [net_of [lindex $words 1]] [net_of [lindex $words 2]] $farads]
+    }
+    return $found
+}
+
+# capacitance in farads between each pair of nets, over every C card of the half
+proc extracted::coupling {half pairs path} {
+    set sums [dict create]
+    foreach pair $pairs {
+        dict set sums $pair 0.0
+    }
+    foreach capacitor [capacitors $half $path] {
+        lassign $capacitor first second farads
         foreach pair $pairs {
-            if {[lsort $ends] eq [lsort [string toupper $pair]]} {
+            if {[lsort [list $first $second]] eq [lsort [string toupper $pair]]} {
                 dict set sums $pair [expr {[dict get $sums $pair] + $farads}]
             }
         }

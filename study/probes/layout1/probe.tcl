@@ -49,16 +49,9 @@ proc probe::variants {} {
 # every C card of the extracted half
 proc probe::well_loads {half path} {
     set sums [dict create]
-    foreach card [dict get $half cards] {
-        lassign $card number line
-        if {![regexp -nocase {^c} $line]} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 4 || [catch {spice::number [lindex $words 3]} farads]} {
-            error "$path:$number: cannot read the capacitor '$line'"
-        }
-        set ends [lsort [list [extracted::net_of [lindex $words 1]] [extracted::net_of [lindex $words 2]]]]
+    foreach capacitor [extracted::capacitors $half $path] {
+        lassign $capacitor first second farads
+        set ends [lsort [list $first $second]]
         if {[lindex $ends 0] eq [lindex $ends 1]} {
             continue
         }
