@@ -417,7 +417,7 @@ Of the 25.4 fF of wiring on each output, 9.05 fF lies between OUTP and OUTN, mos
 
 ## Layout check
 
-`make check` runs check/layout.py, a KLayout Python program, on every demo cell. The plan has the check written in Tcl, as it was until the generators' largest MIM array (113 MB of GDS) showed that a GDS reader and joins in Tcl cannot keep the check's time linear in the shapes, so the check now reads and works the geometry through KLayout's database, and the parameters are still read through the Tcl generators. RC extraction cannot see what it checks, because a dummy with shorted terminals and a tap ring with a gap or without contacts leave the netlist unchanged. Each cell is given with its generator and its parameter file:
+`make check` runs check/layout.py, a KLayout Python program, on every demo cell and on `sampler_half`. The plan has the check written in Tcl, as it was until the generators' largest MIM array (113 MB of GDS) showed that a GDS reader and joins in Tcl cannot keep the check's time linear in the shapes, so the check now reads and works the geometry through KLayout's database, and the parameters are still read through the Tcl generators. RC extraction cannot see what it checks, because a dummy with shorted terminals and a tap ring with a gap or without contacts leave the netlist unchanged. Each cell is given with its generator and its parameter file, or with `schematic` and its LVS netlist:
 
     /usr/bin/python3 check/layout.py --cell build/gds/switch_demo.gds switch layout/switch_demo.params
 
