@@ -503,12 +503,12 @@ Every ngspice run has its own folder under build/study and one thread, and `spic
 | path | contents |
 | --- | --- |
 | gen/ | the generators, loaded by gen/pantile.tcl |
-| layout/ | Magic scripts that draw the demo cells into build/gds/, and their parameter files |
+| layout/ | Magic scripts that draw the demo cells and the half of the track-and-hold into build/gds/, and their parameter files |
 | xschem/ | schematics of the demo cells and the track-and-hold, and the track-and-hold's testbenches, netlisted into build/netlist/ |
 | bench/ | the track bench's line fit, the stress bench, the benches on the extracted half, and checks on extracted views |
 | check/ | the layout check, and the reading of a cell's parameters through its generator |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
 | study/ | the offset study, study/stress_variants.sh, the stress variants of the plan's review, and study/fault_draw.py, the fault draw of the layout check |
-| study/probes/ | small ngspice decks behind the second review of the plan and, in review3/, behind the review of the track-and-hold, described in doc/design_review.rst |
-| doc/ | the design review, the offset study and the schematic results |
+| study/probes/ | small ngspice decks behind the second review of the plan and, in review3/, behind the review of the track-and-hold, described in doc/design_review.rst, and in layout1/ the probes of the first layout of the half |
+| doc/ | the design review, the offset study, the schematic results and the layout notes |
 | tests/ | tcltest cases, their inputs in tests/cases/, the list of kept misses, and the test runner |
