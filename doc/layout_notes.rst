@@ -70,11 +70,17 @@ through their channels.
      - 22.58 um
 
 The projected bounding box is 84.45 um by 22.58 um, or 1907 um², against the 2000 um² of the area row. That leaves
-93 um² for the wiring between the parts, and it holds only if the clock chain fits a strip of 20 um by 5.6 um. CREF,
-a 4 um MIM unit in a cell of 5.2 um by 6.2 um, does not fit that strip as drawn by mimarray, so it must go beside
-the array or into the halves' empty corners, such as the one over the copy's row. The projection is therefore at
-the limit, not under it with margin, and the next drawing should look for area in the tracks first: most remaining
-tracks are nets that leave their row.
+93 um² for the wiring between the parts, and it holds only if the clock chain fits a strip of 20 um by 5.6 um, which
+asks for a chain drawn densely, near the 120 um² of its devices and rings. CREF, a 4 um MIM unit in a cell of 5.2 um
+by 6.2 um, does not fit that strip as drawn by mimarray, so it must go beside the array or into an empty corner of a
+half.
+
+Drawn the way the half is drawn, in rows inside rings with their tracks and a channel, the chain would take far
+more. Its nfet row alone would be about 34 um long with MRS, and at the half's density (727 um² for 22 transistors
+and two capacitors) it would take 300 to 450 um². The sum of the parts would then be 2100 to 2250 um² before any
+wiring between them, over the limit. The floorplan of the block is therefore not settled. It needs either a clock
+chain drawn several times more densely than the half, or a smaller half, and the next drawing of the half should
+look for area in the tracks first, because most remaining tracks carry nets that leave their row.
 
 Parasitics
 ----------
