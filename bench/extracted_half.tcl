@@ -132,16 +132,12 @@ proc extracted::coupling {half pairs path} {
 }
 
 # count and total of the C cards, which tell the extracted half from the schematic's
-proc extracted::capacitance {half} {
+proc extracted::capacitance {half path} {
     set count 0
     set total 0.0
-    foreach card [dict get $half cards] {
-        lassign $card number line
-        set words [regexp -all -inline {\S+} $line]
-        if {[regexp -nocase {^c} $line] && [llength $words] == 4 && ![catch {spice::number [lindex $words 3]} farads]} {
-            incr count
-            set total [expr {$total + $farads}]
-        }
+    foreach capacitor [capacitors $half $path] {
+        incr count
+        set total [expr {$total + [lindex $capacitor 2]}]
     }
     return [list $count [format %.6g $total]]
 }
@@ -364,12 +360,12 @@ proc extracted::simulate {config work corners cores} {
 # the extracted runs must have simulated the extracted half, not the schematic's
 proc extracted::check_cells {half work corners} {
     variable figures
-    set wanted [capacitance $half]
+    set wanted [capacitance $half "the extracted netlist"]
     set failures {}
     foreach bench [dict keys $figures] {
         foreach corner $corners {
             set cells [file join [run_folder $work extracted $bench $corner] spec $bench $corner cells.spice]
-            if {[catch {capacitance [find_half $cells]} found]} {
+            if {[catch {capacitance [find_half $cells] $cells} found]} {
                 lappend failures $found
             } elseif {$found ne $wanted} {
                 lappend failures "$cells: sampler_half has [lindex $found 0] capacitors of [lindex $found 1] F in all,\

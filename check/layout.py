@@ -35,15 +35,11 @@ RING_CUT = 0.17
 RING_CUT_SPACE = 0.19
 
 ARITY = {"ring": 8, "dummy": 6, "shield": 7}
-DUMMY_COUNTS = {
-    "centroid": "dummy fingers of a centroid pair",
-    "switch": "dummy fingers of a switch",
-    "resistor": "dummy resistors",
-}
+# each kind of dummy: its name, once and counted, and the layers that draw it
 DUMMY_KINDS = {
-    "centroid": ("dummy finger of a centroid pair", ("poly", "diff")),
-    "switch": ("dummy finger of a switch", ("poly", "diff")),
-    "resistor": ("dummy resistor", ("poly", "polyres")),
+    "centroid": ("dummy finger of a centroid pair", "dummy fingers of a centroid pair", ("poly", "diff")),
+    "switch": ("dummy finger of a switch", "dummy fingers of a switch", ("poly", "diff")),
+    "resistor": ("dummy resistor", "dummy resistors", ("poly", "polyres")),
 }
 
 
@@ -193,7 +189,8 @@ def expected(generator, values):
             raise CheckError("the %s parameters have no whole number %s" % (generator, key))
 
     want = {"channels": 0, "dummies": {}, "rings": {"p": 0, "n": 0}, "bodies": 0,
-            "emitters": 0, "plates": None, "why": {}}
+            "emitters": 0, "plates": None, "why": {},
+            "source": "schematic" if generator == "schematic" else "parameters"}
     if generator == "switch":
         nf = integer("nf")
         want["channels"] = nf + 2
@@ -222,11 +219,11 @@ def expected(generator, values):
     elif generator == "schematic":
         want["channels"] = values["channels"]
         want["dummies"]["switch"] = values["dummies"]
-        want["why"]["switch"] = "the schematic's fingers with drain on source and body on another net"
+        want["why"]["switch"] = "fingers with drain on source and body on another net"
         want["bodies"] = values["bodies"]
         want["emitters"] = values["emitters"]
         want["plates"] = values["plates"]
-        want["why"]["plates"] = "the schematic's MIM units"
+        want["why"]["plates"] = "MIM units, m times mf"
         want["rings"] = None
     elif generator == "guardring":
         rings = values.get("rings", [])
@@ -388,7 +385,7 @@ def check_dummies(cell, features):
     findings = []
     for feature in features:
         box = feature["box"]
-        what, needs = DUMMY_KINDS[feature["of"]]
+        what, _, needs = DUMMY_KINDS[feature["of"]]
         where = "(%s, %s)" % (um((box.left + box.right) / 2, cell.dbu), um((box.bottom + box.top) / 2, cell.dbu))
         for layer in needs:
             missing = (db.Region(box) - cell.region(layer, box)).merged()
@@ -592,19 +589,20 @@ def check_counts(cell, want, features, drawn, openings):
 
     def compare(text, found, wanted, verb="drawn", why=""):
         if found != wanted:
-            findings.append("%s: %s: %d %s, %d from the parameters%s" % (cell.name, text, found, verb, wanted, why))
+            findings.append("%s: %s: %d %s, %d from the %s%s" % (cell.name, text, found, verb, wanted,
+                                                                 want["source"], why))
 
     # dummies are what is drawn beyond the active devices
     active = want["channels"] - sum(want["dummies"].get(kind, 0) for kind in ("switch", "centroid"))
     for kind in ("switch", "centroid"):
         if kind in want["dummies"]:
-            compare(DUMMY_COUNTS[kind], drawn["channels"] - active, want["dummies"][kind],
+            compare(DUMMY_KINDS[kind][1], drawn["channels"] - active, want["dummies"][kind],
                     "drawn beside %d active" % active, " (%s)" % want["why"][kind])
     if "switch" not in want["dummies"] and "centroid" not in want["dummies"]:
         compare("MOS channels", drawn["channels"], want["channels"])
     if "resistor" in want["dummies"]:
         segments = want["bodies"] - want["dummies"]["resistor"]
-        compare(DUMMY_COUNTS["resistor"], drawn["bodies"] - segments, want["dummies"]["resistor"],
+        compare(DUMMY_KINDS["resistor"][1], drawn["bodies"] - segments, want["dummies"]["resistor"],
                 "drawn beside %d segments" % segments, " (%s)" % want["why"]["resistor"])
     else:
         compare("resistor bodies", drawn["bodies"], want["bodies"])
@@ -614,7 +612,7 @@ def check_counts(cell, want, features, drawn, openings):
         compare("closed %s rings" % kind, openings[kind].count(), want["rings"][kind])
         listed = sum(1 for feature in features if feature["kind"] == "ring" and feature["type"] == kind)
         compare("%s rings" % kind, listed, want["rings"][kind], "listed")
-    for kind, text in DUMMY_COUNTS.items():
+    for kind, (_, text, _) in DUMMY_KINDS.items():
         listed = sum(1 for feature in features if feature["kind"] == "dummy" and feature["of"] == kind)
         compare(text, listed, want["dummies"].get(kind, 0), "listed")
 

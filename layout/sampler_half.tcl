@@ -31,10 +31,8 @@ if {[catch {
         set mim_pins($cell) $pins
         load $cell
         select top cell
-        lassign [pantile::gen::selection_um] llx lly urx ury
+        set own($cell) [pantile::gen::selection_um]
         select clear
-        set mim_width($cell) [expr {$urx - $llx}]
-        set own($cell) [list $llx $lly $urx $ury]
     }
 
     proc half::box {layer llx lly urx ury} {
@@ -71,24 +69,24 @@ if {[catch {
         return [list $x $y [expr {$x + $urx - $llx}] [expr {$y + $ury - $lly}]]
     }
 
-    # a subcell's features in the top cell's frame, the subcell placed with its
+    # a box of a subcell in the top cell's frame, the subcell placed with its
     # own box at llx lly and turned left for right when flip is set
+    proc half::moved {own llx lly flip x0 y0 x1 y1} {
+        lassign $own own_llx own_lly own_urx
+        if {$flip} {
+            lassign [list [expr {$llx + $own_urx - $x1}] [expr {$llx + $own_urx - $x0}]] x0 x1
+        } else {
+            lassign [list [expr {$llx + $x0 - $own_llx}] [expr {$llx + $x1 - $own_llx}]] x0 x1
+        }
+        list $x0 [expr {$lly + $y0 - $own_lly}] $x1 [expr {$lly + $y1 - $own_lly}]
+    }
+
     proc half::moved_features {cell own llx lly flip} {
-        lassign $own own_llx own_lly own_urx own_ury
         set moved {}
         foreach feature [dict get $pantile::gen::features $cell] {
-            set kind [lindex $feature 0]
-            set at [expr {$kind eq "shield" ? 3 : 2}]
-            lassign [lrange $feature $at [expr {$at + 3}]] x0 y0 x1 y1
-            if {$flip} {
-                lassign [list [expr {$llx + $own_urx - $x1}] [expr {$llx + $own_urx - $x0}]] x0 x1
-            } else {
-                lassign [list [expr {$llx + $x0 - $own_llx}] [expr {$llx + $x1 - $own_llx}]] x0 x1
-            }
-            set y0 [expr {$lly + $y0 - $own_lly}]
-            set y1 [expr {$lly + $y1 - $own_lly}]
-            lappend moved [lreplace $feature $at [expr {$at + 3}] \
-                {*}[lmap value [list $x0 $y0 $x1 $y1] {pantile::gen::snap $value}]]
+            set at [expr {[lindex $feature 0] eq "shield" ? 3 : 2}]
+            set box [moved $own $llx $lly $flip {*}[lrange $feature $at [expr {$at + 3}]]]
+            lappend moved [lreplace $feature $at [expr {$at + 3}] {*}[lmap value $box {pantile::gen::snap $value}]]
         }
         return $moved
     }
@@ -130,13 +128,12 @@ if {[catch {
         }
     }
 
-    # a terminal that the bus router joins to its net's track
-    proc half::request {bus net x kind {from 0}} {
+    # a terminal of a device that the bus router joins to its net's track
+    proc half::request {bus net x kind device} {
         variable requests
-        dict lappend requests $bus [list $net $x $kind $from]
+        dict lappend requests $bus [list $net $x $kind $device]
     }
 
-    # name {type w l drain gate source} for every transistor outside the switches
     # name {type w l left gate right}: drain and source are interchangeable,
     # so each device's terminals are listed in the order that lets the
     # neighbours in its row share a net
@@ -198,7 +195,10 @@ if {[catch {
     set trunk_nets {T NW BP M X G HOLD TRACK XEN VDD}
     # the channel starts past the deep n-well's ring and past the two
     # capacitors that sit over it
-    set mim_right [expr {$dx0 - 0.4 + $mim_width(sampler_half_cb) + 0.5 + $mim_width(sampler_half_cw)}]
+    set mim_right [expr {$dx0 - 0.4 + 0.5}]
+    foreach cell {sampler_half_cb sampler_half_cw} {
+        set mim_right [expr {$mim_right + [lindex $own($cell) 2] - [lindex $own($cell) 0]}]
+    }
     set x [expr {max($dx1 + 0.4 + 0.6, $mim_right + 1.0) + $trunk_w / 2.0}]
     foreach net $trunk_nets {
         set trunk($net) $x
@@ -272,20 +272,17 @@ if {[catch {
         lassign [split $bus .] region side
         set from_right [expr {$region ne "bp"}]
         set spans [dict create]
-        foreach entry $entries {
-            lassign $entry net x
+        set points $entries
+        if {[dict exists $ties $bus]} {
+            lappend points {*}[dict get $ties $bus]
+        }
+        foreach point $points {
+            lassign $point net x
             if {[dict exists $spans $net]} {
                 lassign [dict get $spans $net] low high
                 dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
             } else {
                 dict set spans $net [list $x $x]
-            }
-        }
-        if {[dict exists $ties $bus]} {
-            foreach tie [dict get $ties $bus] {
-                lassign $tie net x
-                lassign [dict get $spans $net] low high
-                dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
             }
         }
         dict for {net span} $spans {
@@ -478,26 +475,19 @@ if {[catch {
     if {[lindex $cw_box 3] + 0.6 > [lindex $cb_box 1] + [lindex [dict get $mim_pins(sampler_half_cb) T] 2]} {
         error "the well capacitor reaches up to the bootstrap capacitor's pin, which must pass over it"
     }
-    foreach {cell box flip} [list sampler_half_cb $cb_box 1 sampler_half_cw $cw_box 1] {
-        lassign $box llx lly urx ury
+    foreach {cell box} [list sampler_half_cb $cb_box sampler_half_cw $cw_box] {
         dict for {net pin} $mim_pins($cell) {
-            lassign $pin layer px0 py0 px1 py1
-            if {$flip} {
-                lassign [list [expr {$urx - ($px1 + 0.305)}] [expr {$urx - ($px0 + 0.305)}]] px0 px1
-            } else {
-                lassign [list [expr {$llx + $px0 + 0.305}] [expr {$llx + $px1 + 0.305}]] px0 px1
-            }
-            set py0 [expr {$py0 + $lly}]
-            set py1 [expr {$py1 + $lly}]
+            lassign [half::moved $own($cell) {*}[lrange $box 0 1] 1 {*}[lrange $pin 1 end]] px0 py0 px1 py1
+            set layer [lindex $pin 0]
             if {$layer eq "metal4"} {
                 set y [expr {($py0 + $py1) / 2.0}]
-                set far [expr {$flip ? $px0 : $px1}]
+                set far $px0
                 half::box metal4 [expr {min($far, $trunk($net)) - 0.17}] [expr {$y - 0.2}] \
                     [expr {max($far, $trunk($net)) + 0.17}] [expr {$y + 0.2}]
                 half::square via3 $trunk($net) $y 0.32
             } else {
                 set y [expr {$py0 - 0.6}]
-                set xm [expr {$flip ? $px1 - 0.7 : $px0 + 0.7}]
+                set xm [expr {$px1 - 0.7}]
                 half::box metal3 [expr {$xm - 0.2}] [expr {$y - 0.2}] [expr {$xm + 0.2}] [expr {$py0 + 0.5}]
                 half::box metal2 [expr {min($xm, $trunk($net)) - 0.2}] [expr {$y - 0.15}] \
                     [expr {max($xm, $trunk($net)) + 0.2}] [expr {$y + 0.15}]

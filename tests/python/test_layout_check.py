@@ -943,15 +943,15 @@ def test_schematic_counts_a_switch_with_its_dummies(tmp_path):
 def test_a_shorted_finger_on_its_own_body_is_no_dummy(tmp_path):
     cards = SWITCH_CARDS[:2] + ["XMDS S GD S S sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1"]
     assert findings(schematic_cell("cap", cards).write(tmp_path, "cap")) == (1, [
-        "cap: dummy fingers of a switch: 2 listed, 1 from the parameters",
+        "cap: dummy fingers of a switch: 2 listed, 1 from the schematic",
     ])
 
 
 def test_fingers_and_multipliers_count(tmp_path):
     cards = ["XMS D G S B sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=2 m=1"] + SWITCH_CARDS[1:]
     assert findings(schematic_cell("fingers", cards).write(tmp_path, "fingers")) == (1, [
-        "fingers: dummy fingers of a switch: 1 drawn beside 2 active, 2 from the parameters "
-        "(the schematic's fingers with drain on source and body on another net)",
+        "fingers: dummy fingers of a switch: 1 drawn beside 2 active, 2 from the schematic "
+        "(fingers with drain on source and body on another net)",
     ])
 
 

@@ -210,4 +210,17 @@ test extracted-half-19 {an extracted run that simulated the schematic's half is 
     extracted::check_cells $half $work ff_cold
 } -match glob -result {{*droop-ff_cold/spec/droop/ff_cold/cells.spice: sampler_half has 0 capacitors of 0 F in all, the extracted one 1 of 5e-16 F}}
 
+test extracted-half-20 {a run whose capacitor cannot be read is refused, not counted short} -body {
+    set path [extracted_test::standin cells_garbled.spice "Cmark IN OUT 0.5f\n"]
+    set half [extracted::read_extracted $path]
+    set garbled [extracted_test::standin cells_garbled_run.spice "Cmark IN OUT half_a_femto\n"]
+    set work [file join $extracted_test::scratch cells_garbled]
+    foreach bench {track droop stress} {
+        set folder [file join [extracted::run_folder $work extracted $bench ff_cold] spec $bench ff_cold]
+        file mkdir $folder
+        file copy -force [expr {$bench eq "stress" ? $garbled : $path}] [file join $folder cells.spice]
+    }
+    extracted::check_cells $half $work ff_cold
+} -match glob -result {{*stress-ff_cold/spec/stress/ff_cold/cells.spice:*: cannot read the capacitor 'Cmark IN OUT half_a_femto'}}
+
 cleanupTests
