@@ -8,7 +8,9 @@ if {[catch {
     }
 
     set params [pantile::gen::read_params sampler_half layout/sampler_half.params]
-    foreach {key min max} {switch_w 0.42 10.0 cb_side 2.0 30.0 cw_side 2.0 30.0} {
+    # at the model's 0.42 um the dummies are as wide as the switch, and the
+    # HOLD riser then comes within 0.14 um of the switch's metal1
+    foreach {key min max} {switch_w 0.45 10.0 cb_side 2.0 30.0 cw_side 2.0 30.0} {
         if {![dict exists $params $key]} {
             error "layout/sampler_half.params has no $key"
         }
@@ -473,7 +475,8 @@ if {[catch {
     set cb_box [half::place_cell sampler_half_cb xcb [expr {$dx0 - 0.4}] $mim_y 1]
     set cw_box [half::place_cell sampler_half_cw xcw [expr {[lindex $cb_box 2] + 0.5}] $mim_y 1]
     if {[lindex $cw_box 3] + 0.6 > [lindex $cb_box 1] + [lindex [dict get $mim_pins(sampler_half_cb) T] 2]} {
-        error "the well capacitor reaches up to the bootstrap capacitor's pin, which must pass over it"
+        error "cw_side = [dict get $params cw_side] um makes the well capacitor reach up to the pin of the\
+            bootstrap capacitor (cb_side = [dict get $params cb_side] um), which must pass over it"
     }
     foreach {cell box} [list sampler_half_cb $cb_box sampler_half_cw $cw_box] {
         dict for {net pin} $mim_pins($cell) {

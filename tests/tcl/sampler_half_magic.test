@@ -67,4 +67,26 @@ test sampler_half_magic-6 {a parameter file that is not a dictionary is refused}
     list $code [string match {*does not hold a dictionary*} [lindex $lines 0]] $gds
 } -result {1 1 0}
 
+test sampler_half_magic-7 {each size one grid step past its bound is refused} -body {
+    set refused {}
+    foreach {key value} {switch_w 0.44 switch_w 10.005 cb_side 1.995 cb_side 30.005 cw_side 1.995 cw_side 30.005} {
+        set params [dict create switch_w 1.26 cb_side 5.5 cw_side 4.0]
+        dict set params $key $value
+        set text [join [lmap {name number} $params {string cat $name " " $number}] \n]\n
+        lassign [half_draw past_$key$value $text] code lines gds
+        lappend refused [list $key $value $code [string match "*$key = $value um*" [lindex $lines 0]] $gds]
+    }
+    set refused
+} -result {{switch_w 0.44 1 1 0} {switch_w 10.005 1 1 0} {cb_side 1.995 1 1 0} {cb_side 30.005 1 1 0} {cw_side 1.995 1 1 0} {cw_side 30.005 1 1 0}}
+
+test sampler_half_magic-8 {the narrowest switch and smallest well capacitor draw, under the lowest bootstrap capacitor that clears it} -body {
+    lassign [half_draw at_bounds "switch_w 0.45\ncb_side 3.5\ncw_side 2.0\n"] code lines gds
+    list $code $gds
+} -result {0 1}
+
+test sampler_half_magic-9 {a well capacitor one grid step too tall for the bootstrap capacitor's pin is refused} -body {
+    lassign [half_draw too_tall "switch_w 1.26\ncb_side 3.5\ncw_side 2.01\n"] code lines gds
+    list $code [string match {*cw_side = 2.01 um makes the well capacitor reach up to the pin*cb_side = 3.5 um*} [lindex $lines 0]] $gds
+} -result {1 1 0}
+
 cleanupTests

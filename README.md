@@ -129,13 +129,13 @@ Within `.ci/run` at commit b820e39, on a clean clone held to four cores, `make d
 
 draws `sampler_half` from layout/sampler_half.tcl into build/gds/sampler_half.gds, in about 2 s. The script places generator cells and kit transistors, draws the wells, rings and routing, and labels every port on metal in the top cell. `signoff run` checks it as a cell of its own against build/netlist/sampler_half.spice, the LVS netlist of xschem/sampler_half.sch.
 
-| parameter | committed value | what it sets |
-| --- | --- | --- |
-| switch_w | 1.26 um | the width of MS and of its copy MC, drawn by the switch generator with half-width dummies |
-| cb_side | 5.5 um | the side of the bootstrap capacitor CB, a one-unit mimarray |
-| cw_side | 4.0 um | the side of the n-well capacitor CW, a one-unit mimarray |
+| parameter | committed value | range | what it sets |
+| --- | --- | --- | --- |
+| switch_w | 1.26 um | 0.45 to 10 um | the width of MS and of its copy MC, drawn by the switch generator with half-width dummies |
+| cb_side | 5.5 um | 2 to 30 um | the side of the bootstrap capacitor CB, a one-unit mimarray |
+| cw_side | 4.0 um | 2 to 30 um, and about 1.5 um under cb_side | the side of the n-well capacitor CW, a one-unit mimarray |
 
-Any switch width and capacitor sides that the generators take draw clean in drc. LVS then differs from the schematic only in the sizes until the schematic follows.
+Every value is on the 0.005 um grid, and the switch width on the switch generator's 0.01 um step. At the model's 0.42 um the dummies are as wide as the switch and the HOLD riser comes too close to the switch's metal1, so the range starts at 0.45 um. CW must stay low enough for CB's pin to pass over it, and the script stops with a message that names both sides when it does not. Switch widths of 0.45, 0.5, 0.55, 0.6, 0.63, 0.84, 1.26, 2.52, 5.04 and 10 um, capacitor sides of 8 and 6 um, and of 3.5 and 2 um with the narrowest switch, were drawn and passed drc. LVS then differs from the schematic only in the sizes, until the schematic follows.
 
 | part | drawn by | placed |
 | --- | --- | --- |
@@ -161,7 +161,7 @@ Every row has its source and drain tracks below it and its gate tracks above it,
 
 The script also writes build/gds/sampler_half.features for the layout check: its own four rings (BP, VSS, NW and the VDD tap), and the rings, dummies and MIM units of its subcells moved into the top cell's frame. BP is labelled on its trunk, so that the check can follow the capacitors' shields to it.
 
-tests/tcl/sampler_half_magic.test draws the half from the committed parameters and from a wider switch with larger capacitors, and refuses a missing size, a switch below the model's width, a side off the 0.005 um grid and a parameter file that is not a dictionary. doc/layout_notes.rst gives the area, the parasitics, the benches on the extracted half and the projection of the whole block.
+tests/tcl/sampler_half_magic.test draws the half from the committed parameters and from a wider switch with larger capacitors, and refuses a missing size, a switch below the model's width, each size one grid step past its bound, a well capacitor one step too tall for CB's pin, a side off the 0.005 um grid and a parameter file that is not a dictionary, and draws the narrowest switch with the smallest capacitors that fit. doc/layout_notes.rst gives the area, the parasitics, the benches on the extracted half and the projection of the whole block.
 
 ### Extracted half
 
