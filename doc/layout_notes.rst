@@ -167,22 +167,26 @@ feedthrough to the extraction's last digit. IN to INX is below the extraction's 
 
 The bandwidth keeps its margin over 1 GHz at ss_hot. Every other row is missed on the extracted half: the droop and
 the switched droop by more than ten times at the fast corners, the step error by 97 times at ss_hot, the largest
-voltage at both fast corners, the nfet body lead at ss_hot and the pfet well lead at all three corners.
+voltage at both fast corners, the nfet body lead at ss_hot and the pfet well lead at all three corners. The thd and
+offset benches are not part of ``make extracted-benches``. With both halves extracted, THD fails at ss_cold and
+ss_hot, and the offset sigma fails at ss_hot and lies at the limit at ss_cold.
 
 The probes of the first layout of the half (their own README under study/probes) add the extracted well loads to
 the schematic as linear capacitors, 56 droop and stress runs at ff_cold and ss_hot. The load on BP alone reproduces
 the droop at ss_hot (6.0 mV against 3.8 mV) and the nfet body lead, because MBH (0.5 um) then grounds BP too slowly
-after the hold edge. It does not reproduce the droop at the fast corners (0.04 mV against 18.4 mV), the step error at
-ss_hot (0.03 mV against 97 mV) or the pfet well lead, which the load on NW lowers rather than raises. The extracted
-devices with every extracted capacitor removed meet every row, so those figures need the extracted devices and their
-capacitances together. The junctions of the drawn devices and the wiring on G, X and T (17.0, 11.4 and 9.9 fF) are
-not tested yet. One lead is in the device cards: the extraction gives MDO, whose body is BP, a source junction of
-1.46 um² and 13.6 um on OUT, where the schematic gives it 0.18 um². The extraction hands the whole diffusion of a
-net to one of its devices, here including the part of OUT on MC in the substrate, so OUT's junction to BP is
-overstated, and a falling BP then drags OUT in hold. Whether this accounts for the fast-corner droop is not tested. A wider MBH (2.0 um) brings the extracted half's droop under 1 mV at both corners but leaves the
-97 mV step error and takes the largest voltage to 2.067 V, so it is not the remedy alone.
+after the hold edge. It does not reproduce the droop at the fast corners (0.04 mV against 18.4 mV), the step error
+at ss_hot (0.03 mV against 97 mV) or the pfet well lead, which the load on NW lowers rather than raises. The
+extracted devices with every extracted capacitor removed meet every row, so those figures need the extracted
+devices and their capacitances together. The junctions of the drawn devices and the wiring on G, X and T (17.0,
+11.4 and 9.9 fF) are not tested yet. One lead is in the device cards: the extraction gives MDO, whose body is BP, a
+source junction of 1.46 um² and 13.6 um on OUT, where the schematic gives it 0.18 um². The extraction hands the
+whole diffusion of a net to one of its devices, here including the part of OUT on MC in the substrate, so OUT's
+junction to BP is overstated, and a falling BP then drags OUT in hold. Whether this accounts for the fast-corner
+droop is not tested. A wider MBH (2.0 um) brings the extracted half's droop under 1 mV at both corners but leaves
+the 97 mV step error and takes the largest voltage to 2.067 V, so it is not the remedy alone.
 
-These rows are judged on the layout only when the whole block is drawn, and until then they stay on signoff/pending
-with their schematic figures. Before the block is drawn, the cause of the step error and of the fast-corner droop
-must be found on the extracted half, and the design review must decide on MBH and on the wells. The schematic
-should carry the two well junctions so that its figures keep their meaning.
+These rows are judged on the layout only when the whole block is drawn. Until then they stay on signoff/pending
+with their schematic figures and the corners at which they fail with both halves extracted. Before the block is
+drawn, the cause of the step error and of the fast-corner droop must be found on the extracted half, and the design
+review must decide on MBH and on the wells. The schematic should carry the two well junctions so that its figures
+keep their meaning.
