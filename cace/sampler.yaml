@@ -206,7 +206,7 @@ parameters:
 
   stress:
     display: Device stress
-    description: Every pair of terminals of every MOSFET from power-up through four inputs, by bench/stress.tcl
+    description: Every pair of terminals of every MOSFET from the operating point through four inputs, by bench/stress.tcl
     spec:
       stress:
         display: Largest voltage

@@ -9,7 +9,8 @@ with single kit devices and are listed after the first.
 
 A finding is closed only by the test or run in its last column. That column reads "open" until the part it
 exercises is built. The generators, their demo cells, the offset study, the schematic of the track-and-hold and
-its track, offset, thd, droop and stress benches exist so far. The layout of the track-and-hold does not.
+its track, offset, thd, droop and stress benches exist so far, and so does the layout of one half. The layout of
+the whole block does not.
 
 First review
 ------------
@@ -82,8 +83,8 @@ First review
        after power-up reached 1.985 V in a rough probe. Eight periods of the near-Nyquist input step by only
        0.24 V.
      - The stress stimulus adds a 0.8 V differential square wave at fs/2 that switches in mid-hold, and starts
-       from power-up with empty hold capacitors. The stress row sets a ceiling on the boost, and the rise of G
-       is slowed until the output settles.
+       with empty hold capacitors from the operating point with VDD on, as T7 gives. The stress row sets a
+       ceiling on the boost, and the rise of G is slowed until the output settles.
      - Stress bench at ff_hot and ff_cold with and without the square wave, and with the bootstrap capacitor at
        plus and minus 15%. Run on the schematic (*Tests of the plan's findings*), open until the layout is
        extracted.
@@ -182,7 +183,7 @@ signoff configuration at every corner.
        p-well and deep n-well is not in the model.
      - Not chosen. The p-well tie or the edge order must change, and the choice is made before the schematic.
      - stress.vbody_fwd_v, at most 0.3 V. It is the largest excess of any nfet body over its source or drain,
-       with the first track edge after power-up included. The same kit section bounds the pfets, so
+       with the first track edge of the run included. The same kit section bounds the pfets, so
        stress.vbody_fwd_p_v gives the largest excess of a pfet source or drain over its body, at most 0.1 V.
        Met on the schematic, 0.185 V and 0.083 V (*Tests of the plan's findings*), open on the extracted netlist.
    * - S3
@@ -644,9 +645,10 @@ study's size through the bandwidth bench at ss_hot, is in *Schematic results*: 0
 wiring, 4.7% below the study's 1.009 GHz.
 
 The stress findings are covered by the stress bench, which reads every MOSFET of the netlist under test and runs
-from power-up through the sine, the square wave at fs/2 switching in mid-hold and both DC full scales with no
-time step longer than 5 ps. Its runs on the schematic are in *Schematic results* under Device stress, from
-``signoff run signoff/sampler.toml --only spec -v`` at commit 09b34b5 and from study/stress_variants.sh.
+from the operating point with VDD on and both outputs at 0 V through the sine, the square wave at fs/2 switching in
+mid-hold and both DC full scales with no time step longer than 5 ps. Its runs on the schematic are in *Schematic
+results* under Device stress, from ``signoff run signoff/sampler.toml --only spec -v`` at commit 09b34b5 and from
+study/stress_variants.sh.
 
 .. list-table::
    :header-rows: 1
@@ -671,13 +673,13 @@ time step longer than 5 ps. Its runs on the schematic are in *Schematic results*
        minus 15%
      - 1.941 and 1.946 V in every variant, set by HOLD. No boosted device rises above it.
    * - S2
-     - body_forward over the whole stimulus, the first track edge after power-up included
+     - body_forward over the whole stimulus, the first track edge of the run included
      - 0.185 V at ss_cold, and 0.184 V within the first period.
    * - V1
-     - body_forward and body_forward_p at every corner, power-up included
+     - body_forward and body_forward_p at every corner, the first period of the run included
      - at most 0.185 V and 0.083 V, and 0.061 V for the pfets with 3 fF of well capacitance on each NW.
    * - V5
-     - stress at ss_cold with +0.4 V DC from power-up across every hold edge
+     - stress at ss_cold with +0.4 V DC from the operating point across every hold edge
      - 1.937 V, T over VREF on MW2 at the first hold edge. The thd bench at ss_cold is not built yet.
 
 Each of these closes on the schematic only. The rows are signed off on the extracted netlist, with the layout.

@@ -197,10 +197,10 @@ run of the same patch at tt and ss_hot (``signoff sim`` of the droop bench on th
 Device stress
 -------------
 
-The stress bench (bench/stress.tcl) runs one transient from power-up with both outputs at 0 V through eight
-periods each of the near-Nyquist sine, the 0.8 V differential square wave at fs/2 switching in mid-hold, +0.4 V DC
-and -0.4 V DC, with no time step longer than 5 ps. It measures every pair of terminals of all 70 MOSFETs of the
-schematic. The three rows hold at every corner.
+The stress bench (bench/stress.tcl) runs one transient from the operating point with VDD on and both outputs at
+0 V through eight periods each of the near-Nyquist sine, the 0.8 V differential square wave at fs/2 switching in
+mid-hold, +0.4 V DC and -0.4 V DC, with no time step longer than 5 ps. It measures every pair of terminals of all
+70 MOSFETs of the schematic. The three rows hold at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -239,7 +239,7 @@ of the X pull-down at the hold edge, and the pfet lead is G over the switched we
 
 Findings R1 and V5 of the plan's review ask for given inputs, which are segments of the same run. The bench
 prints each segment's worst apart. At ff_hot the +0.4 V DC segment reaches 1.941 V (HOLD) and at ss_cold the
--0.4 V DC segment reaches 1.935 V (T over VREF on MW2 of the INN half). The first period after power-up, with both
+-0.4 V DC segment reaches 1.935 V (T over VREF on MW2 of the INN half). The first period of the run, with both
 hold capacitors empty and the sine at its positive peak, reaches 1.945 V at ff_cold and 1.937 V at ss_cold, and
 body leads of 0.097 V and 0.184 V there.
 
@@ -283,7 +283,7 @@ study/stress_variants.sh ran the variants of R6 and V5 on the same schematic, ea
      - 1.946 V
      - 0.097 V
      - 0.083 V
-   * - +0.4 V DC alone, from power-up
+   * - +0.4 V DC alone, from the operating point
      - ss_cold
      - 1.937 V
      - 0.185 V

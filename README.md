@@ -83,7 +83,7 @@ The testbenches are drawn in xschem (xschem/tb_track.sch, tb_offset.sch, tb_thd.
 | offset | vos_mv | both inputs at vcm, OUTP minus OUTN read t_read after the third hold edge, 40 samples at tt with the mismatch draw on |
 | thd | thd_dbc, idd_ua | a coherent record of 128 held samples after two warm-up periods, input at 63/128 of fs and 0.8 Vpp differential, each sample read t_read after its hold edge |
 | droop | droop_mv, step_error_mv, switched_mv | +0.4 V DC for three periods, -0.4 V DC for three, then the full-scale square wave at fs/2 switching in mid-hold, with reads 0.5 ns and 0.5 ns plus t_read after each hold edge |
-| stress | vmax_v, vbody_fwd_v, vbody_fwd_p_v | from power-up with both outputs at 0 V, eight periods each of the thd input, the 0.8 V differential square wave at fs/2 switching in mid-hold, +0.4 V DC and -0.4 V DC, with no time step longer than 5 ps |
+| stress | vmax_v, vbody_fwd_v, vbody_fwd_p_v | from the operating point with VDD on and both outputs at 0 V, eight periods each of the thd input, the 0.8 V differential square wave at fs/2 switching in mid-hold, +0.4 V DC and -0.4 V DC, with no time step longer than 5 ps |
 
 The track deck reads the gain of each tone from the last five periods before TRACK falls, by projecting OUTP minus OUTN onto a sine and a cosine of the tone, and writes the frequency, the gain and the boost (G minus BP of the OUTP half) to track_gains.txt in its run folder. bench/track_fit.tcl, the bench's post script, fits 1/gain² against frequency² by least squares, takes the low-frequency gain from the intercept and reads the -3 dB point where the line reaches twice the intercept, which is exact for one pole. It stops with status 2 on a missing table, a line that is not three numbers, a gain that is not positive, a repeated tone, fewer than three tones, or a line that does not rise with frequency.
 
