@@ -55,7 +55,8 @@ The layout faults will be planted again on the track-and-hold when its layout ex
 
 | port | direction | description |
 | --- | --- | --- |
-| VDD, VSS | supply | 1.8 V nominal, ground and substrate |
+| VDD | supply | 1.8 V nominal, rising and falling over 100 ns or longer, because with 10 ns edges the stress row fails at power-up and at power-down |
+| VSS | supply | ground and substrate |
 | INP, INN | input | differential input, 0.9 V common mode, 0.8 Vpp differential full scale |
 | OUTP, OUTN | output | top plates of the hold capacitors |
 | TRACK | input | high for 2.5 ns in every 16.67 ns period |
