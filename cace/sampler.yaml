@@ -239,7 +239,7 @@ parameters:
 
   area:
     display: Area
-    description: Layout bounding box; the layout of the track-and-hold is not drawn yet
+    description: Layout bounding box; one half of the track-and-hold is drawn, the whole block is not
     status: skip
     spec:
       area:

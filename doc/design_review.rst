@@ -83,8 +83,8 @@ First review
        after power-up reached 1.985 V in a rough probe. Eight periods of the near-Nyquist input step by only
        0.24 V.
      - The stress stimulus adds a 0.8 V differential square wave at fs/2 that switches in mid-hold, and starts
-       with empty hold capacitors from the operating point with VDD on, as T7 gives. The stress row sets a
-       ceiling on the boost, and the rise of G is slowed until the output settles.
+       from power-up with empty hold capacitors. The stress row sets a ceiling on the boost, and the rise of G
+       is slowed until the output settles.
      - Stress bench at ff_hot and ff_cold with and without the square wave, and with the bootstrap capacitor at
        plus and minus 15%. Run on the schematic (*Tests of the plan's findings*), open until the layout is
        extracted.
